@@ -1,0 +1,1 @@
+# Kokarev bandgap measurements

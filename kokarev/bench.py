@@ -1,0 +1,140 @@
+# Command benches: trim search and drift
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from kokarev.measure import (
+    MeasurementError, box_drift_ppm, check_alive, pick_trim, read_table, trim_ladder)
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TRIM_CODES = 16
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted", re.I | re.M)
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise MeasurementError(f"SIGNOFF_{name} is not set; run this bench through signoff")
+    return value
+
+
+def report(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def circuit(code, cload="5p"):
+    # Mirror the decks: harness, pins and the integrator's cell, all at the corner's vdd.
+    return "\n".join([
+        "* Kokarev command bench",
+        f'.include "{setting("HEADER")}"',
+        f'.include "{setting("NETLIST")}"',
+        f'.include "{ROOT}/cells/kokarev.spice"',
+        f'.include "{ROOT}/benches/harness.spice"',
+        f".param code={code} cload={cload}",
+        "vsupply supply 0 dc {vdd}",
+        "venable enable_drive 0 dc {vdd}",
+        "xdut vdd vss en trim3 trim2 trim1 trim0 vref kokarev",
+    ])
+
+
+def run_ngspice(deck, name):
+    folder = pathlib.Path(setting("DIR"))
+    path = folder / f"{name}.sp"
+    path.write_text(deck + "\n.end\n")
+    report(f"{name}: ngspice {path}")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1200)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exited {done.returncode}; see {folder / name}.log")
+    if found := NGSPICE_ERROR.search(done.stdout + done.stderr):
+        raise MeasurementError(f"{name}: ngspice reported '{found.group(0).strip()}'; see {folder / name}.log")
+    return folder
+
+
+def trim_sweep():
+    # Each code gets a fresh operating point, and each is checked before it counts.
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "let code_index = 0",
+        f"while code_index < {TRIM_CODES}",
+        "  alterparam code = $&code_index",
+        "  reset",
+        "  op",
+        "  let point = vector(3)",
+        "  let point[0] = code_index",
+        "  let point[1] = v(vref)",
+        "  let point[2] = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
+        "  echo trim_point $&point[0] $&point[1] $&point[2]",
+        "  let code_index = code_index + 1",
+        "end",
+        ".endc",
+    ]
+    folder = run_ngspice(circuit(0) + "\n" + "\n".join(control), "trim_sweep")
+    text = (folder / "trim_sweep.log").read_text()
+    points = [line.split()[1:] for line in text.splitlines() if line.startswith("trim_point ")]
+    if len(points) != TRIM_CODES:
+        raise MeasurementError(f"trim sweep gave {len(points)} points, expected {TRIM_CODES}")
+    vrefs_mv = []
+    for index, (code, vref, drop) in enumerate(points):
+        if int(float(code)) != index:
+            raise MeasurementError(f"trim sweep point {index} is labelled code {code}")
+        check_alive(float(drop), float(vref), index)
+        vrefs_mv.append(float(vref) * 1000)
+    return vrefs_mv
+
+
+def trim_main():
+    vrefs_mv = trim_sweep()
+    code, vref_mv = pick_trim(vrefs_mv)
+    report("trim: " + " ".join(f"{value:.2f}" for value in vrefs_mv))
+    print(f"trim_code = {code}")
+    print(f"vref_trimmed_mv = {vref_mv:.4f}")
+    for name, value in trim_ladder(vrefs_mv).items():
+        print(f"trim_{name} = {value:.4f}")
+
+
+def drift_main():
+    vrefs_mv = trim_sweep()
+    code, vref_mv = pick_trim(vrefs_mv)
+    report(f"drift: code {code} gives {vref_mv:.2f} mV at the corner's temperature")
+
+    # sweep temperature with that code
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "dc temp -20 105 5",
+        "wrdata drift.txt v(vref) v(xdut.xopen.vb) v(xdut.xopen.vq2)",
+        ".endc",
+    ]
+    folder = run_ngspice(circuit(code) + "\n" + "\n".join(control), "drift_sweep")
+    table = read_table(folder / "drift.txt", ["temp", "vref", "vb", "vq2"])
+    for temp, vref, vb, vq2 in zip(table["temp"], table["vref"], table["vb"], table["vq2"]):
+        try:
+            check_alive(vb - vq2, vref, code)
+        except MeasurementError as error:
+            raise MeasurementError(f"at {temp:g} C: {error}") from None
+    drift = box_drift_ppm(table["temp"], table["vref"], float(setting("TEMP")))
+    print(f"trim_code = {code}")
+    print(f"vref_min_mv = {table['vref'].min() * 1000:.4f}")
+    print(f"vref_max_mv = {table['vref'].max() * 1000:.4f}")
+    print(f"drift_ppm = {drift:.4f}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kokarev.bench")
+    parser.add_argument("bench", choices=["trim", "drift"])
+    options = parser.parse_args(arguments)
+    try:
+        {"trim": trim_main, "drift": drift_main}[options.bench]()
+    except (MeasurementError, subprocess.TimeoutExpired) as error:
+        report(f"{options.bench}: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+# Start-up settling figure
+import argparse
+import sys
+
+from kokarev.measure import MeasurementError, check_alive, read_table, settle_time, tail_mean
+
+COLUMNS = ["time", "vref", "vb", "vq2"]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m kokarev.settle",
+        description="Print settle_us and vref_final_mv from a wrdata start-up record.")
+    parser.add_argument("data", help="wrdata file with time, vref, vb, vq2")
+    parser.add_argument("--start", type=float, required=True, help="enable edge in seconds")
+    parser.add_argument("--code", type=int, required=True, help="trim code 0..15")
+    options = parser.parse_args(arguments)
+
+    try:
+        # read the record
+        table = read_table(options.data, COLUMNS)
+        time = table["time"]
+        print(f"settle: {len(time)} samples, {time[0] * 1e6:g} to {time[-1] * 1e6:g} us",
+              file=sys.stderr)
+
+        # check the core before any figure
+        final = tail_mean(time, table["vref"])
+        rb_drop = table["vb"][-1] - table["vq2"][-1]
+        check_alive(rb_drop, final, options.code)
+        print(f"settle: alive, Rb drop {rb_drop * 1e3:.1f} mV", file=sys.stderr)
+
+        settle = settle_time(time, table["vref"], options.start, final)
+    except MeasurementError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+
+    print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"vref_final_mv = {final * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
