@@ -15,7 +15,7 @@ op
 let rb_drop = v(xdut.vb) - v(xdut.vq2)
 let vref_error = v(vref)/v(expected) - 1
 print rb_drop vref_error
-if (rb_drop[0] > 0.05) & (abs(vref_error[0]) < 0.05)
+if (rb_drop > 0.05) & (abs(vref_error) < 0.05)
   ac dec 20 1 100Meg
   let voltage_run = v(amp_out)
   let current_run = i(vprobe)

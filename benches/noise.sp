@@ -1,6 +1,7 @@
 * Kokarev output noise
 .include cells/kokarev.spice
 .include benches/harness.spice
+.include benches/nodeset.spice
 
 * KLU breaks .noise
 .option sparse
@@ -14,7 +15,7 @@ op
 let rb_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)
 let vref_error = v(vref)/v(expected) - 1
 print rb_drop vref_error
-if (rb_drop[0] > 0.05) & (abs(vref_error[0]) < 0.05)
+if (rb_drop > 0.05) & (abs(vref_error) < 0.05)
   noise v(vref) vsupply dec 10 10 100k
   setplot noise1
   meas noise density_1khz find onoise_spectrum at=1e3

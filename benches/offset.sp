@@ -1,6 +1,7 @@
 * Kokarev amplifier offset
 .include cells/kokarev.spice
 .include benches/harness.spice
+.include benches/nodeset.spice
 
 vsupply supply 0 dc {vdd}
 venable enable_drive 0 dc {vdd}
@@ -11,7 +12,7 @@ op
 let rb_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)
 let vref_error = v(vref)/v(expected) - 1
 print rb_drop vref_error
-if (rb_drop[0] > 0.05) & (abs(vref_error[0]) < 0.05)
+if (rb_drop > 0.05) & (abs(vref_error) < 0.05)
   let vos_mv = 1000*(v(xdut.xopen.vb) - v(xdut.xopen.va))
   let vref_mv = 1000*v(vref)
   print vos_mv vref_mv

@@ -1,6 +1,7 @@
 * Kokarev rail rejection at 100 Hz
 .include cells/kokarev.spice
 .include benches/harness.spice
+.include benches/nodeset.spice
 
 vsupply supply 0 dc {vdd} ac 1
 venable enable_drive 0 dc {vdd}
@@ -10,9 +11,9 @@ xdut vdd vss en trim3 trim2 trim1 trim0 vref kokarev
 op
 let rb_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)
 let vref_error = v(vref)/v(expected) - 1
-let gp_v = v(xdut.xopen.gp)
+let gp_v = v(xdut.gp)
 print rb_drop vref_error gp_v
-if (rb_drop[0] > 0.05) & (abs(vref_error[0]) < 0.05)
+if (rb_drop > 0.05) & (abs(vref_error) < 0.05)
   ac dec 10 1 1e6
   meas ac gain_100hz find vdb(vref) at=100
   let psrr_100hz_db = -gain_100hz

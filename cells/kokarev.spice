@@ -2,10 +2,10 @@
 
 * whole reference with the loop open between amp_out and gp
 .subckt kokarev_open vdd vss en trim3 trim2 trim1 trim0 vref amp_out gp
-xcore vdd vss en gp amp_out va vb vq2 vtop ib1 ib2 ib3 ib4 vbn vcn vcp vbp kokarev_core
+xcore vdd vss en gp amp_out va vb vq2 vtop vbn vcn ib3 ib4 vbn vcn vcp vbp kokarev_core
 xresistors va vb vq2 vss kokarev_resistors
 xtrim vdd vss vtop vref trim3 trim2 trim1 trim0 kokarev_trim
-xbias vdd vss ib1 ib2 ib3 ib4 en enb vbn vcn vcp vbp kokarev_bias
+xbias vdd vss ib3 ib4 en enb vbn vcn vcp vbp kokarev_bias
 xstartup vdd vss en enb vb vq2 gp kokarev_startup
 
 * wire loads between blocks

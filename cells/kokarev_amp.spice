@@ -2,38 +2,28 @@
 
 .subckt kokarev_amp vdd vss inp inn out vbn vcn vcp vbp en
 
-* tail, five copies of the bias unit
-xmtail1 tail vbn tailsw vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmtail2 tail vbn tailsw vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmtail3 tail vbn tailsw vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmtail4 tail vbn tailsw vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmtail5 tail vbn tailsw vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-
-* enable switch
-xmen tailsw en vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* tail, two bias units
+xmtail1 tail vbn tailsw vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of the vbn diode, 110 nA
+xmtail2 tail vbn tailsw vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second copy, 220 nA in all
+xmen tailsw en vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a few mV in series with the tail
 
 * input pair in weak inversion
-xminp foldl inp tail vss sg13_lv_nmos w=20u l=5u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
-xminn foldr inn tail vss sg13_lv_nmos w=20u l=5u ng=2 as=6p ad=6p ps=40.6u pd=40.6u
+xminp foldl inp tail vss sg13_lv_nmos w=20u l=5u ng=2 as=3.4p ad=3.4p ps=22.72u pd=22.72u ; WL 100 um2 for about 0.4 mV offset sigma
+xminn foldr inn tail vss sg13_lv_nmos w=20u l=5u ng=2 as=3.4p ad=3.4p ps=22.72u pd=22.72u ; equal to xminp
 
-* PMOS current sources, two in series per side
-xmsl1 srcl vbp vdd vdd sg13_lv_pmos w=7u l=10u ng=7 as=2.1p ad=2.1p ps=14.6u pd=14.6u
-xmsl2 foldl vbp srcl vdd sg13_lv_pmos w=7u l=10u ng=7 as=2.1p ad=2.1p ps=14.6u pd=14.6u
-xmsr1 srcr vbp vdd vdd sg13_lv_pmos w=7u l=10u ng=7 as=2.1p ad=2.1p ps=14.6u pd=14.6u
-xmsr2 foldr vbp srcr vdd sg13_lv_pmos w=7u l=10u ng=7 as=2.1p ad=2.1p ps=14.6u pd=14.6u
+* folding current sources
+xmsl foldl vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 220 nA, Vov near 0.25 V keeps its gm a third of the pair's
+xmsr foldr vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; equal to xmsl
 
 * PMOS cascodes
-xmcpl outl vcp foldl vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmcpr out vcp foldr vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmcpl outl vcp foldl vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, 110 nA
+xmcpr out vcp foldr vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; equal to xmcpl
 
 * NMOS cascodes
-xmcnl outl vcn mirl vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmcnr out vcn mirr vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmcnl outl vcn mirl vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, 110 nA
+xmcnr out vcn mirr vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; equal to xmcnl
 
-* NMOS mirror, two in series per side
-xmml1 mirl outl midl vss sg13_lv_nmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmml2 midl outl vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmmr1 mirr outl midr vss sg13_lv_nmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmmr2 midr outl vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-.ends
+* NMOS mirror, diode through the left cascode
+xmml mirl outl vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long L for matching, Vdsat near 0.1 V
+xmmr mirr outl vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; equal to xmml
+.ends kokarev_amp

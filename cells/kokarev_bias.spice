@@ -1,43 +1,42 @@
 * Kokarev amplifier bias
 
-.subckt kokarev_bias vdd vss ib1 ib2 ib3 ib4 en enb vbn vcn vcp vbp
+.subckt kokarev_bias vdd vss ib3 ib4 en enb vbn vcn vcp vbp
 
-* tail bias
-xmpassn ib1 en vbn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmbn vbn vbn vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* tail bias, fed by the first core copy
+xmbn vbn vbn vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit for the two tail copies
 
-* NMOS cascode bias
-xmpassc ib2 en vcn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmcn1 vcn vcn cn1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmcn2 cn1 vcn cn2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmcn3 cn2 vcn cn3 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmcn4 cn3 vcn cn4 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmcn5 cn4 vcn vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* NMOS cascode bias, fed by the second core copy
+* Five units in series make a W/L of 1/50, so vcn sits about 0.2 V above the cascodes' Vgs
+* and leaves that much for the mirror below them.
+xmcn1 vcn vcn cn1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long diode, one of five
+xmcn2 cn1 vcn cn2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two of five
+xmcn3 cn2 vcn cn3 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; three of five
+xmcn4 cn3 vcn cn4 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; four of five
+xmcn5 cn4 vcn vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; five of five
 
-* turn ib3 and ib4 around at half current
-xmd3a ib3 ib3 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmd3b ib3 ib3 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmk3 vbp ib3 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmd4a ib4 ib4 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmd4b ib4 ib4 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmk4 vcp ib4 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* turn ib3 and ib4 around
+xmd3 ib3 ib3 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode, 110 nA
+xmk3 vbp ib3 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1:1 copy into the source bias
+xmd4 ib4 ib4 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode, 110 nA
+xmk4 vcp ib4 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1:1 copy into the cascode bias
 
-* PMOS source bias
-xmrp1 r1 vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmrp2 r2 vbp r1 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmrc vbp vcp r2 vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* folding source bias, replica of source and cascode
+* The replica runs at half the source current through twice the length, so vbp sets
+* 220 nA in each folding source with the same drain voltage.
+xmrp1 rp1 vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; replica of a source, one of two in series
+xmrp2 rp2 vbp rp1 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two of two
+xmrc vbp vcp rp2 vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; replica of a cascode, same size and current
 
-* PMOS cascode bias
-xmcp1 cp1 vcp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmcp2 cp2 vcp cp1 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmcp3 vcp vcp cp2 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* PMOS cascode bias from ib4
+* Four units in series make a W/L of 1/40, so vcp leaves about 0.35 V across each source.
+xmcp1 cp1 vcp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long diode, one of four
+xmcp2 cp2 vcp cp1 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two of four
+xmcp3 cp3 vcp cp2 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; three of four
+xmcp4 vcp vcp cp3 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; four of four
 
 * power-down clamps
-xmoffbn vbn enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmoffcn vcn enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmoff3 ib3 enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmoff4 ib4 enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmoffbp vbp en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmoffcp vcp en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-
-.ends
+xmoffbn vbn enb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L, leaks little onto vbn when hot
+xmoffcn vcn enb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same
+xmoffbp vbp en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same
+xmoffcp vcp en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same
+.ends kokarev_bias

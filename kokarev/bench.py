@@ -33,6 +33,7 @@ def circuit(code, cload="5p"):
         f'.include "{setting("NETLIST")}"',
         f'.include "{ROOT}/cells/kokarev.spice"',
         f'.include "{ROOT}/benches/harness.spice"',
+        f'.include "{ROOT}/benches/nodeset.spice"',
         f".param code={code} cload={cload}",
         "vsupply supply 0 dc {vdd}",
         "venable enable_drive 0 dc {vdd}",

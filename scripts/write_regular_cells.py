@@ -13,6 +13,17 @@ UNIT = "w=1u l=76u b=0"
 RB_UNITS = 21
 RS_UNITS = 119
 
+# trim string: base of whole bars below tap 0, 15 step bars above it
+BASE_UNITS = 65
+STEP = "w=1u l=42.1u b=0"
+TAPS = 16
+BITS = 4
+
+# tap switch and bit inverter sizes
+SWITCH = "w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+INVERTER_N = "w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
+INVERTER_P = "w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
+
 
 def npn_array():
     side = SITES * DEVICES_PER_SIDE
@@ -24,12 +35,14 @@ def npn_array():
     yield "* on the Q1 side, and that mismatch sets the PTAT tilt of Vref after trim."
     yield "* Each device is its own instance, because copies made with m share one draw."
     yield "* Every device is diode connected: collector and base on the node, emitter on vss."
+    yield "* Self-heating is off (selft=0): at 22 nA it is a few microkelvin, and the thermal node"
+    yield "* stalls the operating point at zero current."
     yield ".subckt kokarev_npn_array qa qb vss"
     for row in range(side):
         for column in range(side):
             site = (row // DEVICES_PER_SIDE, column // DEVICES_PER_SIDE)
             node = "qa" if site == (CENTRE, CENTRE) else "qb"
-            yield f"xq_r{row:02d}c{column:02d} {node} {node} vss vss npn13G2"
+            yield f"xq_r{row:02d}c{column:02d} {node} {node} vss vss npn13G2 selft=0"
     yield ".ends kokarev_npn_array"
 
 
@@ -53,9 +66,51 @@ def resistors():
     yield ".ends kokarev_resistors"
 
 
+def trim():
+    yield "* Kokarev trim ladder"
+    yield "* Written by scripts/write_regular_cells.py; edit the script, not this file."
+    yield "* Rout is one rppd string from vtop to vss, tapped 16 times near its top."
+    yield f"* The base below tap 0 is {BASE_UNITS} unit bars ({UNIT}), 0.94 of the nominal Rout, so it tracks Rb and Rs."
+    yield f"* Each of the 15 steps above tap 0 is one short bar ({STEP}, about 10.9 kOhm, 0.8 % of the nominal Rout)."
+    yield "* Tap 15 is vtop, so the output branch sees the whole string whatever the code."
+    yield "* A binary tree of NMOS switches joins the selected tap to vref. trim0 picks between"
+    yield "* neighbouring taps and trim3 between the halves. No DC current flows in the tree, so its"
+    yield "* on resistance only adds to the output resistance, and every off switch has its gate"
+    yield "* 0.5 V or more below its source and drain, which keeps its leakage negligible when hot."
+    yield ".subckt kokarev_trim vdd vss vtop vref trim3 trim2 trim1 trim0"
+    yield ""
+    yield "* base of the string"
+    nodes = ["vss"] + [f"base_{index}" for index in range(1, BASE_UNITS)] + ["tap_00"]
+    for index in range(BASE_UNITS):
+        yield f"xbase_{index:03d} {nodes[index + 1]} {nodes[index]} vss rppd {UNIT}"
+    yield ""
+    yield "* steps, one LSB each"
+    taps = [f"tap_{index:02d}" for index in range(TAPS - 1)] + ["vtop"]
+    for index in range(TAPS - 1):
+        yield f"xstep_{index:02d} {taps[index + 1]} {taps[index]} vss rppd {STEP}"
+    yield ""
+    yield "* bit inverters, long L to keep their leakage low"
+    for bit in range(BITS):
+        yield f"xinvp{bit} trim{bit}b trim{bit} vdd vdd sg13_lv_pmos {INVERTER_P}"
+        yield f"xinvn{bit} trim{bit}b trim{bit} vss vss sg13_lv_nmos {INVERTER_N}"
+    yield ""
+    yield "* tap-select tree, w=1u l=0.5u keeps each switch under 10 kOhm at the slow corner"
+    level_nodes = taps
+    for bit in range(BITS):
+        last = bit == BITS - 1
+        outputs = ["vref"] if last else [f"sel{bit}_{index}" for index in range(len(level_nodes) // 2)]
+        for index, output in enumerate(outputs):
+            low, high = level_nodes[2 * index], level_nodes[2 * index + 1]
+            yield f"xs{bit}_{index}l {output} trim{bit}b {low} vss sg13_lv_nmos {SWITCH}"
+            yield f"xs{bit}_{index}h {output} trim{bit} {high} vss sg13_lv_nmos {SWITCH}"
+        level_nodes = outputs
+    yield ".ends kokarev_trim"
+
+
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "cells")
-    for name, writer in (("kokarev_npn_array", npn_array), ("kokarev_resistors", resistors)):
+    for name, writer in (("kokarev_npn_array", npn_array), ("kokarev_resistors", resistors),
+                         ("kokarev_trim", trim)):
         target = folder / f"{name}.spice"
         target.write_text("\n".join(writer()) + "\n")
         print(f"wrote {target}")
