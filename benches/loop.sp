@@ -1,6 +1,7 @@
 * Kokarev core loop stability
 .include cells/kokarev.spice
 .include benches/harness.spice
+.include benches/nodeset_open.spice
 
 vsupply supply 0 dc {vdd}
 venable enable_drive 0 dc {vdd}

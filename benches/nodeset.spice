@@ -5,7 +5,7 @@
 * bench still checks the state that it finds before it prints a figure.
 .nodeset v(xdut.gp)=0.63 v(xdut.xopen.va)=0.565 v(xdut.xopen.vb)=0.565 v(xdut.xopen.vq2)=0.481
 .nodeset v(xdut.xopen.vtop)=0.64 v(vref)=0.6
-.nodeset v(xdut.xopen.vbn)=0.27 v(xdut.xopen.vcn)=0.39 v(xdut.xopen.vcp)=0.52 v(xdut.xopen.vbp)=0.62
+.nodeset v(xdut.xopen.vbn)=0.27 v(xdut.xopen.vcn)=0.55 v(xdut.xopen.vcp)=0.52 v(xdut.xopen.vbp)=0.62
 .nodeset v(xdut.xopen.ib3)=0.27 v(xdut.xopen.ib4)=0.27
 .nodeset v(xdut.xopen.xcore.xamp.tail)=0.42 v(xdut.xopen.xcore.xamp.foldl)=0.93
-.nodeset v(xdut.xopen.xcore.xamp.foldr)=0.93 v(xdut.xopen.xcore.xamp.outl)=0.235
+.nodeset v(xdut.xopen.xcore.xamp.foldr)=0.93 v(xdut.xopen.xcore.xamp.outl)=0.5

@@ -6,7 +6,7 @@
 * KLU breaks .noise
 .option sparse
 
-vsupply supply 0 dc {vdd}
+vsupply supply 0 dc {vdd} ac 1
 venable enable_drive 0 dc {vdd}
 xdut vdd vss en trim3 trim2 trim1 trim0 vref kokarev
 
@@ -18,9 +18,16 @@ print rb_drop vref_error
 if (rb_drop > 0.05) & (abs(vref_error) < 0.05)
   noise v(vref) vsupply dec 10 10 100k
   setplot noise1
-  meas noise density_1khz find onoise_spectrum at=1e3
-  let vn_1khz_uv = density_1khz*1e6
-  print vn_1khz_uv
+  * take the point at exactly 1 kHz, twenty points up from 10 Hz
+  let point_hz = frequency[20]
+  if abs(point_hz/1e3 - 1) < 1e-6
+    let vn_1khz_uv = onoise_spectrum[20]*1e6
+    let vn_10khz_uv = onoise_spectrum[30]*1e6
+    let vn_100hz_uv = onoise_spectrum[10]*1e6
+    print vn_100hz_uv vn_1khz_uv vn_10khz_uv
+  else
+    echo the noise sweep has no point at 1 kHz, so noise is not printed
+  end
 else
   echo the core is not in its operating state, so noise is not printed
 end

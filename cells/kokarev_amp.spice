@@ -20,10 +20,13 @@ xmcpl outl vcp foldl vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xmcpr out vcp foldr vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; equal to xmcpl
 
 * NMOS cascodes
-xmcnl outl vcn mirl vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, 110 nA
-xmcnr out vcn mirr vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; equal to xmcnl
+xmcnl outl vcn mirl vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, 110 nA, low Vgs leaves room for the mirror
+xmcnr out vcn mirr vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; equal to xmcnl
 
 * NMOS mirror, diode through the left cascode
-xmml mirl outl vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long L for matching, Vdsat near 0.1 V
-xmmr mirr outl vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; equal to xmml
+* The mirror runs in strong inversion, so the diode side (outl) sits near 0.5 V, close to
+* the output, and its Vgs barely moves with temperature. The systematic offset, which is the
+* gap between out and outl over the gain, then stays under 0.1 mV from -20 to 105 C.
+xmml mirl outl vss vss sg13_lv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; Vov near 0.2 V, also keeps its gm far below the pair's
+xmmr mirr outl vss vss sg13_lv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; equal to xmml
 .ends kokarev_amp

@@ -6,13 +6,9 @@
 xmbn vbn vbn vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit for the two tail copies
 
 * NMOS cascode bias, fed by the second core copy
-* Five units in series make a W/L of 1/50, so vcn sits about 0.2 V above the cascodes' Vgs
-* and leaves that much for the mirror below them.
-xmcn1 vcn vcn cn1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long diode, one of five
-xmcn2 cn1 vcn cn2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two of five
-xmcn3 cn2 vcn cn3 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; three of five
-xmcn4 cn3 vcn cn4 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; four of five
-xmcn5 cn4 vcn vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; five of five
+* A weaker replica of the amplifier's mirror device puts vcn one mirror Vdsat plus margin
+* above the cascodes' Vgs.
+xmcn vcn vcn vss vss sg13_lv_nmos w=0.5u l=60u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.5 times the mirror's length
 
 * turn ib3 and ib4 around
 xmd3 ib3 ib3 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode, 110 nA

@@ -1,7 +1,7 @@
 * Kokarev trim ladder
 * Written by scripts/write_regular_cells.py; edit the script, not this file.
 * Rout is one rppd string from vtop to vss, tapped 16 times near its top.
-* The base below tap 0 is 65 unit bars (w=1u l=76u b=0), 0.94 of the nominal Rout, so it tracks Rb and Rs.
+* The base below tap 0 is one rppd device (w=1u l=4940u b=0), 0.94 of the nominal Rout.
 * Each of the 15 steps above tap 0 is one short bar (w=1u l=42.1u b=0, about 10.9 kOhm, 0.8 % of the nominal Rout).
 * Tap 15 is vtop, so the output branch sees the whole string whatever the code.
 * A binary tree of NMOS switches joins the selected tap to vref. trim0 picks between
@@ -11,71 +11,7 @@
 .subckt kokarev_trim vdd vss vtop vref trim3 trim2 trim1 trim0
 
 * base of the string
-xbase_000 base_1 vss vss rppd w=1u l=76u b=0
-xbase_001 base_2 base_1 vss rppd w=1u l=76u b=0
-xbase_002 base_3 base_2 vss rppd w=1u l=76u b=0
-xbase_003 base_4 base_3 vss rppd w=1u l=76u b=0
-xbase_004 base_5 base_4 vss rppd w=1u l=76u b=0
-xbase_005 base_6 base_5 vss rppd w=1u l=76u b=0
-xbase_006 base_7 base_6 vss rppd w=1u l=76u b=0
-xbase_007 base_8 base_7 vss rppd w=1u l=76u b=0
-xbase_008 base_9 base_8 vss rppd w=1u l=76u b=0
-xbase_009 base_10 base_9 vss rppd w=1u l=76u b=0
-xbase_010 base_11 base_10 vss rppd w=1u l=76u b=0
-xbase_011 base_12 base_11 vss rppd w=1u l=76u b=0
-xbase_012 base_13 base_12 vss rppd w=1u l=76u b=0
-xbase_013 base_14 base_13 vss rppd w=1u l=76u b=0
-xbase_014 base_15 base_14 vss rppd w=1u l=76u b=0
-xbase_015 base_16 base_15 vss rppd w=1u l=76u b=0
-xbase_016 base_17 base_16 vss rppd w=1u l=76u b=0
-xbase_017 base_18 base_17 vss rppd w=1u l=76u b=0
-xbase_018 base_19 base_18 vss rppd w=1u l=76u b=0
-xbase_019 base_20 base_19 vss rppd w=1u l=76u b=0
-xbase_020 base_21 base_20 vss rppd w=1u l=76u b=0
-xbase_021 base_22 base_21 vss rppd w=1u l=76u b=0
-xbase_022 base_23 base_22 vss rppd w=1u l=76u b=0
-xbase_023 base_24 base_23 vss rppd w=1u l=76u b=0
-xbase_024 base_25 base_24 vss rppd w=1u l=76u b=0
-xbase_025 base_26 base_25 vss rppd w=1u l=76u b=0
-xbase_026 base_27 base_26 vss rppd w=1u l=76u b=0
-xbase_027 base_28 base_27 vss rppd w=1u l=76u b=0
-xbase_028 base_29 base_28 vss rppd w=1u l=76u b=0
-xbase_029 base_30 base_29 vss rppd w=1u l=76u b=0
-xbase_030 base_31 base_30 vss rppd w=1u l=76u b=0
-xbase_031 base_32 base_31 vss rppd w=1u l=76u b=0
-xbase_032 base_33 base_32 vss rppd w=1u l=76u b=0
-xbase_033 base_34 base_33 vss rppd w=1u l=76u b=0
-xbase_034 base_35 base_34 vss rppd w=1u l=76u b=0
-xbase_035 base_36 base_35 vss rppd w=1u l=76u b=0
-xbase_036 base_37 base_36 vss rppd w=1u l=76u b=0
-xbase_037 base_38 base_37 vss rppd w=1u l=76u b=0
-xbase_038 base_39 base_38 vss rppd w=1u l=76u b=0
-xbase_039 base_40 base_39 vss rppd w=1u l=76u b=0
-xbase_040 base_41 base_40 vss rppd w=1u l=76u b=0
-xbase_041 base_42 base_41 vss rppd w=1u l=76u b=0
-xbase_042 base_43 base_42 vss rppd w=1u l=76u b=0
-xbase_043 base_44 base_43 vss rppd w=1u l=76u b=0
-xbase_044 base_45 base_44 vss rppd w=1u l=76u b=0
-xbase_045 base_46 base_45 vss rppd w=1u l=76u b=0
-xbase_046 base_47 base_46 vss rppd w=1u l=76u b=0
-xbase_047 base_48 base_47 vss rppd w=1u l=76u b=0
-xbase_048 base_49 base_48 vss rppd w=1u l=76u b=0
-xbase_049 base_50 base_49 vss rppd w=1u l=76u b=0
-xbase_050 base_51 base_50 vss rppd w=1u l=76u b=0
-xbase_051 base_52 base_51 vss rppd w=1u l=76u b=0
-xbase_052 base_53 base_52 vss rppd w=1u l=76u b=0
-xbase_053 base_54 base_53 vss rppd w=1u l=76u b=0
-xbase_054 base_55 base_54 vss rppd w=1u l=76u b=0
-xbase_055 base_56 base_55 vss rppd w=1u l=76u b=0
-xbase_056 base_57 base_56 vss rppd w=1u l=76u b=0
-xbase_057 base_58 base_57 vss rppd w=1u l=76u b=0
-xbase_058 base_59 base_58 vss rppd w=1u l=76u b=0
-xbase_059 base_60 base_59 vss rppd w=1u l=76u b=0
-xbase_060 base_61 base_60 vss rppd w=1u l=76u b=0
-xbase_061 base_62 base_61 vss rppd w=1u l=76u b=0
-xbase_062 base_63 base_62 vss rppd w=1u l=76u b=0
-xbase_063 base_64 base_63 vss rppd w=1u l=76u b=0
-xbase_064 tap_00 base_64 vss rppd w=1u l=76u b=0
+xbase tap_00 vss vss rppd w=1u l=4940u b=0
 
 * steps, one LSB each
 xstep_00 tap_01 tap_00 vss rppd w=1u l=42.1u b=0

@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 from kokarev.measure import (
     MeasurementError, box_drift_ppm, check_alive, pick_trim, read_table, trim_ladder)
 
@@ -65,11 +67,9 @@ def trim_sweep():
         "  alterparam code = $&code_index",
         "  reset",
         "  op",
-        "  let point = vector(3)",
-        "  let point[0] = code_index",
-        "  let point[1] = v(vref)",
-        "  let point[2] = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
-        "  echo trim_point $&point[0] $&point[1] $&point[2]",
+        "  let point_vref = v(vref)",
+        "  let point_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
+        "  echo trim_point $&code_index $&point_vref $&point_drop",
         "  let code_index = code_index + 1",
         "end",
         ".endc",
@@ -104,15 +104,22 @@ def drift_main():
     report(f"drift: code {code} gives {vref_mv:.2f} mV at the corner's temperature")
 
     # sweep temperature with that code
+    # Sweep out from 25 C each way, so that every point starts from a working neighbour.
     control = [
         ".control",
         "set wr_singlescale",
-        "dc temp -20 105 5",
-        "wrdata drift.txt v(vref) v(xdut.xopen.vb) v(xdut.xopen.vq2)",
+        "dc temp 25 105 5",
+        "wrdata drift_hot.txt v(vref) v(xdut.xopen.vb) v(xdut.xopen.vq2)",
+        "reset",
+        "dc temp 25 -20 -5",
+        "wrdata drift_cold.txt v(vref) v(xdut.xopen.vb) v(xdut.xopen.vq2)",
         ".endc",
     ]
     folder = run_ngspice(circuit(code) + "\n" + "\n".join(control), "drift_sweep")
-    table = read_table(folder / "drift.txt", ["temp", "vref", "vb", "vq2"])
+    names = ["temp", "vref", "vb", "vq2"]
+    hot = read_table(folder / "drift_hot.txt", names)
+    cold = read_table(folder / "drift_cold.txt", names)
+    table = {name: np.concatenate([cold[name][:0:-1], hot[name]]) for name in names}
     for temp, vref, vb, vq2 in zip(table["temp"], table["vref"], table["vb"], table["vq2"]):
         try:
             check_alive(vb - vq2, vref, code)

@@ -8,13 +8,8 @@ SITES = 5
 DEVICES_PER_SIDE = 3
 CENTRE = SITES // 2
 
-# rppd unit bar, about 19.8 kOhm at typical sheet resistance
-UNIT = "w=1u l=76u b=0"
-RB_UNITS = 21
-RS_UNITS = 119
-
-# trim string: base of whole bars below tap 0, 15 step bars above it
-BASE_UNITS = 65
+# trim string: one long base below tap 0, 15 short steps above it
+BASE = "w=1u l=4940u b=0"
 STEP = "w=1u l=42.1u b=0"
 TAPS = 16
 BITS = 4
@@ -46,31 +41,11 @@ def npn_array():
     yield ".ends kokarev_npn_array"
 
 
-def string(name, top, bottom, units):
-    nodes = [top] + [f"{name}_{index}" for index in range(1, units)] + [bottom]
-    for index in range(units):
-        yield f"x{name}_{index:03d} {nodes[index]} {nodes[index + 1]} vss rppd {UNIT}"
-
-
-def resistors():
-    yield "* Kokarev core resistors"
-    yield "* Written by scripts/write_regular_cells.py; edit the script, not this file."
-    yield f"* Every resistor is a string of one rppd bar ({UNIT}, about 19.8 kOhm), so the"
-    yield f"* ratio Rs/Rb = {RS_UNITS}/{RB_UNITS} that nulls the Vref slope holds over the sheet corners."
-    yield f"* Rb = {RB_UNITS} bars (416 kOhm) sets 200 nA in Q1 and Q2 at 27 C."
-    yield f"* Rsa and Rsb = {RS_UNITS} bars each (2.36 MOhm) carry the CTAT part, 240 nA at 27 C."
-    yield ".subckt kokarev_resistors va vb vq2 vss"
-    yield from string("rb", "vb", "vq2", RB_UNITS)
-    yield from string("rsa", "va", "vss", RS_UNITS)
-    yield from string("rsb", "vb", "vss", RS_UNITS)
-    yield ".ends kokarev_resistors"
-
-
 def trim():
     yield "* Kokarev trim ladder"
     yield "* Written by scripts/write_regular_cells.py; edit the script, not this file."
     yield "* Rout is one rppd string from vtop to vss, tapped 16 times near its top."
-    yield f"* The base below tap 0 is {BASE_UNITS} unit bars ({UNIT}), 0.94 of the nominal Rout, so it tracks Rb and Rs."
+    yield f"* The base below tap 0 is one rppd device ({BASE}), 0.94 of the nominal Rout."
     yield f"* Each of the 15 steps above tap 0 is one short bar ({STEP}, about 10.9 kOhm, 0.8 % of the nominal Rout)."
     yield "* Tap 15 is vtop, so the output branch sees the whole string whatever the code."
     yield "* A binary tree of NMOS switches joins the selected tap to vref. trim0 picks between"
@@ -80,9 +55,7 @@ def trim():
     yield ".subckt kokarev_trim vdd vss vtop vref trim3 trim2 trim1 trim0"
     yield ""
     yield "* base of the string"
-    nodes = ["vss"] + [f"base_{index}" for index in range(1, BASE_UNITS)] + ["tap_00"]
-    for index in range(BASE_UNITS):
-        yield f"xbase_{index:03d} {nodes[index + 1]} {nodes[index]} vss rppd {UNIT}"
+    yield f"xbase tap_00 vss vss rppd {BASE}"
     yield ""
     yield "* steps, one LSB each"
     taps = [f"tap_{index:02d}" for index in range(TAPS - 1)] + ["vtop"]
@@ -109,8 +82,7 @@ def trim():
 
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "cells")
-    for name, writer in (("kokarev_npn_array", npn_array), ("kokarev_resistors", resistors),
-                         ("kokarev_trim", trim)):
+    for name, writer in (("kokarev_npn_array", npn_array), ("kokarev_trim", trim)):
         target = folder / f"{name}.spice"
         target.write_text("\n".join(writer()) + "\n")
         print(f"wrote {target}")

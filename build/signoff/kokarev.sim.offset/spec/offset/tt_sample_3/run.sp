@@ -6,7 +6,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
-.option seed=3 reltol=1e-4
+.option seed=3 reltol=1e-4 gmin=1e-15
 .temp 27
 .param vdd=1.2
 .include cells.spice
@@ -46,10 +46,10 @@ cload vref vss {cload}
 vexpected expected 0 {0.6*(0.94+0.008*code)}
 .nodeset v(xdut.gp)=0.63 v(xdut.xopen.va)=0.565 v(xdut.xopen.vb)=0.565 v(xdut.xopen.vq2)=0.481
 .nodeset v(xdut.xopen.vtop)=0.64 v(vref)=0.6
-.nodeset v(xdut.xopen.vbn)=0.27 v(xdut.xopen.vcn)=0.39 v(xdut.xopen.vcp)=0.52 v(xdut.xopen.vbp)=0.62
+.nodeset v(xdut.xopen.vbn)=0.27 v(xdut.xopen.vcn)=0.55 v(xdut.xopen.vcp)=0.52 v(xdut.xopen.vbp)=0.62
 .nodeset v(xdut.xopen.ib3)=0.27 v(xdut.xopen.ib4)=0.27
 .nodeset v(xdut.xopen.xcore.xamp.tail)=0.42 v(xdut.xopen.xcore.xamp.foldl)=0.93
-.nodeset v(xdut.xopen.xcore.xamp.foldr)=0.93 v(xdut.xopen.xcore.xamp.outl)=0.235
+.nodeset v(xdut.xopen.xcore.xamp.foldr)=0.93 v(xdut.xopen.xcore.xamp.outl)=0.5
 vsupply supply 0 dc {vdd}
 venable enable_drive 0 dc {vdd}
 xdut vdd vss en trim3 trim2 trim1 trim0 vref kokarev
