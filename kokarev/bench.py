@@ -98,8 +98,34 @@ def trim_main():
         print(f"trim_{name} = {value:.4f}")
 
 
+def tap_voltages():
+    # Read all 16 taps in one operating point. No DC current flows in the select tree, so
+    # each tap is the Vref of its code; the trim bench checks the tree itself code by code.
+    taps = [f"v(xdut.xopen.xtrim.tap_{index:02d})" for index in range(TRIM_CODES - 1)]
+    taps.append("v(xdut.xopen.vtop)")
+    control = [".control", "op"]
+    control += [f"let tap_{index} = {tap}" for index, tap in enumerate(taps)]
+    control += ["let point_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
+                "echo tap_drop $&point_drop"]
+    control += [f"echo tap_point {index} $&tap_{index}" for index in range(TRIM_CODES)]
+    control += [".endc"]
+    folder = run_ngspice(circuit(0) + "\n" + "\n".join(control), "tap_point")
+    text = (folder / "tap_point.log").read_text()
+    drops = [line.split()[1] for line in text.splitlines() if line.startswith("tap_drop ")]
+    points = [line.split()[1:] for line in text.splitlines() if line.startswith("tap_point ")]
+    if len(drops) != 1 or len(points) != TRIM_CODES:
+        raise MeasurementError(f"tap read gave {len(points)} taps, expected {TRIM_CODES}")
+    vrefs_mv = []
+    for index, (code, vref) in enumerate(points):
+        if int(code) != index:
+            raise MeasurementError(f"tap {index} is labelled {code}")
+        vrefs_mv.append(float(vref) * 1000)
+    check_alive(float(drops[0]), vrefs_mv[0] / 1000, 0)
+    return vrefs_mv
+
+
 def drift_main():
-    vrefs_mv = trim_sweep()
+    vrefs_mv = tap_voltages()
     code, vref_mv = pick_trim(vrefs_mv)
     report(f"drift: code {code} gives {vref_mv:.2f} mV at the corner's temperature")
 
