@@ -12,6 +12,8 @@ vprobe amp_out gp dc 0 ac 1
 iprobe 0 amp_out dc 0 ac 0
 
 .control
+* Solve twice: when the first solve falls back to a transient, the second ends it exactly.
+op
 op
 let rb_drop = v(xdut.vb) - v(xdut.vq2)
 let vref_error = v(vref)/v(expected) - 1

@@ -8,6 +8,8 @@ venable enable_drive 0 dc {vdd}
 xdut vdd vss en trim3 trim2 trim1 trim0 vref kokarev
 
 .control
+* Solve twice: when the first solve falls back to a transient, the second ends it exactly.
+op
 op
 let rb_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)
 let vref_error = v(vref)/v(expected) - 1

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from kokarev.measure import (
-    MeasurementError, box_drift_ppm, check_alive, pick_trim, read_table, trim_ladder)
+    CircuitStateError, MeasurementError, box_drift_ppm, check_alive, pick_trim, read_table, trim_ladder)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TRIM_CODES = 16
@@ -58,7 +58,7 @@ def run_ngspice(deck, name):
 
 
 def trim_sweep():
-    # Each code gets a fresh operating point, and each is checked before it counts.
+    # Each code gets a fresh operating point, solved twice, and each is checked before it counts.
     control = [
         ".control",
         "set wr_singlescale",
@@ -66,6 +66,7 @@ def trim_sweep():
         f"while code_index < {TRIM_CODES}",
         "  alterparam code = $&code_index",
         "  reset",
+        "  op",
         "  op",
         "  let point_vref = v(vref)",
         "  let point_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
@@ -103,7 +104,8 @@ def tap_voltages():
     # each tap is the Vref of its code; the trim bench checks the tree itself code by code.
     taps = [f"v(xdut.xopen.xtrim.tap_{index:02d})" for index in range(TRIM_CODES - 1)]
     taps.append("v(xdut.xopen.vtop)")
-    control = [".control", "op"]
+    # A second solve ends exactly where a first one fell back to a transient.
+    control = [".control", "op", "op"]
     control += [f"let tap_{index} = {tap}" for index, tap in enumerate(taps)]
     control += ["let point_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
                 "echo tap_drop $&point_drop"]
@@ -164,6 +166,10 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         {"trim": trim_main, "drift": drift_main}[options.bench]()
+    except CircuitStateError as error:
+        # A core out of its working state is a result: no figure, and no failed simulation.
+        report(f"{options.bench}: {error}, so no figure is printed")
+        return 0
     except (MeasurementError, subprocess.TimeoutExpired) as error:
         report(f"{options.bench}: {error}")
         return 1

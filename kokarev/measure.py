@@ -15,6 +15,11 @@ class MeasurementError(Exception):
     pass
 
 
+class CircuitStateError(MeasurementError):
+    # The record is sound but the circuit is not in its working state, or never settles.
+    pass
+
+
 def _vector(values, what):
     try:
         array = np.asarray(values, dtype=float)
@@ -133,11 +138,11 @@ def check_alive(rb_drop_v, vref_v, code):
     expected_v = expected_vref_mv(code) / 1000.0
 
     if not rb_drop_v > ALIVE_DROP_V:
-        raise MeasurementError(
+        raise CircuitStateError(
             f"core not running: Rb drop {rb_drop_v * 1e3:.2f} mV, "
             f"needs more than {ALIVE_DROP_V * 1e3:.0f} mV")
     if abs(vref_v - expected_v) > ALIVE_TOLERANCE * expected_v:
-        raise MeasurementError(
+        raise CircuitStateError(
             f"vref {vref_v * 1e3:.2f} mV is not within {ALIVE_TOLERANCE * 100:.0f} % "
             f"of {expected_v * 1e3:.2f} mV for code {code}")
 
@@ -227,7 +232,7 @@ def settle_time(times, values, start, final, band=0.01):
     # find the last sample outside the band
     outside = np.abs(v - final) > tolerance
     if outside[-1]:
-        raise MeasurementError(
+        raise CircuitStateError(
             f"never settled: last value {v[-1]} is {abs(v[-1] - final) / abs(final) * 100:.3g} % "
             f"from {final}, band {band * 100:.3g} %")
     if not outside.any():

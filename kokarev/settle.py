@@ -2,7 +2,8 @@
 import argparse
 import sys
 
-from kokarev.measure import MeasurementError, check_alive, read_table, settle_time, tail_mean
+from kokarev.measure import (
+    CircuitStateError, MeasurementError, check_alive, read_table, settle_time, tail_mean)
 
 COLUMNS = ["time", "vref", "vb", "vq2"]
 
@@ -30,6 +31,10 @@ def main(arguments=None):
         print(f"settle: alive, Rb drop {rb_drop * 1e3:.1f} mV", file=sys.stderr)
 
         settle = settle_time(time, table["vref"], options.start, final)
+    except CircuitStateError as error:
+        # A dead or unsettled circuit is a result, not a failed measurement: no figure.
+        print(f"settle: {error}, so settle_us is not printed", file=sys.stderr)
+        return 0
     except MeasurementError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

@@ -462,13 +462,20 @@ def write_record(path, vref, rb_drop):
     (0.600, 0.001, 7, "Rb drop 1.00 mV"),
     (0.134, 0.100, 7, "vref 134.00 mV"),
     (0.600, 0.100, 0, "of 564.00 mV"),
-    (0.600, 0.100, 16, "trim code 16"),
 ])
-def test_settle_command_refuses_dead_core(tmp_path, vref, rb_drop, code, message):
+def test_settle_command_prints_nothing_for_dead_core(tmp_path, vref, rb_drop, code, message):
+    # a dead core is a circuit result: no figure, and the command itself succeeds
     result = run_settle(write_record(tmp_path / "record.txt", vref, rb_drop), 10e-6, code)
-    assert result.returncode == 1
+    assert result.returncode == 0
     assert result.stdout == ""
     assert message in result.stderr
+
+
+def test_settle_command_refuses_bad_code(tmp_path):
+    result = run_settle(write_record(tmp_path / "record.txt", 0.600, 0.100), 10e-6, 16)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "trim code 16" in result.stderr
 
 
 def test_settle_command_accepts_live_record(tmp_path):
@@ -495,6 +502,6 @@ def test_settle_command_bad_files(tmp_path):
     data[-1, 1] = 0.58
     np.savetxt(unsettled, data, fmt="%.8e")
     result = run_settle(unsettled, 10e-6, 7)
-    assert result.returncode == 1
+    assert result.returncode == 0
     assert result.stdout == ""
     assert "never settled" in result.stderr

@@ -1,0 +1,174 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the
+plan, and the changes to it in the architecture changes document were reviewed the same way
+by a reviewer who had only the specification, the plan and that document. Further cases
+came from a second reading of the plan. This table keeps each finding, what was done, and
+the test or run that covers it. Severity is as the finding gave it.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Core ratios of 3.2 and 0.534 null a Vbe slope of 1.65 mV/K, but the kit's npn13G2
+       falls by 1.48 mV/K with PTAT current, so Vref rises by about 240 ppm/C.
+     - Serious
+     - Ratios set from the array's own Vbe1 and dVbe sweep (array bench), then from the
+       drift bench on transistors. With nine devices a site the sweep gives Vbe1 642 and
+       431 mV and dVbe 70.4 and 107.7 mV at -20 and 105 C (tt).
+     - array bench; drift row at every corner
+   * - R2
+     - Cc from gp to vb closes a positive loop around the amplifier's + input.
+     - Serious
+     - Cc is a Miller capacitor from gp to va in kokarev_core.
+     - phase_margin row; planted fault cc_on_vb must fail it
+   * - R3
+     - No net between cells carried every loop, so the loop could not be broken.
+     - Serious
+     - kokarev_open keeps amp_out and gp apart, and the loop bench puts a Tian probe there.
+     - loop bench. The cross-check by a current step into gp was not run yet.
+   * - R4
+     - A core stuck in a false state settles and draws current like a live one.
+     - Serious
+     - Every operating-point and transient bench checks the Rb drop (above 50 mV) and
+       Vref (within 5 % of the code's value) before it prints, and a dead core prints no
+       figure.
+     - planted fault pulldown_open must fail the settling row; tests of the state check
+   * - R5
+     - The drift row was judged on the schematic only, against a row that names the
+       extracted core.
+     - Serious
+     - The core is not drawn yet. The extracted condition stands in signoff/pending.
+     - signoff report, which names each row's netlist
+   * - R6
+     - The mirror budgets contradicted each other, and weak-inversion mirrors would push
+       gp above the amplifier's swing.
+     - Serious
+     - Mirrors w=4u l=20u in moderate inversion, PSRR budgeted as loop gain less gm_p Rout.
+     - psrr row at every corner, which also prints gp
+   * - R7
+     - The offset gain is about 3.8, not 3.73.
+     - Minor
+     - The model is to take the gain from a bench. The model is not built yet.
+     - pending: model
+   * - R8
+     - Leakage onto gp acts as offset when hot.
+     - Minor
+     - Stacked long devices for the hold pull-up and the start-up pull-down. The pull-down
+       leaks 0.39 nA at tt and 105 C, above the 0.3 nA budget at fast_hot.
+     - drift row at fast_hot
+   * - R9
+     - Corner shift and mismatch together can exceed the ±6 % trim range.
+     - Minor
+     - No binding row combines them. The mismatch run of the drift bench reports each
+       sample's code.
+     - drift_mismatch row (stretch)
+   * - R10
+     - The noise budget left out resistors, diodes and mirrors.
+     - Minor
+     - The budget carries them. The transistor figure is 1.6 uV/rtHz at 1 kHz (tt), so the
+       stretch row is not met.
+     - noise_1khz row (stretch)
+   * - R11
+     - A very good model agreement would be read as a unit slip.
+     - Minor
+     - The model bench is to list agreement_mv in as_printed. The model is not built yet.
+     - pending: model
+   * - R12
+     - Q2 runs below the npn13G2 card's stated valid range of Vbe.
+     - Minor
+     - Stated in the datasheet once it is written. Q2 stays within the card's Gummel data.
+     - array bench, which prints Vbe1 and dVbe
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - With one npn13G2 a site, Q1's 10 % area error tilts Vref by about 51 ppm/C per
+       sigma after trim, so about a quarter of parts miss 60 ppm/C.
+     - Serious
+     - Each of the 25 sites holds a 3x3 group, so Q1 is nine devices and the tilt falls to
+       about 17 ppm/C per sigma.
+     - drift_mismatch row (stretch), drift row
+   * - C2
+     - A trim bench that prints only the best Vref passes swapped trim bits, because the
+       codes that the corners need have equal bits 0 and 2.
+     - Minor
+     - The trim bench drives every code through the pins and prints the code 0 and code 15
+       shifts and the smallest and largest signed step.
+     - project rows trim_code0, trim_code15, trim_step_min and trim_step_max at every corner
+
+Review of the architecture changes
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - Q2's 216 collector-substrate junctions leak about 14 pA each at 105 C against nine on
+       Q1, which adds 0.37 mV to dVbe and 1.2 to 1.4 mV to Vref at the hot end. With the
+       passives-against-transistors crossing the ideal core reaches 47 ppm/C.
+     - Serious
+     - Not fixed yet. The proposed fix is dummies on va that balance the substrate
+       leakage. Listed in signoff/pending until the crossings are run.
+     - drift row at fast_hot; crossings run outside CI (not run yet)
+   * - A2
+     - Gate leakage of the mirrors onto gp is 1.3 nA at ff and 105 C, four times the budget.
+     - Minor
+     - Not fixed yet. The budget line is to carry it, and the quarter-size copies stay.
+     - drift row at fast_hot
+   * - A3
+     - A w=1u copy of a w=4u mirror gives 10 to 17 % more than a quarter.
+     - Minor
+     - Accepted for the first cut. The bias network runs on the measured currents (126 nA a
+       copy at tt).
+     - supply_current row; psrr and loop rows
+   * - A4
+     - Mirror output conductance tilts Vref by about one Rs bar, and whole bars set the null
+       only to ±7 ppm/C.
+     - Minor
+     - Rs is now one rppd device of free length, set from the drift bench on transistors.
+     - drift row
+   * - A5
+     - Rnom of 1.38 MOhm puts the trim centre 2.4 % high.
+     - Minor
+     - Rnom set on transistors. Code 6 gives 597.7 mV at tt, so the centre is 0.6 % low.
+     - trim rows at every corner
+   * - A6
+     - The rppd bars alone give 22 to 30 degrees of lag at 250 kHz.
+     - Minor
+     - The loop bench simulates the kit's rppd with its capacitance.
+     - phase_margin row
+
+Found sound by the plan's reviewers: the loop polarity, the headroom of the mirrors and
+the input pair, the start-up threshold against the Rb drop, the uniqueness of the working
+point with a working start-up, the trim arithmetic, the supply-current sum, the offset
+sigma and the CI time. Found sound by the reviewer of the changes: the mismatch tilt with
+nine devices a site, Vbe1 and dVbe, the Q2 operating range, the mirror headroom, the
+amplifier input common mode, the start-up threshold, the tap-select arithmetic, the trim
+switch leakage, the settling with the tap string, the supply current and the CPU time.
