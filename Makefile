@@ -15,10 +15,17 @@ cells:
 
 # run the whole reference at the typical corner
 demo:
-	@echo "Kokarev at tt, 1.2 V, 27 C, 5 pF"
-	@$(SIM) trim --corner tt | grep -E '^ *(trim_code|vref_trimmed_mv) *='
-	@$(SIM) startup --corner tt --at cload=5p | grep -E '^ *settle_us *='
-	@$(SIM) supply --corner tt | grep -E '^ *idd_ua *='
+	@mkdir -p build/demo
+	@echo "Kokarev at tt, 1.2 V, 27 C, 5 pF load"
+	@set -e; \
+	$(SIM) trim --corner tt --out build/demo/trim > build/demo/trim.txt; \
+	grep -o -m1 'vref_trimmed_mv=[-0-9.e+]*' build/demo/trim.txt; \
+	code=$$(grep -o -m1 'trim_code=[0-9]*' build/demo/trim.txt | cut -d= -f2); \
+	echo "trim_code=$$code"; \
+	$(SIM) startup --corner tt --at temp=27 --at cload=5p --at code=$$code --out build/demo/startup > build/demo/startup.txt; \
+	grep -o -m1 'settle_us=[-0-9.e+]*' build/demo/startup.txt; \
+	$(SIM) supply --corner tt --at code=$$code --out build/demo/supply > build/demo/supply.txt; \
+	grep -o -m1 'idd_ua=[-0-9.e+]*' build/demo/supply.txt
 
 # what CI runs: sign-off of every configuration, then the tests
 check: signoff test

@@ -26,17 +26,16 @@ Quantity                           Value
 =================================  ================================================
 Vbe1 (one device at 22 nA)         0.646, 0.564, 0.423 V at -20, 27, 105 C (tt)
 dVbe                               70.2, 83.9, 107.5 mV at -20, 27, 105 C
-Rb                                 21 rppd bars of w=1u l=76u (416 kOhm)
-Rsa, Rsb                           119 bars each (2.36 MOhm)
-Rout (Rnom of the trim string)     about 1.38 MOhm
+Rb                                 one rppd, w=1u l=1596u (412 kOhm)
+Rsa, Rsb                           one rppd each, w=1u l=9044u (2.33 MOhm)
+Rout (Rnom of the trim string)     about 1.36 MOhm
 Branch current                     about 440 nA (200 nA PTAT, 240 nA through Rs)
 Amplifier input common mode        0.42 V (105 C) to 0.66 V (-20 C)
 Mirror headroom, 1.14 V, -20 C     vdd - va = 0.49 V
 =================================  ================================================
 
-The ratio Rs/Rb = 119/21 nulls the Vref slope at the typical corner with an ideal
-amplifier in a scratch simulation (box drift 10 ppm/C at tt, 16 and 17 ppm/C at the
-slow and fast corners).
+The ratio Rs/Rb = 5.67 nulls the Vref slope at the typical corner. The drift bench on the
+whole transistor circuit gives 12.2 ppm/C at tt (schematic).
 
 Tap-select trim
 ---------------
@@ -62,5 +61,20 @@ kokarev_trim
 Bias copies
 -----------
 
-The four bias copies in the core are quarter-size mirrors (w=1u l=20u against w=4u l=20u),
-so each gives about 110 nA to the bias network, 440 nA in all.
+The four bias copies in the core are quarter-size mirrors (w=1u l=20u against w=4u l=20u).
+Each gives about 126 nA at tt, a little more than a quarter because of the narrow width.
+The first two copies feed the vbn and vcn diodes directly, and the other two are turned
+round by NMOS mirrors into the PMOS source and cascode biases, so kokarev_bias has the
+ports vdd vss ib3 ib4 en enb vbn vcn vcp vbp.
+
+Later netlist choices
+---------------------
+
+These choices came after the review of the changes above and have not had a review of
+their own.
+
+- Rb, Rsa, Rsb and the base of the trim string are each one rppd device instead of a
+  string of unit bars, because hundreds of bars stalled the operating point once the kit's
+  resistor mismatch was drawn.
+- The start-up comparator runs from its own bias, a narrow long PMOS of about 57 nA, so
+  it senses every false state without core current.

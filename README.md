@@ -1,0 +1,79 @@
+# Kokarev
+
+Kokarev is a 0.6 V current-summing bandgap reference for a power-management chip on IHP
+SG13G2. It runs from a 1.14 to 1.32 V rail, draws about 3 µA, drives 0.1 to 5 pF and holds
+60 ppm/C from -20 to 105 C after a 4-bit trim. Three equal PMOS mirror branches carry a PTAT
+current through a 1:24 diode pair and a CTAT current through two Rs resistors, and a third
+copy of their sum into the tapped Rout string sets Vref. An NMOS-input folded-cascode
+amplifier, whose pair runs in weak inversion at long L and whose tail and cascode biases are
+copies of the core current, forces the two diode nodes equal.
+
+Every block is a hand-written SPICE subcircuit with sg13_lv devices, the kit's rppd and
+cap_cmim. Nothing is drawn yet, so every figure below is from the schematic.
+
+## Block diagram
+
+```
+ vdd ──┬───────────┬────────────┬─────────────┬──────────────┐
+      MPa         MPb          MPo         MPbias[1..4]    start-up ◄── en
+       │ va        │ vb         │ vtop        │               │ senses vb - vq2
+  Q1 ──┤ Rsa   Rb ─┤ Rsb     tapped Rout     │               │ pulls gp low
+  (9)  │      vq2  │        string ─► tap    │               │
+       │    Q2(216)│        select ◄─ trim[3:0]              │
+  gp (all mirror gates) ── Cc ── va  │ vref   bias network ──► vbn vcn vcp vbp
+  amp_out ◄── amp(+ vb, − va)        Cload         │
+  amp_out and gp are joined in kokarev; kokarev_open keeps them apart for the loop bench
+```
+
+## Ports of `kokarev`
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.14 to 1.32 V |
+| vss | ground | substrate and ground |
+| en | input | enable, active high, vdd-level CMOS |
+| trim3 trim2 trim1 trim0 | input | static trim code, straight binary, vdd-level CMOS |
+| vref | output | 600 mV after trim, 0.1 to 5 pF, no DC load; output resistance about 1.4 MOhm |
+
+Vref at code N is about (0.94 + 0.008 N) times its untrimmed value, so each step is 0.8 %
+and the range is ±6 %. With en low, gp is held at vdd, the amplifier and bias network are
+off and Vref falls to ground through Rout.
+
+## Cells
+
+| File | Cell | Contents |
+|---|---|---|
+| cells/kokarev_core.spice | kokarev_core | PMOS mirrors, bias copies, Miller Cc from gp to va, amplifier and diode array |
+| cells/kokarev_amp.spice | kokarev_amp | NMOS-input folded cascode with enable-gated tail |
+| cells/kokarev_npn_array.spice | kokarev_npn_array | 5x5 sites of 3x3 npn13G2, Q1 at the centre site (written by scripts/write_regular_cells.py) |
+| cells/kokarev_resistors.spice | kokarev_resistors | Rb, Rsa and Rsb in rppd |
+| cells/kokarev_trim.spice | kokarev_trim | tapped Rout string and NMOS tap-select tree (written by scripts/write_regular_cells.py) |
+| cells/kokarev_bias.spice | kokarev_bias | cascode and source biases from core copies |
+| cells/kokarev_startup.spice | kokarev_startup | enable inverter, Rb-drop comparator with own bias, limited gp pull-down |
+| cells/kokarev.spice | kokarev_open, kokarev | the whole reference, with the loop open and closed |
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off and commands
+
+The project needs `signoff`, the sign-off command installed on the build machine. It runs
+every bench of signoff/kokarev.toml at the typical, slow and fast corners and holds each
+figure to the specification. Its last line is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one
+list of what is not met yet.
+
+| Command | What it does |
+|---|---|
+| `make demo` | runs the whole reference at the typical corner and prints Vref, the trim code, the settling time and the supply current |
+| `make check` | runs what CI runs: `signoff run` on each configuration in signoff/, then the tests |
+
+`make cells` rewrites the two generated netlists from their script. CI (.ci/run) installs
+what it uses, runs `make check` and prints signoff/pending.
+
+## Documents
+
+- doc/architecture_changes.rst: where the design departs from its plan, and why.
+- doc/design_review.rst: the review findings, with their fixes and the tests that cover them.
+- doc/design_notes.rst: the failures met during design, with their causes and fixes.
