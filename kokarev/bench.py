@@ -58,23 +58,26 @@ def run_ngspice(deck, name):
 
 
 def trim_sweep():
-    # Each code gets a fresh operating point, solved twice, and each is checked before it counts.
+    # Step the code on the pin drivers and solve again from the last point, so that each
+    # code starts next to a working state; each point is checked before it counts.
     control = [
         ".control",
-        "set wr_singlescale",
-        "let code_index = 0",
-        f"while code_index < {TRIM_CODES}",
-        "  alterparam code = $&code_index",
-        "  reset",
-        "  op",
-        "  op",
-        "  let point_vref = v(vref)",
-        "  let point_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
-        "  echo trim_point $&code_index $&point_vref $&point_drop",
-        "  let code_index = code_index + 1",
-        "end",
-        ".endc",
+        "op",
+        "op",
     ]
+    vdd = float(setting("VDD"))
+    for code in range(TRIM_CODES):
+        for bit in range(4):
+            level = f"{vdd:g}" if (code >> bit) & 1 else "0"
+            control.append(f"alter vtrim{bit} dc = {level}")
+        control += [
+            "op",
+            "op",
+            "let point_vref = v(vref)",
+            "let point_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
+            f"echo trim_point {code} $&point_vref $&point_drop",
+        ]
+    control.append(".endc")
     folder = run_ngspice(circuit(0) + "\n" + "\n".join(control), "trim_sweep")
     text = (folder / "trim_sweep.log").read_text()
     points = [line.split()[1:] for line in text.splitlines() if line.startswith("trim_point ")]
