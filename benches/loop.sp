@@ -2,14 +2,30 @@
 .include cells/kokarev.spice
 .include benches/harness.spice
 .include benches/nodeset_open.spice
+.include benches/nodeset_open_current.spice
 
 vsupply supply 0 dc {vdd}
 venable enable_drive 0 dc {vdd}
-xdut vdd vss en trim3 trim2 trim1 trim0 vref amp_out gp kokarev_open
 
-* Tian probe at the loop break, voltage from amp_out to gp, current into amp_out
+* Tian probe in two equal copies, so that both injections come from one ac analysis.
+* The first copy takes the voltage injection, the second the current injection.
+xdut vdd vss en trim3 trim2 trim1 trim0 vref amp_out gp kokarev_open
 vprobe amp_out gp dc 0 ac 1
 iprobe 0 amp_out dc 0 ac 0
+
+* second copy, on its own package and pin resistors
+rsupply_current supply vdd_current 2
+rground_current vss_current 0 0.2
+rtrim0_current trim0_drive trim0_current 1k
+rtrim1_current trim1_drive trim1_current 1k
+rtrim2_current trim2_drive trim2_current 1k
+rtrim3_current trim3_drive trim3_current 1k
+renable_current enable_drive en_current 1k
+cload_current vref_current vss_current {cload}
+xcurrent vdd_current vss_current en_current trim3_current trim2_current trim1_current trim0_current
++ vref_current amp_out_current gp_current kokarev_open
+vprobe_current amp_out_current gp_current dc 0 ac 0
+iprobe_current 0 amp_out_current dc 0 ac 1
 
 .control
 * Solve twice: when the first solve falls back to a transient, the second ends it exactly.
@@ -17,15 +33,12 @@ op
 op
 let rb_drop = v(xdut.vb) - v(xdut.vq2)
 let vref_error = v(vref)/v(expected) - 1
-print rb_drop vref_error
-if (rb_drop > 0.05) & (abs(vref_error) < 0.05)
+let rb_drop_current = v(xcurrent.vb) - v(xcurrent.vq2)
+let vref_error_current = v(vref_current)/v(expected) - 1
+print rb_drop vref_error rb_drop_current vref_error_current
+if (rb_drop > 0.05) & (abs(vref_error) < 0.05) & (rb_drop_current > 0.05) & (abs(vref_error_current) < 0.05)
   ac dec 20 1 100Meg
-  let voltage_run = v(amp_out)
-  let current_run = i(vprobe)
-  alter vprobe acmag=0
-  alter iprobe acmag=1
-  ac dec 20 1 100Meg
-  let mixed = 2*(ac1.current_run*v(amp_out) - ac1.voltage_run*i(vprobe)) + ac1.voltage_run + i(vprobe)
+  let mixed = 2*(i(vprobe)*v(amp_out_current) - v(amp_out)*i(vprobe_current)) + v(amp_out) + i(vprobe_current)
   let loop_gain = -1/(1 - 1/mixed)
   let loop_db = db(loop_gain)
   let loop_phase = 180/pi*cph(loop_gain)

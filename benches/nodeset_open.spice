@@ -9,3 +9,7 @@
 .nodeset v(xdut.ib3)=0.27 v(xdut.ib4)=0.27
 .nodeset v(xdut.xcore.xamp.tail)=0.42 v(xdut.xcore.xamp.foldl)=0.93
 .nodeset v(xdut.xcore.xamp.foldr)=0.93 v(xdut.xcore.xamp.outl)=0.5
+
+* The unselected nodes of the trim tree float between off switches and need a guess too.
+.nodeset v(xdut.xtrim.sel0_0)=0.6 v(xdut.xtrim.sel0_1)=0.6 v(xdut.xtrim.sel0_2)=0.6 v(xdut.xtrim.sel0_3)=0.6 v(xdut.xtrim.sel0_4)=0.6 v(xdut.xtrim.sel0_5)=0.6 v(xdut.xtrim.sel0_6)=0.6
+.nodeset v(xdut.xtrim.sel0_7)=0.6 v(xdut.xtrim.sel1_0)=0.6 v(xdut.xtrim.sel1_1)=0.6 v(xdut.xtrim.sel1_2)=0.6 v(xdut.xtrim.sel1_3)=0.6 v(xdut.xtrim.sel2_0)=0.6 v(xdut.xtrim.sel2_1)=0.6

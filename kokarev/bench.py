@@ -13,6 +13,7 @@ from kokarev.measure import (
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TRIM_CODES = 16
+TRIM_NODE = re.compile(r"(^|\.)trim\d")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted", re.I | re.M)
 
 
@@ -27,7 +28,7 @@ def report(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def circuit(code, cload="5p"):
+def circuit(code, nodeset, cload="5p"):
     # Mirror the decks: harness, pins and the integrator's cell, all at the corner's vdd.
     return "\n".join([
         "* Kokarev command bench",
@@ -35,12 +36,48 @@ def circuit(code, cload="5p"):
         f'.include "{setting("NETLIST")}"',
         f'.include "{ROOT}/cells/kokarev.spice"',
         f'.include "{ROOT}/benches/harness.spice"',
-        f'.include "{ROOT}/benches/nodeset.spice"',
+        f'.include "{nodeset}"',
         f".param code={code} cload={cload}",
         "vsupply supply 0 dc {vdd}",
         "venable enable_drive 0 dc {vdd}",
         "xdut vdd vss en trim3 trim2 trim1 trim0 vref kokarev",
     ])
+
+
+def settled_nodeset(code):
+    # Find the working state once from the rough guess, falling back to a transient where
+    # Newton fails, and write its circuit nodes as the guess for the real sweep. From that
+    # guess each later solve converges at once. The unselected nodes of the select tree
+    # float between off switches, so they need a guess too, or Newton fails on them.
+    control = [".control", "op", "op", "set width=1000", "print all > settled_nodes.txt", ".endc"]
+    folder = run_ngspice(circuit(code, ROOT / "benches" / "nodeset.spice") + "\n" + "\n".join(control),
+                         "settle_point")
+    nodes = []
+    for line in read_lines(folder / "settled_nodes.txt"):
+        name, separator, value = line.partition(" = ")
+        name = name.strip()
+        if not separator or "#" in name or "(" in name:
+            continue
+        # Leave the pins and bit inverters free, since they change with the code.
+        if TRIM_NODE.search(name):
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasurementError(f"settled_nodes.txt: {line!r} is not a node value") from None
+        nodes.append(f".nodeset v({name})={number:.9g}")
+    if len(nodes) < 50:
+        raise MeasurementError(f"settled state has only {len(nodes)} nodes")
+    path = folder / "settled_nodeset.spice"
+    path.write_text("* settled state of this run\n" + "\n".join(nodes) + "\n")
+    return path
+
+
+def read_lines(path):
+    try:
+        return path.read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
 
 
 def run_ngspice(deck, name):
@@ -78,7 +115,8 @@ def trim_sweep():
             f"echo trim_point {code} $&point_vref $&point_drop",
         ]
     control.append(".endc")
-    folder = run_ngspice(circuit(0) + "\n" + "\n".join(control), "trim_sweep")
+    nodeset = settled_nodeset(0)
+    folder = run_ngspice(circuit(0, nodeset) + "\n" + "\n".join(control), "trim_sweep")
     text = (folder / "trim_sweep.log").read_text()
     points = [line.split()[1:] for line in text.splitlines() if line.startswith("trim_point ")]
     if len(points) != TRIM_CODES:
@@ -102,7 +140,7 @@ def trim_main():
         print(f"trim_{name} = {value:.4f}")
 
 
-def tap_voltages():
+def tap_voltages(nodeset):
     # Read all 16 taps in one operating point. No DC current flows in the select tree, so
     # each tap is the Vref of its code; the trim bench checks the tree itself code by code.
     taps = [f"v(xdut.xopen.xtrim.tap_{index:02d})" for index in range(TRIM_CODES - 1)]
@@ -114,7 +152,7 @@ def tap_voltages():
                 "echo tap_drop $&point_drop"]
     control += [f"echo tap_point {index} $&tap_{index}" for index in range(TRIM_CODES)]
     control += [".endc"]
-    folder = run_ngspice(circuit(0) + "\n" + "\n".join(control), "tap_point")
+    folder = run_ngspice(circuit(0, nodeset) + "\n" + "\n".join(control), "tap_point")
     text = (folder / "tap_point.log").read_text()
     drops = [line.split()[1] for line in text.splitlines() if line.startswith("tap_drop ")]
     points = [line.split()[1:] for line in text.splitlines() if line.startswith("tap_point ")]
@@ -130,7 +168,8 @@ def tap_voltages():
 
 
 def drift_main():
-    vrefs_mv = tap_voltages()
+    nodeset = settled_nodeset(0)
+    vrefs_mv = tap_voltages(nodeset)
     code, vref_mv = pick_trim(vrefs_mv)
     report(f"drift: code {code} gives {vref_mv:.2f} mV at the corner's temperature")
 
@@ -146,7 +185,7 @@ def drift_main():
         "wrdata drift_cold.txt v(vref) v(xdut.xopen.vb) v(xdut.xopen.vq2)",
         ".endc",
     ]
-    folder = run_ngspice(circuit(code) + "\n" + "\n".join(control), "drift_sweep")
+    folder = run_ngspice(circuit(code, nodeset) + "\n" + "\n".join(control), "drift_sweep")
     names = ["temp", "vref", "vb", "vq2"]
     hot = read_table(folder / "drift_hot.txt", names)
     cold = read_table(folder / "drift_cold.txt", names)
