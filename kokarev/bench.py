@@ -49,9 +49,16 @@ def settled_nodeset(code):
     # Newton fails, and write its circuit nodes as the guess for the real sweep. From that
     # guess each later solve converges at once. The unselected nodes of the select tree
     # float between off switches, so they need a guess too, or Newton fails on them.
-    control = [".control", "op", "op", "set width=1000", "print all > settled_nodes.txt", ".endc"]
-    folder = run_ngspice(circuit(code, ROOT / "benches" / "nodeset.spice") + "\n" + "\n".join(control),
-                         "settle_point")
+    # The configuration's fallback skips gmin stepping, which can stall for many minutes;
+    # where its transient then fails, try again with gmin stepping in front of it.
+    deck = circuit(code, ROOT / "benches" / "nodeset.spice")
+    control = ["op", "op", "set width=1000", "print all > settled_nodes.txt"]
+    try:
+        folder = run_ngspice(deck + "\n" + "\n".join([".control"] + control + [".endc"]), "settle_point")
+    except MeasurementError as error:
+        report(f"settle_point: {error}; trying again with gmin stepping")
+        retry = [".control", "optran 1 1 0 1u 300u 0"] + control + [".endc"]
+        folder = run_ngspice(deck + "\n" + "\n".join(retry), "settle_point_gmin")
     nodes = []
     for line in read_lines(folder / "settled_nodes.txt"):
         name, separator, value = line.partition(" = ")
@@ -202,12 +209,36 @@ def drift_main():
     print(f"drift_ppm = {drift:.4f}")
 
 
+def offset_main():
+    # Offset needs an exact operating point, so it is solved from the settled state.
+    code = 7
+    nodeset = settled_nodeset(code)
+    control = [
+        ".control",
+        "op",
+        "let point_vos = v(xdut.xopen.vb) - v(xdut.xopen.va)",
+        "let point_vref = v(vref)",
+        "let point_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
+        "echo offset_point $&point_vos $&point_vref $&point_drop",
+        ".endc",
+    ]
+    folder = run_ngspice(circuit(code, nodeset) + "\n" + "\n".join(control), "offset_point")
+    points = [line.split()[1:] for line in (folder / "offset_point.log").read_text().splitlines()
+              if line.startswith("offset_point ")]
+    if len(points) != 1 or len(points[0]) != 3:
+        raise MeasurementError(f"offset point gave {points!r}")
+    vos, vref, drop = (float(value) for value in points[0])
+    check_alive(drop, vref, code)
+    print(f"vos_mv = {vos * 1000:.5f}")
+    print(f"vref_mv = {vref * 1000:.4f}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m kokarev.bench")
-    parser.add_argument("bench", choices=["trim", "drift"])
+    parser.add_argument("bench", choices=["trim", "drift", "offset"])
     options = parser.parse_args(arguments)
     try:
-        {"trim": trim_main, "drift": drift_main}[options.bench]()
+        {"trim": trim_main, "drift": drift_main, "offset": offset_main}[options.bench]()
     except CircuitStateError as error:
         # A core out of its working state is a result: no figure, and no failed simulation.
         report(f"{options.bench}: {error}, so no figure is printed")
