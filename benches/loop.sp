@@ -28,8 +28,8 @@ vprobe_current amp_out_current gp_current dc 0 ac 0
 iprobe_current 0 amp_out_current dc 0 ac 1
 
 .control
-* Where Newton fails, try gmin stepping and then a 300 us transient, but not source stepping.
-optran 1 1 0 1u 300u 0
+* Where Newton fails, try gmin and source stepping and then a 300 us transient.
+optran 1 1 1 1u 300u 0
 * Solve twice: when the first solve falls back to a transient, the second ends it exactly.
 op
 op

@@ -8,8 +8,8 @@ venable enable_drive 0 dc {vdd}
 xdut vdd vss en trim3 trim2 trim1 trim0 vref kokarev
 
 .control
-* Where Newton fails, try gmin stepping and then a 300 us transient, but not source stepping.
-optran 1 1 0 1u 300u 0
+* Where Newton fails, try gmin and source stepping and then a 300 us transient.
+optran 1 1 1 1u 300u 0
 * Solve twice: when the first solve falls back to a transient, the second ends it exactly.
 op
 op
