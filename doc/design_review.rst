@@ -76,7 +76,7 @@ Review of the plan
    * - R10
      - The noise budget left out resistors, diodes and mirrors.
      - Minor
-     - The budget carries them. The transistor figure is 1.6 uV/rtHz at 1 kHz (tt), so the
+     - The budget carries them. The transistor figure is 1.55 uV/rtHz at 1 kHz (tt, schematic), so the
        stretch row is not met.
      - noise_1khz row (stretch)
    * - R11

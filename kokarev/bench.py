@@ -58,7 +58,8 @@ def settled_nodeset(code):
     except MeasurementError as error:
         report(f"settle_point: {error}; trying again with gmin stepping")
         retry = [".control", "optran 1 1 0 1u 300u 0"] + control + [".endc"]
-        folder = run_ngspice(deck + "\n" + "\n".join(retry), "settle_point_gmin")
+        # Gmin stepping can stall on a rare mismatch sample, so the retry has a shorter limit.
+        folder = run_ngspice(deck + "\n" + "\n".join(retry), "settle_point_gmin", timeout=300)
     nodes = []
     for line in read_lines(folder / "settled_nodes.txt"):
         name, separator, value = line.partition(" = ")
@@ -87,12 +88,12 @@ def read_lines(path):
         raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
 
 
-def run_ngspice(deck, name):
+def run_ngspice(deck, name, timeout=1200):
     folder = pathlib.Path(setting("DIR"))
     path = folder / f"{name}.sp"
     path.write_text(deck + "\n.end\n")
     report(f"{name}: ngspice {path}")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1200)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited {done.returncode}; see {folder / name}.log")
