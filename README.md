@@ -54,7 +54,26 @@ off and Vref falls to ground through Rout.
 
 ## Results
 
-RESULTS_TABLE
+The table below is spec/table.md of the CI run `signoff run signoff/kokarev.toml` of 2026-12-25 on a clean clone. Every figure comes from the schematic netlists. The drift_mismatch row has no figure because one of its 30 samples found no operating point. signoff/pending lists what is open.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Trimmed reference at the typical corner | at least 594, at most 606 | 597.71 | mV | tt | 597.71 | 597.71 | met on the schematic |
+| Trimmed reference at 27 C, each corner's process and supply | at least 594, at most 606 | 597.71 | mV | tt temp=27 | 597.71 | 601.33 | met on the schematic |
+| Box-method drift from -20 to 105 C with the corner's own 27 C trim code | at most 60 | 14.347 | ppm/C | slow_cold temp=27 | 12.232 | 14.347 | met on the schematic |
+| Amplifier input offset before trim, sigma of a fixed-seed mismatch run | at most 2 | 1.0709 | mV | tt, sigma of 30 samples | 1.0709 | 1.0709 | met on the schematic |
+| Rejection of the rail at 100 Hz | at least 40 | 48.009 | dB | slow_cold | 48.009 | 49.256 | met on the schematic |
+| Core loop phase margin with Vref loaded by 0.1 pF and by 5 pF | at least 55 | 88.594 | deg | fast_hot cload=5p | 88.594 | 94.056 | met on the schematic |
+| Vref within 1% of its final value after enable, following a 10 us supply ramp | at most 200 | 43.61 | us | slow_cold cload=5p temp=105 | 12.201 | 43.61 | met on the schematic |
+| Supply current, enabled | at most 6 | 2.8081 | uA | tt | 2.8081 | 2.8081 | met on the schematic |
+| Largest gap between the model and the transistors on trimmed Vref, -20 to 105 C | at most 2 |  | mV |  |  |  | not measured |
+| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 40 |  | ppm/C |  |  |  | not measured (stretch) |
+| Output spot noise at 1 kHz, from .noise | at most 1 | 1.6987 | uV/rtHz | fast_hot | 1.5416 | 1.6987 | missed on the schematic (stretch) |
+| Drawn core area, reported only | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Shift of code 0 from the middle of the ladder | at least -6.5, at most -5.5 | -6.0404 | % | slow_cold temp=27 | -6.0404 | -6.0342 | met on the schematic |
+| Shift of code 15 from the middle of the ladder | at least 5.5, at most 6.5 | 6.0464 | % | tt temp=27 | 6.0324 | 6.0464 | met on the schematic |
+| Smallest signed step between neighbouring codes; a swapped bit makes it negative | at least 0.6 | 0.7953 | % | fast_hot temp=27 | 0.7953 | 0.8029 | met on the schematic |
+| Largest step between neighbouring codes | at most 1 | 0.817 | % | fast_hot temp=27 | 0.8095 | 0.817 | met on the schematic |
 
 ## Sign-off and commands
 
