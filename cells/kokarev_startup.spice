@@ -50,8 +50,8 @@ xmnorn1 pull sense vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.
 xmnorn2 pull enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
 
 * limited pull-down of gp
-* Two long devices in series limit the pull to about 1 uA and keep the leakage onto gp
-* after release far under 0.3 nA at the fast corner and 105 C.
+* Two long devices in series limit the pull and keep the leakage onto gp low after release.
+* A scratch run gave 0.39 nA at tt and 105 C, over the 0.3 nA budget (review item R8).
 xmpd1 gp pull pd vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; current limit and leakage
 xmpd2 pd pull vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stacked with xmpd1
 .ends kokarev_startup

@@ -35,7 +35,8 @@ Mirror headroom, 1.14 V, -20 C     vdd - va = 0.49 V
 =================================  ================================================
 
 The ratio Rs/Rb = 5.67 nulls the Vref slope at the typical corner. The drift bench on the
-whole transistor circuit gives 12.2 ppm/C at tt (schematic).
+whole transistor circuit gives 12.2 ppm/C at tt and at most 14.3 ppm/C over the corners
+(CI run of 2026-12-25, schematic).
 
 Tap-select trim
 ---------------

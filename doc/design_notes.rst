@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each note is a failure met while the first cut was brought up, with its cause and the fix
-that stands in the design. Figures come from schematic simulations at the typical corner
-(tt, 1.2 V, 27 C) unless a note says otherwise.
+that stands in the design. Figures come from scratch ngspice runs of the schematic at the
+typical corner (tt, 1.2 V, 27 C) made during design, not from the CI run, unless a note
+says otherwise.
 
 Amplifier folding sources starved
 ---------------------------------
@@ -82,3 +83,30 @@ sized. An off lv switch of w=10u l=0.5u with 38 mV across leaks 122 nA at the fa
 and 105 C, while a switch small enough to leak little has an on resistance that is a large
 part of an LSB. Rout is now a tapped string read by a select tree that carries no DC
 current and whose off switches have their gates 0.5 V below their channels.
+
+Floating nodes of the trim tree
+-------------------------------
+
+The unselected nodes of the tap-select tree sit between two off switches, so with
+gmin=1e-15 they are nearly floating. Each new trim code then failed Newton and fell back to
+a transient. The command benches now find the working state once, write it as the guess for
+every node except the pins and bit inverters, and sweep from there. The deck benches give
+the tree nodes a guess of 0.6 V.
+
+Fallback steps that stall
+-------------------------
+
+At the slow corner and in a few mismatch samples, ngspice's source stepping or gmin
+stepping ran for ten minutes or more, and its default transient fallback of 10 us was too
+short to settle the core. The operating point now falls back to a 300 us transient. The
+command benches try it first without the stepping and retry with gmin stepping under a
+shorter limit. One sample of the mismatch drift run (sample 16) still finds no operating
+point, and it stays listed in signoff/pending.
+
+Plot names after repeated solves
+--------------------------------
+
+The noise bench read its spectrum from the plot noise1, which no longer existed once two
+operating points had run before it. The bench now runs the noise analysis first and keeps
+the spot values until the state check has passed. The loop bench had the same trouble with
+the plot of its first injection, so both injections now come from two copies in one ac run.

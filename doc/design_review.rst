@@ -5,7 +5,9 @@ The plan was reviewed before design by reviewers who had only the specification 
 plan, and the changes to it in the architecture changes document were reviewed the same way
 by a reviewer who had only the specification, the plan and that document. Further cases
 came from a second reading of the plan. This table keeps each finding, what was done, and
-the test or run that covers it. Severity is as the finding gave it.
+the test or run that covers it. Severity is as the finding gave it. Figures are from the
+CI run `signoff run signoff/kokarev.toml` of 2026-12-25 on the schematic, unless a cell
+names a block bench or a scratch run.
 
 Review of the plan
 ------------------

@@ -67,7 +67,7 @@ def trim():
         yield f"xinvp{bit} trim{bit}b trim{bit} vdd vdd sg13_lv_pmos {INVERTER_P}"
         yield f"xinvn{bit} trim{bit}b trim{bit} vss vss sg13_lv_nmos {INVERTER_N}"
     yield ""
-    yield "* tap-select tree, w=1u l=0.5u keeps each switch under 10 kOhm at the slow corner"
+    yield "* tap-select tree, w=1u l=0.5u; no DC current flows, so on resistance only adds to the output resistance"
     level_nodes = taps
     for bit in range(BITS):
         last = bit == BITS - 1
