@@ -5,13 +5,27 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := $(SIGNOFF) sim signoff/kokarev.toml
 
-.PHONY: all cells demo check signoff test clean
+.PHONY: all cells layout demo check signoff test clean
 
 all: demo
 
 # regenerate the regular netlists from their writer
 cells:
 	$(PYTHON) scripts/write_regular_cells.py cells
+
+# draw the core with Magic into build/layout; an error or any other message from Magic fails
+# The two warnings left out come from reading the kit's own GDS library.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/kokarev_core.gds
+	@echo "drawing kokarev_core with Magic"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/kokarev_core.tcl < /dev/null > build/layout/magic.log 2> build/layout/magic.err \
+	  || { cat build/layout/magic.err; exit 1; }
+	@if grep -v -e 'units rescaled by factor of 5 / 1' -e 'Input off lambda grid by 1/5' build/layout/magic.err; then \
+	  echo "Magic reported the lines above; see build/layout/magic.log"; exit 1; fi
+	@test -s build/layout/kokarev_core.gds
+	@grep -E '^(array|core|wrote)' build/layout/magic.log
 
 # run the whole reference at the typical corner
 demo:

@@ -1,8 +1,7 @@
 * Kokarev core loop stability
 .include cells/kokarev.spice
 .include benches/harness.spice
-.include benches/nodeset_open.spice
-.include benches/nodeset_open_current.spice
+.include benches/pins.spice
 
 vsupply supply 0 dc {vdd}
 venable enable_drive 0 dc {vdd}
@@ -28,17 +27,20 @@ vprobe_current amp_out_current gp_current dc 0 ac 0
 iprobe_current 0 amp_out_current dc 0 ac 1
 
 .control
-* Where Newton fails, try gmin and source stepping and then a 300 us transient.
-optran 1 1 1 1u 300u 0
-* Solve twice: when the first solve falls back to a transient, the second ends it exactly.
-op
-op
-let rb_drop = v(xdut.vb) - v(xdut.vq2)
-let vref_error = v(vref)/v(expected) - 1
-let rb_drop_current = v(xcurrent.vb) - v(xcurrent.vq2)
-let vref_error_current = v(vref_current)/v(expected) - 1
-print rb_drop vref_error rb_drop_current vref_error_current
-if (rb_drop > 0.05) & (abs(vref_error) < 0.05) & (rb_drop_current > 0.05) & (abs(vref_error_current) < 0.05)
+* Hold the operating point for 20 us. A true operating point stays put, while a false
+* state that Newton accepted moves at once.
+tran 0.5u 20u
+let last = length(v(vref)) - 1
+let rb_drop = v(xdut.vb)[0] - v(xdut.vq2)[0]
+let vref_error = v(vref)[0]/v(expected)[0] - 1
+let vref_hold = v(vref)[last]/v(vref)[0] - 1
+let rb_drop_current = v(xcurrent.vb)[0] - v(xcurrent.vq2)[0]
+let vref_error_current = v(vref_current)[0]/v(expected)[0] - 1
+let vref_hold_current = v(vref_current)[last]/v(vref_current)[0] - 1
+print rb_drop vref_error vref_hold rb_drop_current vref_error_current vref_hold_current
+if (rb_drop > 0.05) & (abs(vref_error) < 0.05) & (abs(vref_hold) < 5e-4) & (rb_drop_current > 0.05) & (abs(vref_error_current) < 0.05) & (abs(vref_hold_current) < 5e-4)
+  * Reset, so that the ac analysis finds its operating point by the same transient op.
+  reset
   ac dec 20 1 100Meg
   let mixed = 2*(i(vprobe)*v(amp_out_current) - v(amp_out)*i(vprobe_current)) + v(amp_out) + i(vprobe_current)
   let loop_gain = -1/(1 - 1/mixed)
@@ -50,6 +52,7 @@ if (rb_drop > 0.05) & (abs(vref_error) < 0.05) & (rb_drop_current > 0.05) & (abs
   let phase_margin_deg = 180 + phase_at_unity
   let unity_khz = unity_hz/1000
   print dc_loop_db unity_khz phase_margin_deg
+  wrdata loop_curve.txt loop_db loop_phase
 else
   echo the core is not in its operating state, so the margin is not printed
 end

@@ -1,6 +1,7 @@
 * Kokarev supply current when settled
 .include cells/kokarev.spice
 .include benches/harness.spice
+.include benches/pins.spice
 
 * npn13G2 stalls the trapezoidal steps at zero current
 .option method=gear
@@ -10,8 +11,6 @@ venable enable_drive 0 pwl(0 0 20u 0 20.1u {vdd})
 xdut vdd vss en trim3 trim2 trim1 trim0 vref kokarev
 
 .control
-* Where Newton fails, try gmin and source stepping and then a 300 us transient.
-optran 1 1 1 1u 300u 0
 tran 0.1u 320u
 meas tran supply_average avg i(vsupply) from=270u to=320u
 meas tran vref_earlier avg v(vref) from=220u to=240u

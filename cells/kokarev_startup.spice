@@ -7,9 +7,12 @@ xmenp enb en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 xmenn enb en vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same
 
 * hold the mirrors off while disabled
-* Two devices in series, because one off lv PMOS leaks several nA onto gp when hot.
+* Two devices in series, because one off lv PMOS leaks several nA onto gp when hot. While
+* enabled, the node between them is pulled to vss: a node left to float between two off
+* devices lets Newton settle on a false state, and xmhold2 is then off by 0.6 V.
 xmhold1 hold en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; only charges gp, speed is no concern
 xmhold2 gp en hold vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stacked with xmhold1
+xmholdlow hold en vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; defines the stack node, carries only xmhold1's leakage
 
 * own bias current
 * A narrow, long PMOS with its full gate drive sets a few tens of nA without any current
@@ -54,4 +57,7 @@ xmnorn2 pull enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68
 * A scratch run gave 0.39 nA at tt and 105 C, over the 0.3 nA budget (review item R8).
 xmpd1 gp pull pd vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; current limit and leakage
 xmpd2 pd pull vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stacked with xmpd1
+
+* stack node of the pull-down held at vdd after release, so that xmpd1 is off by 0.6 V
+xmpdhigh pd pull vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries only xmpd2's leakage
 .ends kokarev_startup

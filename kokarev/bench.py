@@ -1,4 +1,4 @@
-# Command benches: trim search and drift
+# Command benches: trim, drift and offset
 import argparse
 import os
 import pathlib
@@ -9,12 +9,22 @@ import sys
 import numpy as np
 
 from kokarev.measure import (
-    CircuitStateError, MeasurementError, box_drift_ppm, check_alive, pick_trim, read_table, trim_ladder)
+    CircuitStateError, MeasurementError, box_drift_ppm, check_alive, check_hold, pick_trim,
+    read_table, trim_ladder)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+LEAVES = ("kokarev_core", "kokarev_amp", "kokarev_npn_array", "kokarev_resistors", "kokarev_trim",
+          "kokarev_bias", "kokarev_startup")
 TRIM_CODES = 16
-TRIM_NODE = re.compile(r"(^|\.)trim\d")
+# every 12.5 K, which finds the box of a smooth curve within a few microvolts
+DRIFT_TEMPS = tuple(-20 + 12.5 * step for step in range(11))
+HOLD = "tran 0.5u 20u"
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted", re.I | re.M)
+
+# trim sequence: a 20 us hold at code 0, then each code for 10 us
+TRIM_HOLD_S = 20e-6
+TRIM_WINDOW_S = 10e-6
+TRIM_EDGE_S = 0.1e-6
 
 
 def setting(name):
@@ -28,64 +38,36 @@ def report(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def circuit(code, nodeset, cload="5p"):
+def missing_leaves(netlist):
+    # A configuration that judges one drawn block hands over that block alone, so the
+    # other leaves of the reference come from their schematics.
+    try:
+        text = pathlib.Path(netlist).read_text().lower()
+    except OSError as error:
+        raise MeasurementError(f"{netlist}: cannot read ({error.strerror})") from None
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M))
+    if not defined & set(LEAVES):
+        raise MeasurementError(f"{netlist} defines none of the reference's blocks")
+    return [name for name in LEAVES if name not in defined]
+
+
+def circuit(code, cload="5p"):
     # Mirror the decks: harness, pins and the integrator's cell, all at the corner's vdd.
+    netlist = setting("NETLIST")
+    leaves = [f'.include "{ROOT}/cells/{name}.spice"' for name in missing_leaves(netlist)]
     return "\n".join([
         "* Kokarev command bench",
         f'.include "{setting("HEADER")}"',
-        f'.include "{setting("NETLIST")}"',
+        f'.include "{netlist}"',
+        *leaves,
         f'.include "{ROOT}/cells/kokarev.spice"',
         f'.include "{ROOT}/benches/harness.spice"',
-        f'.include "{nodeset}"',
+        f'.include "{ROOT}/benches/pins.spice"',
         f".param code={code} cload={cload}",
         "vsupply supply 0 dc {vdd}",
         "venable enable_drive 0 dc {vdd}",
         "xdut vdd vss en trim3 trim2 trim1 trim0 vref kokarev",
     ])
-
-
-def settled_nodeset(code):
-    # Find the working state once from the rough guess, falling back to a transient where
-    # Newton fails, and write its circuit nodes as the guess for the real sweep. From that
-    # guess each later solve converges at once. The unselected nodes of the select tree
-    # float between off switches, so they need a guess too, or Newton fails on them.
-    # The configuration's fallback skips gmin stepping, which can stall for many minutes;
-    # where its transient then fails, try again with gmin stepping in front of it.
-    deck = circuit(code, ROOT / "benches" / "nodeset.spice")
-    control = ["op", "op", "set width=1000", "print all > settled_nodes.txt"]
-    try:
-        folder = run_ngspice(deck + "\n" + "\n".join([".control"] + control + [".endc"]), "settle_point")
-    except MeasurementError as error:
-        report(f"settle_point: {error}; trying again with gmin stepping")
-        retry = [".control", "optran 1 1 0 1u 300u 0"] + control + [".endc"]
-        # Gmin stepping can stall on a rare mismatch sample, so the retry has a shorter limit.
-        folder = run_ngspice(deck + "\n" + "\n".join(retry), "settle_point_gmin", timeout=300)
-    nodes = []
-    for line in read_lines(folder / "settled_nodes.txt"):
-        name, separator, value = line.partition(" = ")
-        name = name.strip()
-        if not separator or "#" in name or "(" in name:
-            continue
-        # Leave the pins and bit inverters free, since they change with the code.
-        if TRIM_NODE.search(name):
-            continue
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasurementError(f"settled_nodes.txt: {line!r} is not a node value") from None
-        nodes.append(f".nodeset v({name})={number:.9g}")
-    if len(nodes) < 50:
-        raise MeasurementError(f"settled state has only {len(nodes)} nodes")
-    path = folder / "settled_nodeset.spice"
-    path.write_text("* settled state of this run\n" + "\n".join(nodes) + "\n")
-    return path
-
-
-def read_lines(path):
-    try:
-        return path.read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
 
 
 def run_ngspice(deck, name, timeout=1200):
@@ -102,44 +84,81 @@ def run_ngspice(deck, name, timeout=1200):
     return folder
 
 
-def trim_sweep():
-    # Step the code on the pin drivers and solve again from the last point, so that each
-    # code starts next to a working state; each point is checked before it counts.
-    control = [
-        ".control",
-        "op",
-        "op",
+def echoed(folder, name, tag, count, width):
+    # Read the lines that the deck echoed under its tag, each with the expected fields.
+    text = (folder / f"{name}.log").read_text()
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith(tag + " ")]
+    if len(rows) != count or any(len(row) != width for row in rows):
+        raise MeasurementError(f"{name}: expected {count} '{tag}' lines of {width} fields, got {rows!r}")
+    try:
+        return [[float(field) for field in row] for row in rows]
+    except ValueError:
+        raise MeasurementError(f"{name}: '{tag}' line is not numeric: {rows!r}") from None
+
+
+def held_point(tag, label):
+    # Hold the operating point for 20 us and echo its start and end. Reset first, so that
+    # each point is solved by the transient op of the configuration and not from the last
+    # solution, which a sweep could carry into a false state.
+    return [
+        "let last = length(v(vref)) - 1",
+        "let vref_start = v(vref)[0]",
+        "let vref_end = v(vref)[last]",
+        "let drop_start = v(xdut.xopen.vb)[0] - v(xdut.xopen.vq2)[0]",
+        "let vos_start = v(xdut.xopen.vb)[0] - v(xdut.xopen.va)[0]",
+        f"echo {tag} {label} $&vref_start $&vref_end $&drop_start $&vos_start",
     ]
-    vdd = float(setting("VDD"))
-    for code in range(TRIM_CODES):
-        for bit in range(4):
-            level = f"{vdd:g}" if (code >> bit) & 1 else "0"
-            control.append(f"alter vtrim{bit} dc = {level}")
-        control += [
-            "op",
-            "op",
-            "let point_vref = v(vref)",
-            "let point_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
-            f"echo trim_point {code} $&point_vref $&point_drop",
-        ]
-    control.append(".endc")
-    nodeset = settled_nodeset(0)
-    folder = run_ngspice(circuit(0, nodeset) + "\n" + "\n".join(control), "trim_sweep")
-    text = (folder / "trim_sweep.log").read_text()
-    points = [line.split()[1:] for line in text.splitlines() if line.startswith("trim_point ")]
-    if len(points) != TRIM_CODES:
-        raise MeasurementError(f"trim sweep gave {len(points)} points, expected {TRIM_CODES}")
-    vrefs_mv = []
-    for index, (code, vref, drop) in enumerate(points):
-        if int(float(code)) != index:
-            raise MeasurementError(f"trim sweep point {index} is labelled code {code}")
-        check_alive(float(drop), float(vref), index)
-        vrefs_mv.append(float(vref) * 1000)
-    return vrefs_mv
+
+
+def trim_sequence(vdd):
+    # Drive the pins through every code, 10 us a code after a 20 us hold at code 0.
+    lines = []
+    for bit in range(4):
+        points = ["0 0"]
+        level = 0.0
+        for code in range(TRIM_CODES):
+            new = vdd if (code >> bit) & 1 else 0.0
+            start = TRIM_HOLD_S + code * TRIM_WINDOW_S
+            if new != level:
+                points.append(f"{start:.9g} {level:g}")
+                points.append(f"{start + TRIM_EDGE_S:.9g} {new:g}")
+                level = new
+        lines.append(f"vtrim{bit} trim{bit}_drive 0 pwl({' '.join(points)})")
+    return lines
 
 
 def trim_main():
-    vrefs_mv = trim_sweep()
+    vdd = float(setting("VDD"))
+    stop = TRIM_HOLD_S + TRIM_CODES * TRIM_WINDOW_S
+    # The lightest load lets each 10 us window settle through the select tree, whose
+    # resistance with 5 pF would take about 7 us a time constant. Vref is a DC figure here.
+    deck = circuit(0, cload="0.1p").splitlines()
+    # The static pin drivers are replaced by the code sequence.
+    deck = [line for line in deck if "benches/pins.spice" not in line]
+    deck += [
+        *trim_sequence(vdd),
+        ".control",
+        "set wr_singlescale",
+        f"tran 0.1u {stop:.9g}",
+        "wrdata trim_sequence.txt v(vref) v(xdut.xopen.vb) v(xdut.xopen.vq2)",
+        ".endc",
+    ]
+    folder = run_ngspice("\n".join(deck), "trim_sequence")
+    table = read_table(folder / "trim_sequence.txt", ["time", "vref", "vb", "vq2"])
+    time = table["time"]
+    if time[-1] < stop * 0.999:
+        raise MeasurementError(f"trim sequence ended at {time[-1]} s, before {stop} s")
+
+    # check the hold at code 0, then read each code at the end of its window
+    check_hold(table["vref"][0], np.interp(TRIM_HOLD_S, time, table["vref"]))
+    vrefs_mv = []
+    for code in range(TRIM_CODES):
+        end = TRIM_HOLD_S + (code + 1) * TRIM_WINDOW_S - 0.05e-6
+        vref = float(np.interp(end, time, table["vref"]))
+        drop = float(np.interp(end, time, table["vb"]) - np.interp(end, time, table["vq2"]))
+        check_alive(drop, vref, code)
+        vrefs_mv.append(vref * 1000)
+
     code, vref_mv = pick_trim(vrefs_mv)
     report("trim: " + " ".join(f"{value:.2f}" for value in vrefs_mv))
     print(f"trim_code = {code}")
@@ -148,90 +167,69 @@ def trim_main():
         print(f"trim_{name} = {value:.4f}")
 
 
-def tap_voltages(nodeset):
-    # Read all 16 taps in one operating point. No DC current flows in the select tree, so
-    # each tap is the Vref of its code; the trim bench checks the tree itself code by code.
+def tap_voltages():
+    # Read all 16 taps in one held operating point. No DC current flows in the select
+    # tree, so each tap is the Vref of its code; the trim bench drives the pins code by code.
     taps = [f"v(xdut.xopen.xtrim.tap_{index:02d})" for index in range(TRIM_CODES - 1)]
     taps.append("v(xdut.xopen.vtop)")
-    # A second solve ends exactly where a first one fell back to a transient.
-    control = [".control", "op", "op"]
-    control += [f"let tap_{index} = {tap}" for index, tap in enumerate(taps)]
-    control += ["let point_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
-                "echo tap_drop $&point_drop"]
+    control = [".control", HOLD] + held_point("tap_hold", "0")
+    control += [f"let tap_{index} = {tap}[0]" for index, tap in enumerate(taps)]
     control += [f"echo tap_point {index} $&tap_{index}" for index in range(TRIM_CODES)]
     control += [".endc"]
-    folder = run_ngspice(circuit(0, nodeset) + "\n" + "\n".join(control), "tap_point")
-    text = (folder / "tap_point.log").read_text()
-    drops = [line.split()[1] for line in text.splitlines() if line.startswith("tap_drop ")]
-    points = [line.split()[1:] for line in text.splitlines() if line.startswith("tap_point ")]
-    if len(drops) != 1 or len(points) != TRIM_CODES:
-        raise MeasurementError(f"tap read gave {len(points)} taps, expected {TRIM_CODES}")
-    vrefs_mv = []
-    for index, (code, vref) in enumerate(points):
-        if int(code) != index:
-            raise MeasurementError(f"tap {index} is labelled {code}")
-        vrefs_mv.append(float(vref) * 1000)
-    check_alive(float(drops[0]), vrefs_mv[0] / 1000, 0)
-    return vrefs_mv
+    folder = run_ngspice(circuit(0, cload="0.1p") + "\n" + "\n".join(control), "tap_point")
+    (label, start, end, drop, _), = echoed(folder, "tap_point", "tap_hold", 1, 5)
+    check_hold(start, end)
+    check_alive(drop, start, 0)
+    points = echoed(folder, "tap_point", "tap_point", TRIM_CODES, 2)
+    if [int(code) for code, _ in points] != list(range(TRIM_CODES)):
+        raise MeasurementError(f"taps are labelled {[code for code, _ in points]}")
+    return [vref * 1000 for _, vref in points]
 
 
 def drift_main():
-    nodeset = settled_nodeset(0)
-    vrefs_mv = tap_voltages(nodeset)
+    vrefs_mv = tap_voltages()
     code, vref_mv = pick_trim(vrefs_mv)
     report(f"drift: code {code} gives {vref_mv:.2f} mV at the corner's temperature")
 
-    # sweep temperature with that code
-    # Sweep out from 25 C each way, so that every point starts from a working neighbour.
-    control = [
-        ".control",
-        "set wr_singlescale",
-        "dc temp 25 105 5",
-        "wrdata drift_hot.txt v(vref) v(xdut.xopen.vb) v(xdut.xopen.vq2)",
-        "reset",
-        "dc temp 25 -20 -5",
-        "wrdata drift_cold.txt v(vref) v(xdut.xopen.vb) v(xdut.xopen.vq2)",
-        ".endc",
-    ]
-    folder = run_ngspice(circuit(code, nodeset) + "\n" + "\n".join(control), "drift_sweep")
-    names = ["temp", "vref", "vb", "vq2"]
-    hot = read_table(folder / "drift_hot.txt", names)
-    cold = read_table(folder / "drift_cold.txt", names)
-    table = {name: np.concatenate([cold[name][:0:-1], hot[name]]) for name in names}
-    for temp, vref, vb, vq2 in zip(table["temp"], table["vref"], table["vb"], table["vq2"]):
+    # each temperature solved on its own and held
+    control = [".control"]
+    for temp in DRIFT_TEMPS:
+        control += ["reset", f"option temp={temp:g}", HOLD] + held_point("drift_point", f"{temp:g}")
+    control.append(".endc")
+    folder = run_ngspice(circuit(code, cload="0.1p") + "\n" + "\n".join(control), "drift_points")
+    points = echoed(folder, "drift_points", "drift_point", len(DRIFT_TEMPS), 5)
+    temps = []
+    vrefs = []
+    for temp, start, end, drop, _ in points:
         try:
-            check_alive(vb - vq2, vref, code)
-        except MeasurementError as error:
-            raise MeasurementError(f"at {temp:g} C: {error}") from None
-    drift = box_drift_ppm(table["temp"], table["vref"], float(setting("TEMP")))
+            check_hold(start, end)
+            check_alive(drop, start, code)
+        except CircuitStateError as error:
+            raise CircuitStateError(f"at {temp:g} C: {error}") from None
+        temps.append(temp)
+        vrefs.append(start)
+    if temps != [float(temp) for temp in DRIFT_TEMPS]:
+        raise MeasurementError(f"drift points at {temps}, expected {list(DRIFT_TEMPS)}")
+    table = np.array(vrefs)
+    (folder / "drift_curve.txt").write_text(
+        "".join(f"{temp:g} {vref:.9g}\n" for temp, vref in zip(temps, vrefs)))
+    drift = box_drift_ppm(temps, table, float(setting("TEMP")))
     print(f"trim_code = {code}")
-    print(f"vref_min_mv = {table['vref'].min() * 1000:.4f}")
-    print(f"vref_max_mv = {table['vref'].max() * 1000:.4f}")
+    print(f"vref_min_mv = {table.min() * 1000:.4f}")
+    print(f"vref_max_mv = {table.max() * 1000:.4f}")
     print(f"drift_ppm = {drift:.4f}")
 
 
 def offset_main():
-    # Offset needs an exact operating point, so it is solved from the settled state.
+    # The offset is read from a held operating point at the middle code.
     code = 7
-    nodeset = settled_nodeset(code)
-    control = [
-        ".control",
-        "op",
-        "let point_vos = v(xdut.xopen.vb) - v(xdut.xopen.va)",
-        "let point_vref = v(vref)",
-        "let point_drop = v(xdut.xopen.vb) - v(xdut.xopen.vq2)",
-        "echo offset_point $&point_vos $&point_vref $&point_drop",
-        ".endc",
-    ]
-    folder = run_ngspice(circuit(code, nodeset) + "\n" + "\n".join(control), "offset_point")
-    points = [line.split()[1:] for line in (folder / "offset_point.log").read_text().splitlines()
-              if line.startswith("offset_point ")]
-    if len(points) != 1 or len(points[0]) != 3:
-        raise MeasurementError(f"offset point gave {points!r}")
-    vos, vref, drop = (float(value) for value in points[0])
-    check_alive(drop, vref, code)
+    control = [".control", HOLD] + held_point("offset_point", str(code)) + [".endc"]
+    folder = run_ngspice(circuit(code) + "\n" + "\n".join(control), "offset_point")
+    (label, start, end, drop, vos), = echoed(folder, "offset_point", "offset_point", 1, 5)
+    check_hold(start, end)
+    check_alive(drop, start, code)
     print(f"vos_mv = {vos * 1000:.5f}")
-    print(f"vref_mv = {vref * 1000:.4f}")
+    print(f"vref_mv = {start * 1000:.4f}")
 
 
 def main(arguments=None):

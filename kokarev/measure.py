@@ -9,6 +9,7 @@ TRIM_BASE = 0.94
 TRIM_STEP = 0.008
 ALIVE_DROP_V = 0.050
 ALIVE_TOLERANCE = 0.05
+HOLD_TOLERANCE = 5e-4
 
 
 class MeasurementError(Exception):
@@ -145,6 +146,20 @@ def check_alive(rb_drop_v, vref_v, code):
         raise CircuitStateError(
             f"vref {vref_v * 1e3:.2f} mV is not within {ALIVE_TOLERANCE * 100:.0f} % "
             f"of {expected_v * 1e3:.2f} mV for code {code}")
+
+
+def check_hold(start_v, end_v, what="vref"):
+    start_v = _scalar(start_v, f"{what} at the start of the hold")
+    end_v = _scalar(end_v, f"{what} at the end of the hold")
+    if start_v == 0:
+        raise CircuitStateError(f"{what} is zero at the start of the hold")
+
+    # a true operating point stays put; a false one that Newton accepted moves at once
+    moved = end_v / start_v - 1
+    if abs(moved) > HOLD_TOLERANCE:
+        raise CircuitStateError(
+            f"{what} moved {moved * 100:+.3f} % while the operating point was held, "
+            f"more than {HOLD_TOLERANCE * 100:.2f} %, so it was no operating point")
 
 
 def pick_trim(vrefs_mv, target_mv=600.0):

@@ -7,6 +7,7 @@ import sys
 SITES = 5
 DEVICES_PER_SIDE = 3
 CENTRE = SITES // 2
+RING = 3
 
 # trim string: one long base below tap 0, 15 short steps above it
 BASE = "w=1u l=4940u b=0"
@@ -20,24 +21,45 @@ INVERTER_N = "w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 INVERTER_P = "w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 
 
+def ring_node(row, column, side):
+    # Nine ring dummies have every terminal on vss: the four outer corners, the four
+    # mid-points of the outer edge and the middle of the top row of the ring's inner edge.
+    last = side - 1
+    middle = side // 2
+    grounded = {(0, 0), (0, last), (last, 0), (last, last),
+                (0, middle), (last, middle), (middle, 0), (middle, last),
+                (RING - 1, middle)}
+    return "vss" if (row, column) in grounded else "qa"
+
+
 def npn_array():
-    side = SITES * DEVICES_PER_SIDE
+    inner = SITES * DEVICES_PER_SIDE
+    side = inner + 2 * RING
     yield "* Kokarev npn13G2 diode array"
     yield "* Written by scripts/write_regular_cells.py; edit the script, not this file."
-    yield "* A 5x5 common-centroid array of sites, each site a 3x3 group of npn13G2."
+    yield f"* A 5x5 common-centroid array of sites, each site a 3x3 group of npn13G2, inside a ring"
+    yield f"* of dummies {RING} devices wide, {side}x{side} devices in all."
     yield "* Q1 is the centre site (9 devices) and Q2 the other 24 sites (216 devices), so N = 24."
     yield "* Nine devices a site cut the kit's per-device area mismatch (10 % each) by three"
     yield "* on the Q1 side, and that mismatch sets the PTAT tilt of Vref after trim."
     yield "* Each device is its own instance, because copies made with m share one draw."
-    yield "* Every device is diode connected: collector and base on the node, emitter on vss."
+    yield "* Q1 and Q2 are diode connected: collector and base on the node, emitter on vss."
+    yield "* 207 ring dummies have collector, base and emitter on qa, so qa carries as many"
+    yield "* collector-substrate junctions as qb and the two leak alike when hot. The other nine"
+    yield "* have every terminal on vss."
     yield "* Self-heating is off (selft=0): at 22 nA it is a few microkelvin, and the thermal node"
     yield "* stalls the operating point at zero current."
     yield ".subckt kokarev_npn_array qa qb vss"
     for row in range(side):
         for column in range(side):
-            site = (row // DEVICES_PER_SIDE, column // DEVICES_PER_SIDE)
-            node = "qa" if site == (CENTRE, CENTRE) else "qb"
-            yield f"xq_r{row:02d}c{column:02d} {node} {node} vss vss npn13G2 selft=0"
+            inner_row, inner_column = row - RING, column - RING
+            if 0 <= inner_row < inner and 0 <= inner_column < inner:
+                site = (inner_row // DEVICES_PER_SIDE, inner_column // DEVICES_PER_SIDE)
+                node = "qa" if site == (CENTRE, CENTRE) else "qb"
+                yield f"xq_r{row:02d}c{column:02d} {node} {node} vss vss npn13G2 selft=0"
+            else:
+                node = ring_node(row, column, side)
+                yield f"xd_r{row:02d}c{column:02d} {node} {node} {node} vss npn13G2 selft=0"
     yield ".ends kokarev_npn_array"
 
 

@@ -20,15 +20,30 @@ def test_generated_cells_match_their_writer(tmp_path):
 
 def test_array_has_nine_q1_devices_and_216_q2_devices():
     lines = [line.split() for line in (ROOT / "cells" / "kokarev_npn_array.spice").read_text().splitlines()
-             if line.startswith("xq_")]
-    q1 = [fields for fields in lines if fields[1] == "qa"]
-    q2 = [fields for fields in lines if fields[1] == "qb"]
-    assert len(q1) == 9 and len(q2) == 216
-    # Q1 is the centre site of the 15 x 15 grid
+             if line.startswith(("xq_", "xd_"))]
+    devices = [fields for fields in lines if fields[0].startswith("xq_")]
+    q1 = [fields for fields in devices if fields[1:4] == ["qa", "qa", "vss"]]
+    q2 = [fields for fields in devices if fields[1:4] == ["qb", "qb", "vss"]]
+    print(f"array: {len(q1)} Q1 and {len(q2)} Q2 devices")
+    assert len(q1) == 9 and len(q2) == 216 and len(devices) == 225
+    # Q1 is the centre site of the 21 x 21 grid
     assert sorted(fields[0] for fields in q1) == sorted(
-        f"xq_r{row:02d}c{column:02d}" for row in range(6, 9) for column in range(6, 9))
+        f"xq_r{row:02d}c{column:02d}" for row in range(9, 12) for column in range(9, 12))
     # no device carries m=, since copies made with m share one mismatch draw
     assert not any(field.startswith("m=") for fields in lines for field in fields)
+
+
+def test_ring_dummies_balance_the_q2_substrate_junctions():
+    lines = [line.split() for line in (ROOT / "cells" / "kokarev_npn_array.spice").read_text().splitlines()
+             if line.startswith("xd_")]
+    on_qa = [fields for fields in lines if fields[1:5] == ["qa", "qa", "qa", "vss"]]
+    on_vss = [fields for fields in lines if fields[1:5] == ["vss", "vss", "vss", "vss"]]
+    print(f"ring: {len(on_qa)} dummies on qa, {len(on_vss)} on vss")
+    assert len(lines) == 216
+    # qa then carries 9 + 207 collector-substrate junctions, as many as the 216 of Q2
+    assert len(on_qa) == 207 and len(on_vss) == 9
+    inner = range(3, 18)
+    assert not any(int(fields[0][4:6]) in inner and int(fields[0][7:9]) in inner for fields in lines)
 
 
 def test_trim_tree_selects_each_tap_by_its_code():

@@ -1,0 +1,79 @@
+# Command bench helpers
+import pytest
+
+from kokarev import bench
+from kokarev.measure import CircuitStateError, MeasurementError, check_hold
+
+
+def test_check_hold_accepts_a_still_point():
+    print("a point that moves 0.01 % passes")
+    check_hold(0.6000, 0.60006)
+    check_hold(0.6000, 0.59994)
+
+
+@pytest.mark.parametrize("start, end", [(0.5586, 0.6026), (0.6026, 0.5586), (0.6000, 0.6004), (0.6000, 0.5996)])
+def test_check_hold_refuses_a_point_that_moves(start, end):
+    print(f"a point from {start} to {end} fails")
+    with pytest.raises(CircuitStateError, match="moved"):
+        check_hold(start, end)
+
+
+def test_check_hold_refuses_bad_input():
+    with pytest.raises(CircuitStateError, match="zero"):
+        check_hold(0.0, 0.6)
+    with pytest.raises(MeasurementError):
+        check_hold(float("nan"), 0.6)
+    with pytest.raises(MeasurementError):
+        check_hold(0.6, "x")
+
+
+def test_trim_sequence_steps_through_every_code():
+    print("the pin waveforms give codes 0 to 15 in order, bit 0 fastest")
+    lines = bench.trim_sequence(1.2)
+    assert [line.split()[0] for line in lines] == ["vtrim0", "vtrim1", "vtrim2", "vtrim3"]
+    waves = []
+    for line in lines:
+        numbers = [float(field) for field in line[line.index("(") + 1:line.index(")")].split()]
+        waves.append((numbers[0::2], numbers[1::2]))
+    for code in range(16):
+        middle = bench.TRIM_HOLD_S + (code + 0.5) * bench.TRIM_WINDOW_S
+        levels = []
+        for times, values in waves:
+            level = values[0]
+            for time, value in zip(times, values):
+                if time <= middle:
+                    level = value
+            levels.append(level)
+        read = sum((1 << bit) for bit, level in enumerate(levels) if level > 0.6)
+        assert read == code, f"window {code} drives code {read}"
+
+
+def test_missing_leaves_reads_the_netlist(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt kokarev_core a b\n.ends\n.SUBCKT Kokarev_Amp c d\n.ends\n")
+    missing = bench.missing_leaves(netlist)
+    print(f"missing: {missing}")
+    assert "kokarev_core" not in missing and "kokarev_amp" not in missing
+    assert missing == ["kokarev_npn_array", "kokarev_resistors", "kokarev_trim", "kokarev_bias", "kokarev_startup"]
+
+
+def test_missing_leaves_refuses_a_foreign_or_missing_netlist(tmp_path):
+    foreign = tmp_path / "foreign.spice"
+    foreign.write_text(".subckt something a b\n.ends\n")
+    with pytest.raises(MeasurementError, match="none of the reference"):
+        bench.missing_leaves(foreign)
+    with pytest.raises(MeasurementError, match="cannot read"):
+        bench.missing_leaves(tmp_path / "absent.spice")
+
+
+def test_echoed_reads_tagged_lines(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("noise\ndrift_point -20 0.598 0.598 0.07 0.0001\n"
+                                      "drift_point 105 0.596 0.596 0.1 0.0001\n")
+    rows = bench.echoed(tmp_path, "run", "drift_point", 2, 5)
+    assert rows[1] == [105.0, 0.596, 0.596, 0.1, 0.0001]
+    with pytest.raises(MeasurementError, match="expected 3"):
+        bench.echoed(tmp_path, "run", "drift_point", 3, 5)
+    (tmp_path / "bad.log").write_text("drift_point -20 0.598 x 0.07 0.0001\n")
+    with pytest.raises(MeasurementError, match="not numeric"):
+        bench.echoed(tmp_path, "bad", "drift_point", 1, 5)
