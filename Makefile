@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := $(SIGNOFF) sim signoff/kokarev.toml
 
-.PHONY: all cells layout demo check signoff test clean
+.PHONY: all cells layout rules demo check signoff test clean
 
 all: demo
 
@@ -27,8 +27,12 @@ layout:
 	@test -s build/layout/kokarev_core.gds
 	@grep -E '^(array|core|wrote)' build/layout/magic.log
 
+# the project's own check of LU.b and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) scripts/check_layout_rules.py build/layout/kokarev_core.gds --cell kokarev_core
+
 # run the whole reference at the typical corner
-demo:
+demo: layout
 	@mkdir -p build/demo
 	@echo "Kokarev at tt, 1.2 V, 27 C, 5 pF load"
 	@set -e; \
@@ -41,10 +45,10 @@ demo:
 	$(SIM) supply --corner tt --at code=$$code --out build/demo/supply > build/demo/supply.txt; \
 	grep -o -m1 'idd_ua=[-0-9.e+]*' build/demo/supply.txt
 
-# what CI runs: sign-off of every configuration, then the tests
-check: signoff test
+# what CI runs: the drawn core, sign-off of every configuration, the rule check, then the tests
+check: signoff rules test
 
-signoff:
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

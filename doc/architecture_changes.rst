@@ -68,11 +68,59 @@ The first two copies feed the vbn and vcn diodes directly, and the other two are
 round by NMOS mirrors into the PMOS source and cascode biases, so kokarev_bias has the
 ports vdd vss ib3 ib4 en enb vbn vcn vcp vbp.
 
+Compensation to the rail
+------------------------
+
+The plan puts Cc across MPa, from gp to va. A node held near ground then sets gp at high
+frequency, so a fast supply step becomes a step of the mirrors' source-gate voltage. A
+100 mV dip with 1 us edges pulled Vref from 602.6 to 548.4 mV (-9.0 %) and it overshot to
+638.2 mV on the way back (schematic, tt, code 7, 5 pF).
+
+Cc now runs from gp to vdd, as one cap_cmim of 60 x 60 um (about 5.4 pF). It forms the
+dominant pole at the amplifier output, and gp follows the rail at high frequency, so the
+mirrors keep their source-gate voltage. The same dip now moves Vref by 0.07 %. A split
+with part of Cc still across MPa was tried and left most of the excursion (0.6 pF across
+MPa with 5.4 pF to vdd gave 1.96 %). The loop bench gives 70 to 72 degrees of margin at tt
+with the unity gain near 84 kHz. A capacitor from gp to vb still closes a positive loop
+around the amplifier's + input, and the planted fault cc_on_vb keeps that case.
+
+Leak-balancing ring in the array
+--------------------------------
+
+Q2's 216 collector-substrate junctions leak about 13 pA each at 105 C against nine on the
+Q1 side. That current is taken from Q2's emitters only, so dVbe falls at the hot end and
+Vref rose by 0.8 mV between 85 and 105 C (schematic, tt).
+
+The array now has a ring three devices wide around the 15 x 15 sites, 21 x 21 npn13G2 in
+all. 207 ring devices have collector, base and emitter on qa. They carry no transistor
+current, but their collector-substrate junctions put as much leakage on the Q1 side as Q2
+has, so both emitter currents lose the same amount and dVbe keeps Vt ln 24. The other nine
+ring devices have every terminal on vss. The ring also serves as the edge dummies of the
+array. The Vref curve now falls smoothly to 105 C, and Rs was lengthened by 1.5 %
+(l=9180u) to centre its peak.
+
+Stack nodes of the start-up
+---------------------------
+
+The hold pull-up (xmhold1, xmhold2) and the start-up pull-down (xmpd1, xmpd2) are stacks
+of two off devices while the core runs, and the node between each pair floated. The hold
+stack node is now pulled to vss by xmholdlow while enabled, and the pull-down stack node
+to vdd by xmpdhigh after release. The device next to gp is then off by about 0.6 V, so
+it leaks less onto gp, and no node of the reference is left without a DC path.
+
+Operating-point guess in the netlist
+------------------------------------
+
+kokarev_open carries a .nodeset for every one of its nodes, taken from the settled
+state at tt, 1.2 V and 27 C with code 7. ngspice applies it to every instance, so a
+top-level simulation needs nothing more than the options in the README.
+
 Later netlist choices
 ---------------------
 
-These choices came after the review of the changes above and have not had a review of
-their own.
+These choices came after the review of the first changes. The first two have had no
+review of their own. The four changes above were reviewed again (see the design review
+table).
 
 - Rb, Rsa, Rsb and the base of the trim string are each one rppd device instead of a
   string of unit bars, because hundreds of bars stalled the operating point once the kit's
