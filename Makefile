@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := $(SIGNOFF) sim signoff/kokarev.toml
 
-.PHONY: all cells layout rules demo check signoff test clean
+.PHONY: all cells layout rules crossings demo check signoff test clean
 
 all: demo
 
@@ -30,6 +30,10 @@ layout:
 # the project's own check of LU.b and the wide-metal spacing on the drawn core
 rules: layout
 	$(PYTHON) scripts/check_layout_rules.py build/layout/kokarev_core.gds --cell kokarev_core
+
+# each block's bench at the crossings of the specification's ranges, outside CI
+crossings: layout
+	$(PYTHON) scripts/run_crossings.py --out build/crossings
 
 # run the whole reference at the typical corner
 demo: layout

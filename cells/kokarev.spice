@@ -18,15 +18,15 @@ xwire_gp gp vss cparasitic c=30f ; core to the start-up
 xwire_bias vbn vss cparasitic c=20f ; bias network to the amplifier tail
 
 * operating-point guess
-* Every node of the reference gets a guess near its working state (tt, 1.2 V, 27 C, code 7),
-* because from a cold start the first Newton steps meet NaN in the kit's MOS models at the
-* start-up logic, and a partial guess can end on a false state that a transient leaves at once.
-* The guess travels with every instance, so a top-level simulation needs nothing more.
+* Each net of this level and of the schematic blocks gets a guess near its working state
+* (tt, 1.2 V, 27 C, code 7), because from a cold start the first Newton steps meet NaN in
+* the kit's MOS models at the start-up logic. Nets inside the drawn core get none, since
+* extraction renames them. The guess travels with every instance.
 .nodeset v(vref)=0.602604 v(gp)=0.63567 v(ib3)=0.264072 v(ib4)=0.264072 v(va)=0.565206
 .nodeset v(vb)=0.565124 v(vbn)=0.264036 v(vbp)=0.622867 v(vcn)=0.465476 v(vcp)=0.524636
 .nodeset v(vq2)=0.481081 v(vtop)=0.641605 v(xbias.cp1)=1.16097 v(xbias.cp2)=1.11388 v(xbias.cp3)=1.05018
-.nodeset v(xbias.rp1)=1.13679 v(xbias.rp2)=0.932262 v(xcore.xamp.foldl)=0.933235 v(xcore.xamp.foldr)=0.933629 v(xcore.xamp.mirl)=0.265228
-.nodeset v(xcore.xamp.mirr)=0.271326 v(xcore.xamp.outl)=0.437094 v(xcore.xamp.tail)=0.422714 v(xcore.xamp.tailsw)=0.000388653 v(xstartup.dsb)=0.827488
+.nodeset v(xbias.rp1)=1.13679 v(xbias.rp2)=0.932262
+.nodeset v(xstartup.dsb)=0.827488
 .nodeset v(xstartup.hold)=3.98369e-06 v(xstartup.hyst)=0.356449 v(xstartup.leak1)=0.0653534 v(xstartup.leak2)=0.0337681 v(xstartup.leak3)=0.0145489
 .nodeset v(xstartup.norp)=0.193743 v(xstartup.nref)=0.258009 v(xstartup.pd)=1.19999 v(xstartup.pull)=1.90179e-06 v(xstartup.sense)=1.17531
 .nodeset v(xstartup.tail)=0.356449 v(xtrim.sel0_0)=0.573351 v(xtrim.sel0_1)=0.583102 v(xtrim.sel0_2)=0.592853 v(xtrim.sel0_3)=0.602604

@@ -12,7 +12,7 @@ xmenn enb en vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 * devices lets Newton settle on a false state, and xmhold2 is then off by 0.6 V.
 xmhold1 hold en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; only charges gp, speed is no concern
 xmhold2 gp en hold vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stacked with xmhold1
-xmholdlow hold en vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; defines the stack node, carries only xmhold1's leakage
+xmholdlow hold en vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u ; defines the stack node against xmhold1's leakage; narrow and long, because it stands off the whole supply while disabled
 
 * own bias current
 * A narrow, long PMOS with its full gate drive sets a few tens of nA without any current
@@ -59,5 +59,5 @@ xmpd1 gp pull pd vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xmpd2 pd pull vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stacked with xmpd1
 
 * stack node of the pull-down held at vdd after release, so that xmpd1 is off by 0.6 V
-xmpdhigh pd pull vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries only xmpd2's leakage
+xmpdhigh pd pull vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u ; holds the node against xmpd2's leakage, weak so that it barely fights the pull
 .ends kokarev_startup

@@ -88,8 +88,8 @@ Leak-balancing ring in the array
 --------------------------------
 
 Q2's 216 collector-substrate junctions leak about 13 pA each at 105 C against nine on the
-Q1 side. That current is taken from Q2's emitters only, so dVbe falls at the hot end and
-Vref rose by 0.8 mV between 85 and 105 C (schematic, tt).
+Q1 side. That current is taken from Q2's emitters only, so Q2 runs at a lower current than
+Q1, dVbe rises at the hot end and Vref rose by 0.8 mV between 85 and 105 C (schematic, tt).
 
 The array now has a ring three devices wide around the 15 x 15 sites, 21 x 21 npn13G2 in
 all. 207 ring devices have collector, base and emitter on qa. They carry no transistor
@@ -111,9 +111,11 @@ it leaks less onto gp, and no node of the reference is left without a DC path.
 Operating-point guess in the netlist
 ------------------------------------
 
-kokarev_open carries a .nodeset for every one of its nodes, taken from the settled
-state at tt, 1.2 V and 27 C with code 7. ngspice applies it to every instance, so a
-top-level simulation needs nothing more than the options in the README.
+kokarev_open carries a .nodeset for each of its own nets and for the nets of the schematic
+blocks, taken from the settled state at tt, 1.2 V and 27 C with code 7. Nets inside the
+drawn core get none, because extraction renames them. ngspice applies the guess to every
+instance. A top-level simulation still needs the options in the README, because a direct
+Newton solve is not reliable with the kit's models.
 
 Later netlist choices
 ---------------------

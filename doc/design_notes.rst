@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut was brought up, with its cause and the fix
+Each note is a failure met while the design was brought up, with its cause and the fix
 that stands in the design. Figures come from scratch ngspice runs of the schematic at the
 typical corner (tt, 1.2 V, 27 C) made during design, not from the CI run, unless a note
-says otherwise.
+says otherwise. The notes from "False operating points" on belong to the work that closed
+the corners and drew the core.
 
 Amplifier folding sources starved
 ---------------------------------
@@ -110,3 +111,69 @@ The noise bench read its spectrum from the plot noise1, which no longer existed 
 operating points had run before it. The bench now runs the noise analysis first and keeps
 the spot values until the state check has passed. The loop bench had the same trouble with
 the plot of its first injection, so both injections now come from two copies in one ac run.
+
+False operating points
+----------------------
+
+The sign-off configuration used to start every operating point with
+``optran 1 0 0 1u 300u 0``. Its first flag skips Newton altogether, so every operating
+point of every bench came from a 300 us transient, and sign-off noted it. Sample 16 of
+the drift run, and the slow corner, ended that transient unsettled.
+
+Without it, a direct Newton solve fails in two ways. From a cold start the first
+iterations meet NaN in the kit's MOS models at the start-up logic (the NOR gate and the
+stacked pull-down with every node at 0 V), at every gmin from 1e-15 to 1e-12. From a
+guess near the working state, Newton can stop on a state that is no solution. In one
+such state at tt, code 7, Vref was 558.6 mV against 602.2 mV, and the selected path of the
+tap-select tree carried 25.5 nA into vref, which has nothing but capacitors to take it.
+ngspice accepts such a point because it tests the change of the node voltages and not the
+sum of the currents, and the kit's compiled models report no convergence of their own.
+Tighter reltol, vntol and abstol left the same state, and a 30 us transient from it moved
+Vref back to 602.2 mV at once. Dynamic gmin stepping alone found the right state at tt
+and failed at the slow and fast corners.
+
+Every operating point is now found by ngspice's transient op with the supplies ramped
+over 10 us and 100 us of settling (``optran 1 0 0 0.5u 100u 10u``), and every bench holds
+its operating point for 20 us with a transient and refuses a state in which Vref moves by
+more than 0.05 %. Each analysis after the hold starts with ``reset``, because a second
+operating point in the same run returned all zeros at the slow corner instead of solving
+again. The drift bench solves each temperature on its own for the same reason, since a
+``dc temp`` sweep carries one point's state into the next. kokarev_open carries a guess for
+every one of its nodes. A plain Newton solve is still not reliable, so sign-off notes
+each operating point as coming from the transient op, and signoff/pending lists it.
+
+Leakage of Q2 at the hot end
+----------------------------
+
+Vref rose by 0.8 mV between 85 and 105 C at tt (from 597.11 to 597.90 mV, schematic). The
+216 collector-substrate junctions of Q2 leak about 13 pA each at 105 C (a lone npn13G2
+with all other terminals shorted, biased at 0.35 V), about 2.8 nA that is taken from Q2's
+emitter current only. The ring of 207 dummies on qa now draws the same leakage from the
+Q1 side. With the ring, the same sweep falls steadily from 597.74 mV at 25 C to 596.49 mV
+at 105 C, with no rise at the hot end, and the drift bench on the extracted core now peaks
+at 42.5 C (tt).
+
+The start-up pull-down and the hold pull-up leaked onto gp through their floating stack
+nodes. With the stack nodes held (xmholdlow, xmpdhigh), their current at ff and 105 C is
+below 1e-16 A. The gate current of the mirrors onto gp remains: 0.80, 1.05 and 1.37 nA at
+-20, 27 and 105 C at the fast corner (seven PMOS gates, 320 um2). The constant part is
+trimmed out. Its change over the range, 0.57 nA, is about 0.22 mV at the amplifier input
+(gm of the pair about 2.6 uS when hot), and the drift bench at fast_hot shows no rise at
+the hot end (the curve falls from 601.47 mV at 17.5 C to 600.67 mV at 105 C, extracted).
+
+Supply dip through the Miller capacitor
+---------------------------------------
+
+A 100 mV dip of the supply with 1 us edges pulled Vref from 602.6 to 548.4 mV and it
+overshot to 638.2 mV (schematic, tt, code 7, 5 pF). Cc from gp to va held gp to a
+grounded node, so the mirrors' source-gate voltage followed the rail. Cc now runs from gp
+to vdd (architecture changes). The same dip moves Vref by 0.07 % (linestep bench, tt).
+
+Trim windows too short for the tree
+-----------------------------------
+
+The trim bench now drives the pins through all 16 codes in one transient, 10 us a code.
+With 5 pF on Vref the first steps read 3.75 and 4.60 mV against 4.87 mV, because the
+select tree's resistance (its switches run near threshold with their sources at 0.6 V)
+and 5 pF make a time constant of several microseconds. Vref is a DC figure in this bench,
+so it now loads Vref with 0.1 pF, and every step reads 0.80 to 0.81 %.

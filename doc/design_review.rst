@@ -167,6 +167,130 @@ Review of the architecture changes
      - The loop bench simulates the kit's rppd with its capacitance.
      - phase_margin row
 
+Review of the first cut
+-----------------------
+
+These findings came from reading the netlists of the first cut and from runs of it outside
+CI (schematic, tt unless stated). Each was measured again before it was fixed. "Run"
+names the sign-off run of 2026-12-25 on a clean clone, on the extracted core, unless a
+cell says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - 561 files of run output under build/ were tracked although build/ is ignored.
+     - Minor
+     - Untracked. Nothing under build/ is committed.
+     - before-stop check of the repository
+   * - F2
+     - Drift across mismatch: in 30 samples at tt, 6 exceed 40 ppm/C and the worst gives
+       72.8 ppm/C (schematic).
+     - Serious
+     - See the breakdown in the design notes. The project row drift_every_sample holds
+       every sample to 60 ppm/C.
+     - drift_every_sample row; drift_mismatch row (stretch)
+   * - F3
+     - Vref rises by 0.8 mV between 85 and 105 C at tt, by the leakage of Q2's substrate
+       junctions (A1) and onto gp (A2).
+     - Serious
+     - A ring of 207 dummies on qa balances Q2's substrate leakage, and the start-up's stack
+       nodes are held so that its devices next to gp are off by about 0.6 V. The curve now
+       falls to 105 C at every corner (design notes).
+     - drift row at every corner; crossings
+   * - F4
+     - A 100 mV supply dip with 1 us edges pulls Vref by -9.0 % and it overshoots by
+       +5.9 % (tt, code 7, 5 pF).
+     - Serious
+     - Cc runs from gp to vdd (architecture changes). The dip now moves Vref by 0.07 %.
+     - line_step row at every corner (at most 2 %); psrr bench prints the rejection from
+       1 Hz to 1 MHz
+   * - F5
+     - Operating points came from ngspice's transient fallback, sample 16 found none, and
+       with en low the operating point failed.
+     - Serious
+     - Cause found (design notes): the configuration skipped Newton, and a direct Newton
+       solve meets NaN at the start-up logic from a cold start and can stop on a false
+       state from a guess. Not fixed as asked: every operating point now comes from the
+       transient op, each is checked by a 20 us hold, and the power-down bench is a
+       transient. Listed in signoff/pending.
+     - every bench's hold check; pending: op_newton
+   * - F6
+     - A sweep seeded from the nodeset ends on a second state (621.6 against 596.4 mV in
+       sample 2, code 7).
+     - Serious
+     - The second state is no solution: the select tree carries current into vref, which
+       has only capacitors. Every bench now holds its operating point for 20 us and
+       refuses a move of more than 0.05 %, and the drift bench solves each temperature on
+       its own instead of sweeping.
+     - tests/test_bench.py (the hold check with the false and the true value of the case,
+       in both orders); every bench
+   * - F7
+     - Power-down was not measured (2.7 nA at tt, 62 nA at fast_hot, Vref resting at 43 mV).
+     - Minor
+     - Power-down bench, a transient with en low, and a project row at every corner.
+     - powerdown_current row (at most 100 nA), which also prints the resting Vref
+   * - F8
+     - The array bench never ran, because no row used it.
+     - Minor
+     - The array bench is given a reported row (array_dvbe_hot).
+     - array_dvbe_hot row (stretch, reported only)
+
+Review of the later changes
+---------------------------
+
+A reviewer who had only the specification, the plan and the architecture changes
+document reviewed the four later changes (compensation to the rail, the leak-balancing
+ring, the start-up stack nodes and the guess in the netlist).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - With en low, xmholdlow stands off the whole supply. At ff, 105 C and 1.32 V an lv
+       NMOS of w=0.5u l=2u leaks 9.3 nA, and xmpd2 stands off vdd while the core runs.
+     - Minor
+     - xmholdlow and xmpdhigh are w=0.15u l=10u. Power-down at fast_hot fell from 73.9 to
+       67.2 nA (schematic blocks, extracted core, scratch run).
+     - powerdown_current row at every corner
+   * - L2
+     - Extraction renames the nets inside the drawn core, so their .nodeset guesses are
+       dropped with a warning in every run on the extracted core.
+     - Minor
+     - The guess now covers only the nets of kokarev_open and of the schematic blocks.
+     - every bench on the extracted core
+   * - L3
+     - The document said that Q2's leakage makes dVbe fall at the hot end. It makes dVbe
+       rise, by about 0.34 mV at 105 C, which matches the 0.8 mV rise of Vref.
+     - Minor
+     - Text corrected.
+     - none needed
+   * - L4
+     - With Cc to vdd there is no pole splitting, so the va and vb poles are no longer
+       far above the unity gain. The reviewer estimates 57 to 62 degrees at a cold,
+       fast-passive crossing.
+     - Minor
+     - Measured at every corner and at the crossings.
+     - phase_margin row; crossings table in the design notes
+
+The reviewer also found sound the loop polarity with Cc to vdd (no right-half-plane zero up
+to 2 MHz), the PSRR at 100 Hz (which now rests on the DC loop gain, so the plan's budget
+formula no longer applies), settling after enable, the ring's leakage balance (saturated at
+both biases, untouched by the kit's mismatch model), the trim range after the Rs change,
+the off margin of the stack devices (0.49 V at ff and 105 C), and the area.
+
 Found sound by the plan's reviewers: the loop polarity, the headroom of the mirrors and
 the input pair, the start-up threshold against the Rb drop, the uniqueness of the working
 point with a working start-up, the trim arithmetic, the supply-current sum, the offset

@@ -8,8 +8,16 @@ copy of their sum into the tapped Rout string sets Vref. An NMOS-input folded-ca
 amplifier, whose pair runs in weak inversion at long L and whose tail and cascode biases are
 copies of the core current, forces the two diode nodes equal.
 
-Every block is a hand-written SPICE subcircuit with sg13_lv devices, the kit's rppd and
-cap_cmim. Nothing is drawn yet, so every figure below is from the schematic.
+Every block is a hand-written SPICE subcircuit with sg13_lv devices, the kit's rppd, npn13G2
+and cap_cmim. The core (amplifier, npn13G2 array, PMOS mirrors and Cc) is drawn by a Magic
+script (layout/kokarev_core.tcl), and every bench simulates its extracted netlist with the
+other blocks as schematics.
+
+![Drawn core](doc/kokarev_core_layout.png)
+
+The drawn core is 141.9 x 204.5 um (29,020 um2). The 21 x 21 npn13G2 array fills the lower
+part, with Q1 at its centre and a ring of dummies around it, and Cc lies over the left of
+the amplifier. The picture is made by layout/plot_layout.py.
 
 ## Block diagram
 
@@ -20,7 +28,7 @@ cap_cmim. Nothing is drawn yet, so every figure below is from the schematic.
   Q1 ──┤ Rsa   Rb ─┤ Rsb     tapped Rout     │               │ pulls gp low
   (9)  │      vq2  │        string ─► tap    │               │
        │    Q2(216)│        select ◄─ trim[3:0]              │
-  gp (all mirror gates) ── Cc ── va  │ vref   bias network ──► vbn vcn vcp vbp
+  gp (all mirror gates) ── Cc ── vdd │ vref   bias network ──► vbn vcn vcp vbp
   amp_out ◄── amp(+ vb, − va)        Cload         │
   amp_out and gp are joined in kokarev; kokarev_open keeps them apart for the loop bench
 ```
@@ -43,14 +51,14 @@ off and Vref falls to ground through Rout.
 
 | File | Cell | Contents |
 |---|---|---|
-| cells/kokarev_core.spice | kokarev_core | PMOS mirrors, bias copies, Miller Cc from gp to va, amplifier and diode array |
+| cells/kokarev_core.spice | kokarev_core | PMOS mirrors, bias copies, Cc from gp to vdd, amplifier and diode array (drawn) |
 | cells/kokarev_amp.spice | kokarev_amp | NMOS-input folded cascode with enable-gated tail |
-| cells/kokarev_npn_array.spice | kokarev_npn_array | 5x5 sites of 3x3 npn13G2, Q1 at the centre site (written by scripts/write_regular_cells.py) |
+| cells/kokarev_npn_array.spice | kokarev_npn_array | 5x5 sites of 3x3 npn13G2, Q1 at the centre site, in a ring of 216 dummies (written by scripts/write_regular_cells.py) |
 | cells/kokarev_resistors.spice | kokarev_resistors | Rb, Rsa and Rsb in rppd |
 | cells/kokarev_trim.spice | kokarev_trim | tapped Rout string and NMOS tap-select tree (written by scripts/write_regular_cells.py) |
 | cells/kokarev_bias.spice | kokarev_bias | cascode and source biases from core copies |
 | cells/kokarev_startup.spice | kokarev_startup | enable inverter, Rb-drop comparator with own bias, limited gp pull-down |
-| cells/kokarev.spice | kokarev_open, kokarev | the whole reference, with the loop open and closed |
+| cells/kokarev.spice | kokarev_open, kokarev | the whole reference, with the loop open and closed, and its operating-point guess |
 
 ## Results
 
@@ -79,17 +87,44 @@ The table below is spec/table.md of the CI run `signoff run signoff/kokarev.toml
 
 The project needs `signoff`, the sign-off command installed on the build machine. It runs
 every bench of signoff/kokarev.toml at the typical, slow and fast corners and holds each
-figure to the specification. Its last line is its verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one
-list of what is not met yet.
+figure to the specification, and signoff/kokarev_core.toml checks the drawn core (DRC, LVS,
+extraction and the offset row on the extracted core). Its last line is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, the one list of what is not met yet.
 
 | Command | What it does |
 |---|---|
 | `make demo` | runs the whole reference at the typical corner and prints Vref, the trim code, the settling time and the supply current |
-| `make check` | runs what CI runs: `signoff run` on each configuration in signoff/, then the tests |
+| `make check` | runs what CI runs: draws the core, `signoff run` on each configuration in signoff/, the own layout rule check, then the tests |
+| `make test` | runs the tests alone |
 
-`make cells` rewrites the two generated netlists from their script. CI (.ci/run) installs
-what it uses, runs `make check` and prints signoff/pending.
+`make layout` draws the core into build/layout/kokarev_core.gds with Magic.
+`make rules` checks LU.b and the wide-metal spacing on it with
+scripts/check_layout_rules.py, the project's own measurement of those two rules of the
+kit. `make crossings` runs each block's bench at the crossings of the specification's
+ranges (outside CI, results in build/crossings). `make cells` rewrites the two generated
+netlists from their script. CI (.ci/run) installs what it uses, runs `make check` and
+prints signoff/pending.
+
+## Simulating Kokarev at the top level
+
+Include cells/kokarev.spice and the leaf cells (or the extracted core in place of
+cells/kokarev_core.spice, kokarev_amp and kokarev_npn_array) and instantiate `kokarev`.
+The cell carries a .nodeset for each of its nodes, which ngspice applies to every instance.
+Use these options:
+
+```
+.option reltol=1e-4 gmin=1e-15 method=gear
+optran 1 0 0 0.5u 100u 10u      (in .spiceinit or the control block)
+```
+
+gmin must be low, because gp and the amplifier output are gigaohm nodes. A direct Newton
+solve is not reliable with the kit's models: from a cold start it meets NaN in the start-up
+logic, and from a guess it can stop on a state that is no solution (design notes). The
+transient op ramps the supplies over 10 us and lets the reference settle for 100 us before
+the last Newton step. Check the operating point that you get: the Rb drop (vb - vq2) is 70
+to 110 mV in the working state, and Vref must not move in a short transient from it. Give
+each later analysis in the same run its own `reset`, so that it solves again.
 
 ## Documents
 
