@@ -177,3 +177,29 @@ With 5 pF on Vref the first steps read 3.75 and 4.60 mV against 4.87 mV, because
 select tree's resistance (its switches run near threshold with their sources at 0.6 V)
 and 5 pF make a time constant of several microseconds. Vref is a DC figure in this bench,
 so it now loads Vref with 0.1 pF, and every step reads 0.80 to 0.81 %.
+
+Crossings
+---------
+
+Each block's bench was run once at the crossings that the specification's ranges allow,
+with ``make crossings`` (scripts/run_crossings.py on crossings/kokarev_crossings.toml, one
+run without mismatch at each corner, extracted core, the other blocks as schematics,
+2026-12-25). slow_cold is ss at 1.14 V and -20 C with slow passives. fast_hot_low is ff at
+1.14 V and 105 C with fast passives. slow_mos_fast_passives is ss at 1.14 V and -20 C with
+res, cap and hbt at bcs, and fast_mos_slow_passives is ff at 1.32 V and 105 C with res,
+cap and hbt at wcs. The trim figures are at 27 C, and the start-up figure is the worst of
+-20 and 105 C with 0.1 and 5 pF. Every row was met, so no case was added.
+
+=========================  ========  ========  =========  =========
+Figure                     slow_cold fast_hot  ss, fast   ff, slow
+                                     _low      passives   passives
+=========================  ========  ========  =========  =========
+Trimmed Vref at 27 C (mV)  600.91    600.23    600.66     601.86
+Drift (ppm/C)              17.6      24.9      15.2       24.7
+PSRR at 100 Hz (dB)        58.8      46.4      59.3       47.9
+Phase margin (deg)         66.7      75.3      65.6       76.1
+Settling (us)              32.7      27.4      28.5       32.6
+Line step (%)              0.157     0.183     0.153      0.176
+Power-down current (nA)    0.37      54.3      0.37       67.1
+Smallest trim step (%)     0.805     0.804     0.806      0.798
+=========================  ========  ========  =========  =========
