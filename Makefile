@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := $(SIGNOFF) sim signoff/kokarev.toml
 
-.PHONY: all cells layout rules crossings demo check signoff test clean
+.PHONY: all cells layout picture rules crossings demo check signoff test clean
 
 all: demo
 
@@ -26,6 +26,10 @@ layout:
 	  echo "Magic reported the lines above; see build/layout/magic.log"; exit 1; fi
 	@test -s build/layout/kokarev_core.gds
 	@grep -E '^(array|core|wrote)' build/layout/magic.log
+
+# redraw the committed picture of the core
+picture: layout
+	$(PYTHON) layout/plot_layout.py build/layout/kokarev_core.gds doc/kokarev_core_layout.png
 
 # the project's own check of LU.b and the wide-metal spacing on the drawn core
 rules: layout

@@ -72,9 +72,10 @@ Temperature sweep jumping between states
 ----------------------------------------
 
 A dc sweep of temperature that started at -20 C from the 27 C guess found false states at
-the first points and carried them along. The drift bench now starts at 25 C and sweeps
-outward in both directions, so every point starts from a working neighbour, and it checks
-the state at each point.
+the first points and carried them along. The drift bench then swept outward from 25 C in
+both directions. A sweep can still carry a state that is no solution (review finding F6),
+so each temperature is now a power-up of its own, read at its end (see "Transient op
+stalled in a mismatch sample").
 
 Leaking trim switches
 ---------------------
@@ -203,3 +204,71 @@ Line step (%)              0.157     0.183     0.153      0.176
 Power-down current (nA)    0.37      54.3      0.37       67.1
 Smallest trim step (%)     0.805     0.804     0.806      0.798
 =========================  ========  ========  =========  =========
+
+Drift across mismatch
+---------------------
+
+In the 30-sample drift run at tt (extracted core, seeds 1 to 30) the box drift averaged
+27.8 ppm/C with a sigma of 16.1 ppm/C, and samples 27, 11 and 17 gave 64.6, 62.1 and
+61.9 ppm/C, over the specification's 60 ppm/C. Short block runs with the kit's mismatch
+drawn in one family at a time (30 samples each, tt) give these shares of the sigma of the
+Vref slope after trim:
+
+=======================================  ===========  =======
+Contributor                              uV/K         ppm/C
+=======================================  ===========  =======
+Q1 area (9 devices)                      12.4         20.6
+Q2 area (216 devices)                    3.7          6.1
+Folding sources xmsl, xmsr               6.9          11.5
+NMOS mirror xmml, xmmr                   7.1          11.8
+Input pair                               0.4          0.7
+Cascodes, tail, enable, bias network     under 0.8    under 1.3
+Mirrors MPa, MPb, MPo                    3.8          6.2
+Rb, Rsa, Rsb and the trim string         0.5          0.8
+Root sum of squares                      17.3         28.9
+=======================================  ===========  =======
+
+A whole-circuit run with every family drawn gave 16.5 uV/K, so the list accounts for the
+spread. The amplifier's offset (1.08 mV sigma) reaches Vref with a gain of -4.24, and the
+part that drifts comes from the folding sources and the NMOS mirror, whose mismatch in
+current grows with temperature against the pair's gm (about 2.5 to 2.9 uV/K per mV of
+offset). The input pair has the largest offset but almost no drift. These runs used the
+netlist with Rs at l=9044u, whose nominal slope was -16 uV/K; Rs at l=9180u centres it.
+
+The folding sources are now w=2u l=20u (four times the area) and the NMOS mirror w=0.7u
+l=56u (twice the area), with their replicas in the bias network scaled alike, so their
+W/L and operating points are unchanged. The mirror stops there, because its gate loads
+the mirror node, whose pole then falls towards the loop's unity gain. The schematic offset
+sigma fell from 1.02 to 0.74 mV (30 samples, tt), and the phase margin on the schematic
+stays above 61.9 degrees at every corner. Q1 is the largest share that is left. Eighteen
+devices a site would cut it by a third, at twice the array area and simulation time, and
+is not done.
+
+Transient op stalled in a mismatch sample
+-----------------------------------------
+
+After the folding sources and the NMOS mirror were enlarged, mismatch sample 17 of the
+30-sample drift run at tt (signoff sim of the drift bench on the extracted core) never
+finished: at -20 C the first Newton step from the cell's .nodeset met NaN in an npn13G2
+thermal node ("The temperature limiting function received NaN"), and ngspice's transient op
+then ran for over 14 minutes without a result or an error. Extraction writes each npn13G2
+as the kit's device without selft=0, so the drawn core's 441 devices have self-heating on,
+while the schematic array has it off; at 22 nA a device the heating itself is negligible.
+A scratch copy of the extracted netlist with selft=0 added finished at once (599.13 mV).
+
+Each held point then became a power-up: supply and enable ramp from zero over 50 us and
+Vref is read over the last 20 us of 200 us. Solved from an operating point at t=0, this was
+still slow in places: the first Newton step met the same NaN even from a dead supply, with
+or without the .nodeset, and the transient op that followed ran for minutes (sample 22 at
+-7.5 C with the guess; 80 C at tt without it, about 8 minutes). Raising gmin to 1e-12 let
+it finish but moved Vref by 50 to 90 uV through the gigaohm nodes, so gmin stays.
+
+The drift, offset and tap benches now start the power-up with uic, from every node at 0 V,
+and include the cell without its .nodeset (the bench writes that copy into the run's
+folder), so no operating point is solved at all. In a scratch run of every point of the
+drift bench at tt (the nominal run and samples 1 to 30, eleven temperatures each, 341
+ngspice runs of one point) every point finished, in 5.0 s on average and 9.2 s at most,
+and each Vref equals that of the power-up solved from t=0 to 1 uV (8.57 ppm/C at tt, 56.7
+ppm/C in sample 4, the worst). With selft=0 added to a scratch copy of the extracted
+netlist, sample 22 gives 597.385 mV at -7.5 C against 597.384 mV. The plain decks keep the
+transient op at full supply from the guess, which has finished at every corner.

@@ -18,7 +18,15 @@ LEAVES = ("kokarev_core", "kokarev_amp", "kokarev_npn_array", "kokarev_resistors
 TRIM_CODES = 16
 # every 12.5 K, which finds the box of a smooth curve within a few microvolts
 DRIFT_TEMPS = tuple(-20 + 12.5 * step for step in range(11))
-HOLD = "tran 0.5u 20u"
+# Each held point is a power-up with uic: every node starts at 0 V, the supply and enable
+# ramp from zero over 50 us, and Vref is read over the last 20 us of 200 us, so no operating
+# point is solved and no state is carried from one point to the next. The cell's .nodeset is
+# left out. The extracted npn13G2 have self-heating on, and an operating point solved from
+# the guess, or from a dead supply, met NaN in them and then ran for minutes in the
+# transient op (samples 17 and 22, and 80 C at tt); see the design notes.
+POWERUP_RAMP = "50u"
+HOLD_FROM = "180u"
+HOLD = "tran 0.5u 200u uic"
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted", re.I | re.M)
 
 # trim sequence: a 20 us hold at code 0, then each code for 10 us
@@ -51,21 +59,36 @@ def missing_leaves(netlist):
     return [name for name in LEAVES if name not in defined]
 
 
-def circuit(code, cload="5p"):
+def unguessed_cell():
+    # The integrator's cell without its .nodeset lines, written into the run's folder.
+    text = (ROOT / "cells" / "kokarev.spice").read_text()
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".nodeset")]
+    if len(lines) == len(text.splitlines()):
+        raise MeasurementError("cells/kokarev.spice holds no .nodeset to leave out")
+    path = pathlib.Path(setting("DIR")) / "kokarev_unguessed.spice"
+    path.write_text("* cells/kokarev.spice without its .nodeset, written by kokarev.bench\n"
+                    + "\n".join(lines) + "\n")
+    return path
+
+
+def circuit(code, cload="5p", powerup=True):
     # Mirror the decks: harness, pins and the integrator's cell, all at the corner's vdd.
+    # With powerup the supply and enable ramp up from zero, as they do at power-on, and the
+    # cell carries no guess.
     netlist = setting("NETLIST")
     leaves = [f'.include "{ROOT}/cells/{name}.spice"' for name in missing_leaves(netlist)]
+    cell = unguessed_cell() if powerup else ROOT / "cells" / "kokarev.spice"
     return "\n".join([
         "* Kokarev command bench",
         f'.include "{setting("HEADER")}"',
         f'.include "{netlist}"',
         *leaves,
-        f'.include "{ROOT}/cells/kokarev.spice"',
+        f'.include "{cell}"',
         f'.include "{ROOT}/benches/harness.spice"',
         f'.include "{ROOT}/benches/pins.spice"',
         f".param code={code} cload={cload}",
-        "vsupply supply 0 dc {vdd}",
-        "venable enable_drive 0 dc {vdd}",
+        f"vsupply supply 0 pwl(0 0 {POWERUP_RAMP} {{vdd}})" if powerup else "vsupply supply 0 dc {vdd}",
+        f"venable enable_drive 0 pwl(0 0 {POWERUP_RAMP} {{vdd}})" if powerup else "venable enable_drive 0 dc {vdd}",
         "xdut vdd vss en trim3 trim2 trim1 trim0 vref kokarev",
     ])
 
@@ -97,15 +120,15 @@ def echoed(folder, name, tag, count, width):
 
 
 def held_point(tag, label):
-    # Hold the operating point for 20 us and echo its start and end. Reset first, so that
-    # each point is solved by the transient op of the configuration and not from the last
-    # solution, which a sweep could carry into a false state.
+    # Echo Vref at the start and the end of the last 20 us of the power-up, and the Rb drop
+    # and the amplifier's input difference at the end. Each point is its own power-up, so
+    # no state is carried from the last point into a false state.
     return [
         "let last = length(v(vref)) - 1",
-        "let vref_start = v(vref)[0]",
+        f"meas tran vref_start find v(vref) at={HOLD_FROM}",
         "let vref_end = v(vref)[last]",
-        "let drop_start = v(xdut.xopen.vb)[0] - v(xdut.xopen.vq2)[0]",
-        "let vos_start = v(xdut.xopen.vb)[0] - v(xdut.xopen.va)[0]",
+        "let drop_start = v(xdut.xopen.vb)[last] - v(xdut.xopen.vq2)[last]",
+        "let vos_start = v(xdut.xopen.vb)[last] - v(xdut.xopen.va)[last]",
         f"echo {tag} {label} $&vref_start $&vref_end $&drop_start $&vos_start",
     ]
 
@@ -132,7 +155,7 @@ def trim_main():
     stop = TRIM_HOLD_S + TRIM_CODES * TRIM_WINDOW_S
     # The lightest load lets each 10 us window settle through the select tree, whose
     # resistance with 5 pF would take about 7 us a time constant. Vref is a DC figure here.
-    deck = circuit(0, cload="0.1p").splitlines()
+    deck = circuit(0, cload="0.1p", powerup=False).splitlines()
     # The static pin drivers are replaced by the code sequence.
     deck = [line for line in deck if "benches/pins.spice" not in line]
     deck += [
@@ -173,7 +196,7 @@ def tap_voltages():
     taps = [f"v(xdut.xopen.xtrim.tap_{index:02d})" for index in range(TRIM_CODES - 1)]
     taps.append("v(xdut.xopen.vtop)")
     control = [".control", HOLD] + held_point("tap_hold", "0")
-    control += [f"let tap_{index} = {tap}[0]" for index, tap in enumerate(taps)]
+    control += [f"let tap_{index} = {tap}[last]" for index, tap in enumerate(taps)]
     control += [f"echo tap_point {index} $&tap_{index}" for index in range(TRIM_CODES)]
     control += [".endc"]
     folder = run_ngspice(circuit(0, cload="0.1p") + "\n" + "\n".join(control), "tap_point")
@@ -191,7 +214,7 @@ def drift_main():
     code, vref_mv = pick_trim(vrefs_mv)
     report(f"drift: code {code} gives {vref_mv:.2f} mV at the corner's temperature")
 
-    # each temperature solved on its own and held
+    # each temperature is a power-up of its own, held at the end
     control = [".control"]
     for temp in DRIFT_TEMPS:
         control += ["reset", f"option temp={temp:g}", HOLD] + held_point("drift_point", f"{temp:g}")
@@ -207,7 +230,7 @@ def drift_main():
         except CircuitStateError as error:
             raise CircuitStateError(f"at {temp:g} C: {error}") from None
         temps.append(temp)
-        vrefs.append(start)
+        vrefs.append(end)
     if temps != [float(temp) for temp in DRIFT_TEMPS]:
         raise MeasurementError(f"drift points at {temps}, expected {list(DRIFT_TEMPS)}")
     table = np.array(vrefs)
@@ -221,7 +244,7 @@ def drift_main():
 
 
 def offset_main():
-    # The offset is read from a held operating point at the middle code.
+    # The offset is read at the end of a held power-up at the middle code.
     code = 7
     control = [".control", HOLD] + held_point("offset_point", str(code)) + [".endc"]
     folder = run_ngspice(circuit(code) + "\n" + "\n".join(control), "offset_point")
@@ -229,7 +252,7 @@ def offset_main():
     check_hold(start, end)
     check_alive(drop, start, code)
     print(f"vos_mv = {vos * 1000:.5f}")
-    print(f"vref_mv = {start * 1000:.4f}")
+    print(f"vref_mv = {end * 1000:.4f}")
 
 
 def main(arguments=None):

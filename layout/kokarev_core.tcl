@@ -9,10 +9,10 @@ array set size {
     pair     {w 20  l 5  fingers 2}
     tail     {w 1   l 10 fingers 1}
     enable   {w 2   l 1  fingers 1}
-    fold     {w 1   l 10 fingers 1}
+    fold     {w 2   l 20 fingers 1}
     pcascode {w 2   l 2  fingers 1}
     ncascode {w 4   l 2  fingers 1}
-    nmirror  {w 0.5 l 40 fingers 1}
+    nmirror  {w 0.7 l 56 fingers 1}
 }
 
 # set the side of the compensation capacitor xcc, one square cap_cmim (um)
@@ -360,7 +360,6 @@ proc draw {} {
 
     # tie the substrate above the array, joined to its mesh
     set ptap_low [expr {$top + 3.6}]
-    tie_strip ptap $ptap_low 0.5 [expr {$width - 0.5}]
     for {set c 0} {$c <= $side} {incr c} {
         rect m1 [expr {$c * $npn_pitch_x - 0.3}] $top [expr {$c * $npn_pitch_x + 0.3}] $ptap_low
     }
@@ -372,6 +371,9 @@ proc draw {} {
     mos tail nmos tail $tail_x $y1 2 1
     set enable_x [expr {$tail_x + [diffusion_width tail 2] / 2.0 + 0.8 + [diffusion_width enable 1] / 2.0}]
     mos men nmos enable $enable_x $y1 1
+    # The strip runs past the enable switch, which sits beyond the array when the mirror is long.
+    set strip_right [expr {max($width - 0.5, $enable_x + [diffusion_width enable 1] / 2.0 + 0.5)}]
+    tie_strip ptap $ptap_low 0.5 $strip_right
     # Each channel keeps the inputs va and vb away from the long port tracks beside them.
     set row1_half [expr {max([finger_width enable], [finger_width tail], [finger_width nmirror]) / 2.0}]
     set c12_top [channel c12 [expr {$y1 + $row1_half + 1.0}] {inn outl mirl mirr vbn tail tailsw en}]

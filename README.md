@@ -53,7 +53,7 @@ off and Vref falls to ground through Rout.
 |---|---|---|
 | cells/kokarev_core.spice | kokarev_core | PMOS mirrors, bias copies, Cc from gp to vdd, amplifier and diode array (drawn) |
 | cells/kokarev_amp.spice | kokarev_amp | NMOS-input folded cascode with enable-gated tail |
-| cells/kokarev_npn_array.spice | kokarev_npn_array | 5x5 sites of 3x3 npn13G2, Q1 at the centre site, in a ring of 216 dummies (written by scripts/write_regular_cells.py) |
+| cells/kokarev_npn_array.spice | kokarev_npn_array | 5x5 sites of 3x3 npn13G2, Q1 at the centre site, in a ring of dummies 3 devices wide, 21x21 in all: 207 dummies on qa to balance Q2's substrate leakage and 9 on vss (written by scripts/write_regular_cells.py) |
 | cells/kokarev_resistors.spice | kokarev_resistors | Rb, Rsa and Rsb in rppd |
 | cells/kokarev_trim.spice | kokarev_trim | tapped Rout string and NMOS tap-select tree (written by scripts/write_regular_cells.py) |
 | cells/kokarev_bias.spice | kokarev_bias | cascode and source biases from core copies |
