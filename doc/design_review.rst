@@ -191,11 +191,14 @@ cell says otherwise.
      - before-stop check of the repository
    * - F2
      - Drift across mismatch: in 30 samples at tt, 6 exceed 40 ppm/C and the worst gives
-       72.8 ppm/C (schematic).
+       72.8 ppm/C (schematic). On the first extracted core the worst three gave 64.6,
+       62.1 and 61.9 ppm/C.
      - Serious
-     - See the breakdown in the design notes. The project row drift_every_sample holds
-       every sample to 60 ppm/C.
-     - drift_every_sample row; drift_mismatch row (stretch)
+     - The breakdown in the design notes puts the amplifier's folding sources and NMOS
+       mirror next to Q1. They are now four and two times larger in area. The worst sample
+       gives 56.6 ppm/C and 6 of 30 exceed 40 (extracted core, tt). The project row
+       drift_every_sample holds every sample to 60 ppm/C.
+     - drift_every_sample row; drift_mismatch row (stretch, still missed)
    * - F3
      - Vref rises by 0.8 mV between 85 and 105 C at tt, by the leakage of Q2's substrate
        junctions (A1) and onto gp (A2).
@@ -217,18 +220,22 @@ cell says otherwise.
      - Serious
      - Cause found (design notes): the configuration skipped Newton, and a direct Newton
        solve meets NaN at the start-up logic from a cold start and can stop on a false
-       state from a guess. Not fixed as asked: every operating point now comes from the
-       transient op, each is checked by a 20 us hold, and the power-down bench is a
-       transient. Listed in signoff/pending.
+       state from a guess. On the extracted core the npn13G2 also have self-heating on,
+       because extraction drops the schematic's selft=0, and from a guess they meet NaN
+       and the transient op ran for minutes. Not fixed as asked: the plain decks take their
+       operating point from the transient op and check it by a 20 us hold, the drift,
+       offset and tap benches read a power-up from 0 V with uic and no guess, and the
+       power-down bench is a transient. Listed in signoff/pending.
      - every bench's hold check; pending: op_newton
    * - F6
      - A sweep seeded from the nodeset ends on a second state (621.6 against 596.4 mV in
        sample 2, code 7).
      - Serious
      - The second state is no solution: the select tree carries current into vref, which
-       has only capacitors. Every bench now holds its operating point for 20 us and
-       refuses a move of more than 0.05 %, and the drift bench solves each temperature on
-       its own instead of sweeping.
+       has only capacitors. Every plain deck holds its operating point for 20 us and
+       refuses a move of more than 0.05 %, and the drift bench reads each temperature at
+       the end of a power-up of its own instead of sweeping, so no state is carried from
+       one point to the next.
      - tests/test_bench.py (the hold check with the false and the true value of the case,
        in both orders); every bench
    * - F7

@@ -77,3 +77,38 @@ def test_echoed_reads_tagged_lines(tmp_path, monkeypatch):
     (tmp_path / "bad.log").write_text("drift_point -20 0.598 x 0.07 0.0001\n")
     with pytest.raises(MeasurementError, match="not numeric"):
         bench.echoed(tmp_path, "bad", "drift_point", 1, 5)
+
+
+def test_unguessed_cell_drops_only_the_nodeset(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    cell = (bench.ROOT / "cells" / "kokarev.spice").read_text().splitlines()
+    written = bench.unguessed_cell().read_text().splitlines()
+    assert not [line for line in written if line.lower().startswith(".nodeset")]
+    kept = [line for line in cell if not line.lower().startswith(".nodeset")]
+    assert written[1:] == kept
+    assert len(kept) < len(cell)
+
+
+def test_unguessed_cell_refuses_a_cell_without_guess(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    (root / "cells" / "kokarev.spice").write_text(".subckt kokarev a b\n.ends\n")
+    monkeypatch.setattr(bench, "ROOT", root)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        bench.unguessed_cell()
+
+
+def test_powerup_deck_starts_from_zero_without_guess(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt kokarev_core a\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    deck = bench.circuit(7)
+    assert "kokarev_unguessed.spice" in deck
+    assert f"pwl(0 0 {bench.POWERUP_RAMP} {{vdd}})" in deck
+    assert bench.HOLD.endswith(" uic")
+    steady = bench.circuit(7, powerup=False)
+    assert f'{bench.ROOT}/cells/kokarev.spice"' in steady
+    assert "dc {vdd}" in steady
