@@ -185,7 +185,8 @@ Crossings
 Each block's bench was run once at the crossings that the specification's ranges allow,
 with ``make crossings`` (scripts/run_crossings.py on crossings/kokarev_crossings.toml, one
 run without mismatch at each corner, extracted core, the other blocks as schematics,
-2026-12-25). slow_cold is ss at 1.14 V and -20 C with slow passives. fast_hot_low is ff at
+2026-12-25, after the folding sources and NMOS mirror were enlarged and with the drift
+bench reading each temperature from a power-up). slow_cold is ss at 1.14 V and -20 C with slow passives. fast_hot_low is ff at
 1.14 V and 105 C with fast passives. slow_mos_fast_passives is ss at 1.14 V and -20 C with
 res, cap and hbt at bcs, and fast_mos_slow_passives is ff at 1.32 V and 105 C with res,
 cap and hbt at wcs. The trim figures are at 27 C, and the start-up figure is the worst of
@@ -195,13 +196,13 @@ cap and hbt at wcs. The trim figures are at 27 C, and the start-up figure is the
 Figure                     slow_cold fast_hot  ss, fast   ff, slow
                                      _low      passives   passives
 =========================  ========  ========  =========  =========
-Trimmed Vref at 27 C (mV)  600.91    600.23    600.66     601.86
-Drift (ppm/C)              17.6      24.9      15.2       24.7
-PSRR at 100 Hz (dB)        58.8      46.4      59.3       47.9
-Phase margin (deg)         66.7      75.3      65.6       76.1
-Settling (us)              32.7      27.4      28.5       32.6
-Line step (%)              0.157     0.183     0.153      0.176
-Power-down current (nA)    0.37      54.3      0.37       67.1
+Trimmed Vref at 27 C (mV)  600.93    600.09    600.67     601.69
+Drift (ppm/C)              17.4      28.6      15.4       21.4
+PSRR at 100 Hz (dB)        57.2      47.0      58.1       48.6
+Phase margin (deg)         60.5      71.1      58.4       72.8
+Settling (us)              33.0      29.4      26.6       39.7
+Line step (%)              0.179     0.207     0.177      0.194
+Power-down current (nA)    0.37      54.3      0.37       67.2
 Smallest trim step (%)     0.805     0.804     0.806      0.798
 =========================  ========  ========  =========  =========
 
@@ -239,10 +240,14 @@ The folding sources are now w=2u l=20u (four times the area) and the NMOS mirror
 l=56u (twice the area), with their replicas in the bias network scaled alike, so their
 W/L and operating points are unchanged. The mirror stops there, because its gate loads
 the mirror node, whose pole then falls towards the loop's unity gain. The schematic offset
-sigma fell from 1.02 to 0.74 mV (30 samples, tt), and the phase margin on the schematic
-stays above 61.9 degrees at every corner. Q1 is the largest share that is left. Eighteen
-devices a site would cut it by a third, at twice the array area and simulation time, and
-is not done.
+sigma fell from 1.02 to 0.74 mV (30 samples, tt). In the CI run of 2026-12-25 on a clean
+clone (extracted core, other blocks as schematics) the worst of the 30 samples gives 56.6
+ppm/C (sample 4), the mean is 23.6 and the sigma 15.1 ppm/C, 6 samples exceed the stretch
+row's 40 ppm/C, and the offset sigma is 0.65 mV. The phase margin is at least 60.5 degrees
+at the three corners and 58.4 degrees at the slow-MOS, fast-passive crossing, and the
+noise at 1 kHz fell from 1.54 to 1.70 to 1.33 to 1.38 uV/rtHz. Q1 is the largest share
+that is left. Eighteen devices a site would cut it by a third, at twice the array area
+and simulation time, and is not done.
 
 Transient op stalled in a mismatch sample
 -----------------------------------------

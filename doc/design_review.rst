@@ -211,7 +211,8 @@ cell says otherwise.
      - A 100 mV supply dip with 1 us edges pulls Vref by -9.0 % and it overshoots by
        +5.9 % (tt, code 7, 5 pF).
      - Serious
-     - Cc runs from gp to vdd (architecture changes). The dip now moves Vref by 0.07 %.
+     - Cc runs from gp to vdd (architecture changes). The dip now moves Vref by 0.18 to
+       0.19 % at the three corners (CI run).
      - line_step row at every corner (at most 2 %); psrr bench prints the rejection from
        1 Hz to 1 MHz
    * - F5
@@ -241,12 +242,14 @@ cell says otherwise.
    * - F7
      - Power-down was not measured (2.7 nA at tt, 62 nA at fast_hot, Vref resting at 43 mV).
      - Minor
-     - Power-down bench, a transient with en low, and a project row at every corner.
+     - Power-down bench, a transient with en low, and a project row at every corner: 0.37
+       to 67.2 nA (CI run).
      - powerdown_current row (at most 100 nA), which also prints the resting Vref
    * - F8
      - The array bench never ran, because no row used it.
      - Minor
-     - The array bench is given a reported row (array_dvbe_hot).
+     - The array bench is given a reported row (array_dvbe_hot), with a reason that its
+       deck has no supply: 107.4 mV at tt.
      - array_dvbe_hot row (stretch, reported only)
 
 Review of the later changes

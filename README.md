@@ -15,7 +15,7 @@ other blocks as schematics.
 
 ![Drawn core](doc/kokarev_core_layout.png)
 
-The drawn core is 141.9 x 204.5 um (29,020 um2). The 21 x 21 npn13G2 array fills the lower
+The drawn core is 152.3 x 204.5 um (31,157 um2, core_area in the CI run). The 21 x 21 npn13G2 array fills the lower
 part, with Q1 at its centre and a ring of dummies around it, and Cc lies over the left of
 the amplifier. The picture is made by layout/plot_layout.py.
 
