@@ -62,26 +62,38 @@ off and Vref falls to ground through Rout.
 
 ## Results
 
-The table below is spec/table.md of the CI run `signoff run signoff/kokarev.toml` of 2026-12-25 on a clean clone. Every figure comes from the schematic netlists. The drift_mismatch row has no figure because one of its 30 samples found no operating point. signoff/pending lists what is open.
+The table below comes from spec/table.md of the CI run of 2026-12-25 on a clean clone
+(`make check` at commit 9985684: `signoff run signoff/kokarev.toml`, and its last row from
+`signoff run signoff/kokarev_core.toml`), with a Netlist column added that says what each
+row simulated. Every bench of signoff/kokarev.toml includes the extracted core (kokarev_core
+with the amplifier and the npn13G2 array, wire capacitance extracted) and the other blocks
+as schematics. signoff's table says "met on the schematic" for those rows, since not every
+block of the reference is drawn; the words "on the schematic" are left out here.
+signoff/pending lists what is open.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Trimmed reference at the typical corner | at least 594, at most 606 | 597.71 | mV | tt | 597.71 | 597.71 | met on the schematic |
-| Trimmed reference at 27 C, each corner's process and supply | at least 594, at most 606 | 597.71 | mV | tt temp=27 | 597.71 | 601.33 | met on the schematic |
-| Box-method drift from -20 to 105 C with the corner's own 27 C trim code | at most 60 | 14.347 | ppm/C | slow_cold temp=27 | 12.232 | 14.347 | met on the schematic |
-| Amplifier input offset before trim, sigma of a fixed-seed mismatch run | at most 2 | 1.0709 | mV | tt, sigma of 30 samples | 1.0709 | 1.0709 | met on the schematic |
-| Rejection of the rail at 100 Hz | at least 40 | 48.009 | dB | slow_cold | 48.009 | 49.256 | met on the schematic |
-| Core loop phase margin with Vref loaded by 0.1 pF and by 5 pF | at least 55 | 88.594 | deg | fast_hot cload=5p | 88.594 | 94.056 | met on the schematic |
-| Vref within 1% of its final value after enable, following a 10 us supply ramp | at most 200 | 43.61 | us | slow_cold cload=5p temp=105 | 12.201 | 43.61 | met on the schematic |
-| Supply current, enabled | at most 6 | 2.8081 | uA | tt | 2.8081 | 2.8081 | met on the schematic |
-| Largest gap between the model and the transistors on trimmed Vref, -20 to 105 C | at most 2 |  | mV |  |  |  | not measured |
-| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 40 |  | ppm/C |  |  |  | not measured (stretch) |
-| Output spot noise at 1 kHz, from .noise | at most 1 | 1.6987 | uV/rtHz | fast_hot | 1.5416 | 1.6987 | missed on the schematic (stretch) |
-| Drawn core area, reported only | no limit |  | um2 |  |  |  | not measured (stretch) |
-| Shift of code 0 from the middle of the ladder | at least -6.5, at most -5.5 | -6.0404 | % | slow_cold temp=27 | -6.0404 | -6.0342 | met on the schematic |
-| Shift of code 15 from the middle of the ladder | at least 5.5, at most 6.5 | 6.0464 | % | tt temp=27 | 6.0324 | 6.0464 | met on the schematic |
-| Smallest signed step between neighbouring codes; a swapped bit makes it negative | at least 0.6 | 0.7953 | % | fast_hot temp=27 | 0.7953 | 0.8029 | met on the schematic |
-| Largest step between neighbouring codes | at most 1 | 0.817 | % | fast_hot temp=27 | 0.8095 | 0.817 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Trimmed reference at the typical corner | at least 594, at most 606 | 597.77 | mV | tt | 597.77 | 597.77 | extracted core, other blocks as schematics | met |
+| Trimmed reference at 27 C, each corner's process and supply | at least 594, at most 606 | 597.77 | mV | tt temp=27 | 597.77 | 601.3 | extracted core, other blocks as schematics | met |
+| Box-method drift from -20 to 105 C with the corner's own 27 C trim code | at most 60 | 17.387 | ppm/C | slow_cold temp=27 | 8.5653 | 17.387 | extracted core, other blocks as schematics | met |
+| Amplifier input offset before trim, sigma of a fixed-seed mismatch run | at most 2 | 0.64977 | mV | tt, sigma of 30 samples | 0.64977 | 0.64977 | extracted core, other blocks as schematics | met |
+| Rejection of the rail at 100 Hz | at least 40 | 49.469 | dB | fast_hot | 49.469 | 57.167 | extracted core, other blocks as schematics | met |
+| Core loop phase margin with Vref loaded by 0.1 pF and by 5 pF | at least 55 | 60.533 | deg | slow_cold cload=0.1p | 60.533 | 72.304 | extracted core, other blocks as schematics | met |
+| Vref within 1% of its final value after enable, following a 10 us supply ramp | at most 200 | 33.272 | us | tt cload=5p temp=-20 | 10.304 | 33.272 | extracted core, other blocks as schematics | met |
+| Supply current, enabled | at most 6 | 2.7249 | uA | tt | 2.7249 | 2.7249 | extracted core, other blocks as schematics | met |
+| Largest gap between the model and the transistors on trimmed Vref, -20 to 105 C | at most 2 |  | mV |  |  |  | none yet | not measured |
+| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 40 | 56.644 | ppm/C | tt temp=27 sample 4 | 6.3704 | 56.644 | extracted core, other blocks as schematics | missed (stretch) |
+| Output spot noise at 1 kHz, from .noise | at most 1 | 1.3809 | uV/rtHz | fast_hot | 1.3326 | 1.3809 | extracted core, other blocks as schematics | missed (stretch) |
+| Drawn core area, reported only | no limit | 31157 | um2 | the bounding box of kokarev_core | 31157 | 31157 | drawn core (GDS) | measured (stretch) |
+| Shift of code 0 from the middle of the ladder | at least -6.5, at most -5.5 | -6.0422 | % | tt temp=27 | -6.0422 | -6.0344 | extracted core, other blocks as schematics | met |
+| Shift of code 15 from the middle of the ladder | at least 5.5, at most 6.5 | 6.0418 | % | tt temp=27 | 6.0311 | 6.0418 | extracted core, other blocks as schematics | met |
+| Smallest signed step between neighbouring codes; a swapped bit makes it negative | at least 0.6 | 0.8 | % | fast_hot temp=27 | 0.8 | 0.8052 | extracted core, other blocks as schematics | met |
+| Largest step between neighbouring codes | at most 1 | 0.8176 | % | fast_hot temp=27 | 0.8057 | 0.8176 | extracted core, other blocks as schematics | met |
+| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 60 | 56.644 | ppm/C | tt temp=27 sample 4 | 6.3704 | 56.644 | extracted core, other blocks as schematics | met |
+| Largest excursion of Vref during a 100 mV supply dip with 1 us edges | at most 2 | 0.19362 | % | fast_hot | 0.17896 | 0.19362 | extracted core, other blocks as schematics | met |
+| Supply current with the enable low | at most 100 | 67.239 | nA | fast_hot | 0.36653 | 67.239 | extracted core, other blocks as schematics | met |
+| dVbe of the npn13G2 array at 105 C with 200 nA of PTAT current a side, reported only | no limit | 107.37 | mV | tt | 107.36 | 107.39 | schematic of the array alone (block bench) | measured (stretch) |
+| Amplifier input offset before trim, sigma of a fixed-seed mismatch run on the extracted core | at most 2 | 0.64977 | mV | tt, sigma of 30 samples | 0.64977 | 0.64977 | extracted core, other blocks as schematics (signoff/kokarev_core.toml) | met |
 
 ## Sign-off and commands
 
