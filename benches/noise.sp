@@ -21,6 +21,9 @@ let vref_hold = v(vref)[last]/v(vref)[0] - 1
 print rb_drop vref_error vref_hold
 if (rb_drop > 0.05) & (abs(vref_error) < 0.05) & (abs(vref_hold) < 5e-4)
   * Reset, so that the noise analysis finds its operating point by the same transient op.
+  * Unlike the ac benches, this bench cannot read that operating point back: ngspice's
+  * noise analysis returns no small-signal node values, so the probes of psrr.sp would not
+  * show. The held state above is the only check (design notes).
   reset
   noise v(vref) vsupply dec 10 10 100k
   setplot noise1

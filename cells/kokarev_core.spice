@@ -2,6 +2,7 @@
 .subckt kokarev_core vdd vss en gp amp_out va vb vq2 vtop ib1 ib2 ib3 ib4 vbn vcn vcp vbp
 
 * mirror branches, 447 nA each at tt
+* Two fingers each, so that MPa, MPb and MPo interdigitate over two drawn rows with dummies.
 xmpa va gp vdd vdd sg13_lv_pmos w=4u l=20u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; long L for matching and output resistance; Vsg 0.57 V leaves 0.49 V at 1.14 V and -20 C
 xmpb vb gp vdd vdd sg13_lv_pmos w=4u l=20u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; equal to MPa, so the Q1 to Q2 current ratio stays 1
 xmpo vtop gp vdd vdd sg13_lv_pmos w=4u l=20u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; equal to MPa, the output copy into Rout

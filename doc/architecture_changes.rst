@@ -27,16 +27,19 @@ Quantity                           Value
 Vbe1 (one device at 22 nA)         0.646, 0.564, 0.423 V at -20, 27, 105 C (tt)
 dVbe                               70.2, 83.9, 107.5 mV at -20, 27, 105 C
 Rb                                 one rppd, w=1u l=1596u (412 kOhm)
-Rsa, Rsb                           one rppd each, w=1u l=9044u (2.33 MOhm)
+Rsa, Rsb                           one rppd each, w=1u l=9180u (2.36 MOhm); l=9044u
+                                   (2.33 MOhm) in the first cut
 Rout (Rnom of the trim string)     about 1.36 MOhm
 Branch current                     about 440 nA (200 nA PTAT, 240 nA through Rs)
 Amplifier input common mode        0.42 V (105 C) to 0.66 V (-20 C)
 Mirror headroom, 1.14 V, -20 C     vdd - va = 0.49 V
 =================================  ================================================
 
-The ratio Rs/Rb = 5.67 nulls the Vref slope at the typical corner. The drift bench on the
-whole transistor circuit gives 12.2 ppm/C at tt and at most 14.3 ppm/C over the corners
-(CI run of 2026-12-25, schematic).
+The ratio Rs/Rb (5.67 in the first cut, 5.75 now) nulls the Vref slope at the typical
+corner. The drift bench on the first cut gave 12.2 ppm/C at tt and at most 14.3 ppm/C over
+the corners (CI run of the first cut, 2026-12-25, schematic). On the final core it gives
+8.57 ppm/C at tt and at most 17.4 ppm/C over the corners (CI run of 2026-12-25 at commit
+9985684, extracted core, other blocks as schematics).
 
 Tap-select trim
 ---------------
@@ -74,22 +77,27 @@ Compensation to the rail
 The plan puts Cc across MPa, from gp to va. A node held near ground then sets gp at high
 frequency, so a fast supply step becomes a step of the mirrors' source-gate voltage. A
 100 mV dip with 1 us edges pulled Vref from 602.6 to 548.4 mV (-9.0 %) and it overshot to
-638.2 mV on the way back (schematic, tt, code 7, 5 pF).
+638.2 mV on the way back (schematic, tt, code 7, 5 pF, scratch run).
 
 Cc now runs from gp to vdd, as one cap_cmim of 60 x 60 um (about 5.4 pF). It forms the
 dominant pole at the amplifier output, and gp follows the rail at high frequency, so the
-mirrors keep their source-gate voltage. The same dip now moves Vref by 0.07 %. A split
-with part of Cc still across MPa was tried and left most of the excursion (0.6 pF across
-MPa with 5.4 pF to vdd gave 1.96 %). The loop bench gives 70 to 72 degrees of margin at tt
-with the unity gain near 84 kHz. A capacitor from gp to vb still closes a positive loop
-around the amplifier's + input, and the planted fault cc_on_vb keeps that case.
+mirrors keep their source-gate voltage. A split with part of Cc still across MPa was
+tried and left most of the excursion (0.6 pF across MPa with 5.4 pF to vdd gave 1.96 %,
+scratch run). When the change was made, the loop bench gave 70 to 72 degrees of margin at
+tt with the unity gain near 84 kHz (scratch run, schematic). In the CI run of 2026-12-25 at
+commit 9985684 (extracted core, after the amplifier's folding sources and NMOS mirror were
+enlarged) the dip moves Vref by 0.18 to 0.19 % and the margin is 64.6 to 66.1 degrees at
+tt and at least 60.5 degrees at every corner. A capacitor from gp to vb still closes a
+positive loop around the amplifier's + input, and the planted fault cc_on_vb keeps that
+case.
 
 Leak-balancing ring in the array
 --------------------------------
 
 Q2's 216 collector-substrate junctions leak about 13 pA each at 105 C against nine on the
 Q1 side. That current is taken from Q2's emitters only, so Q2 runs at a lower current than
-Q1, dVbe rises at the hot end and Vref rose by 0.8 mV between 85 and 105 C (schematic, tt).
+Q1, dVbe rises at the hot end and Vref rose by 0.8 mV between 85 and 105 C (schematic, tt,
+scratch run).
 
 The array now has a ring three devices wide around the 15 x 15 sites, 21 x 21 npn13G2 in
 all. 207 ring devices have collector, base and emitter on qa. They carry no transistor

@@ -117,8 +117,9 @@ False operating points
 ----------------------
 
 The sign-off configuration used to start every operating point with
-``optran 1 0 0 1u 300u 0``. Its first flag skips Newton altogether, so every operating
-point of every bench came from a 300 us transient, and sign-off noted it. Sample 16 of
+``optran 1 0 0 1u 300u 0``. Its flags keep the first Newton attempt and turn gmin and
+source stepping off, so wherever Newton failed the operating point came from a 300 us
+transient, and sign-off noted it for every bench. Sample 16 of
 the drift run, and the slow corner, ended that transient unsettled.
 
 Without it, a direct Newton solve fails in two ways. From a cold start the first
@@ -133,42 +134,50 @@ Tighter reltol, vntol and abstol left the same state, and a 30 us transient from
 Vref back to 602.2 mV at once. Dynamic gmin stepping alone found the right state at tt
 and failed at the slow and fast corners.
 
-Every operating point is now found by ngspice's transient op with the supplies ramped
-over 10 us and 100 us of settling (``optran 1 0 0 0.5u 100u 10u``), and every bench holds
-its operating point for 20 us with a transient and refuses a state in which Vref moves by
-more than 0.05 %. Each analysis after the hold starts with ``reset``, because a second
-operating point in the same run returned all zeros at the slow corner instead of solving
-again. The drift bench solves each temperature on its own for the same reason, since a
-``dc temp`` sweep carries one point's state into the next. kokarev_open carries a guess for
-every one of its nodes. A plain Newton solve is still not reliable, so sign-off notes
-each operating point as coming from the transient op, and signoff/pending lists it.
+Every operating point of the plain decks is now found by ngspice's transient op with the
+supplies ramped over 10 us and 100 us of settling (``optran 1 0 0 0.5u 100u 10u``), and
+every bench holds its state for 20 us with a transient and refuses a state in which Vref
+moves by more than 0.05 %. Each analysis after the hold starts with ``reset``, because a
+second operating point in the same run returned all zeros at the slow corner instead of
+solving again. The drift bench reads each temperature on its own, since a ``dc temp``
+sweep carries one point's state into the next; the drift, offset and tap benches later
+moved to a power-up with uic (see "Transient op stalled in a mismatch sample").
+kokarev_open carries a guess for every one of its nodes. A plain Newton solve is still not
+reliable, so sign-off notes each operating point as coming from the transient op, and
+signoff/pending lists it.
 
 Leakage of Q2 at the hot end
 ----------------------------
 
-Vref rose by 0.8 mV between 85 and 105 C at tt (from 597.11 to 597.90 mV, schematic). The
+Vref rose by 0.8 mV between 85 and 105 C at tt (from 597.11 to 597.90 mV, schematic,
+scratch run outside CI). The
 216 collector-substrate junctions of Q2 leak about 13 pA each at 105 C (a lone npn13G2
 with all other terminals shorted, biased at 0.35 V), about 2.8 nA that is taken from Q2's
 emitter current only. The ring of 207 dummies on qa now draws the same leakage from the
 Q1 side. With the ring, the same sweep falls steadily from 597.74 mV at 25 C to 596.49 mV
-at 105 C, with no rise at the hot end, and the drift bench on the extracted core now peaks
-at 42.5 C (tt).
+at 105 C (schematic, scratch run), with no rise at the hot end. In the CI run of 2026-12-25
+(extracted core) the drift bench's curve peaks at 42.5 C at tt (597.78 mV, 597.14 mV at
+105 C) and at 80 C at slow_cold (601.39 mV, 601.20 mV at 105 C).
 
 The start-up pull-down and the hold pull-up leaked onto gp through their floating stack
 nodes. With the stack nodes held (xmholdlow, xmpdhigh), their current at ff and 105 C is
-below 1e-16 A. The gate current of the mirrors onto gp remains: 0.80, 1.05 and 1.37 nA at
--20, 27 and 105 C at the fast corner (seven PMOS gates, 320 um2). The constant part is
+below 1e-16 A (scratch run). The gate current of the mirrors onto gp remains: 0.80, 1.05
+and 1.37 nA at -20, 27 and 105 C at the fast corner (seven PMOS gates, 320 um2, scratch
+run). The constant part is
 trimmed out. Its change over the range, 0.57 nA, is about 0.22 mV at the amplifier input
 (gm of the pair about 2.6 uS when hot), and the drift bench at fast_hot shows no rise at
-the hot end (the curve falls from 601.47 mV at 17.5 C to 600.67 mV at 105 C, extracted).
+the hot end (the curve falls from 601.32 mV at 17.5 C to 600.26 mV at 105 C, extracted
+core, CI run of 2026-12-25).
 
 Supply dip through the Miller capacitor
 ---------------------------------------
 
 A 100 mV dip of the supply with 1 us edges pulled Vref from 602.6 to 548.4 mV and it
-overshot to 638.2 mV (schematic, tt, code 7, 5 pF). Cc from gp to va held gp to a
-grounded node, so the mirrors' source-gate voltage followed the rail. Cc now runs from gp
-to vdd (architecture changes). The same dip moves Vref by 0.07 % (linestep bench, tt).
+overshot to 638.2 mV (schematic, tt, code 7, 5 pF, scratch run outside CI). Cc from gp to
+va held gp to a grounded node, so the mirrors' source-gate voltage followed the rail. Cc
+now runs from gp to vdd (architecture changes). The same dip moves Vref by 0.19 % at tt,
+and by 0.18 to 0.19 % at the three corners (linestep bench, extracted core, CI run of
+2026-12-25).
 
 Trim windows too short for the tree
 -----------------------------------
@@ -177,7 +186,8 @@ The trim bench now drives the pins through all 16 codes in one transient, 10 us 
 With 5 pF on Vref the first steps read 3.75 and 4.60 mV against 4.87 mV, because the
 select tree's resistance (its switches run near threshold with their sources at 0.6 V)
 and 5 pF make a time constant of several microseconds. Vref is a DC figure in this bench,
-so it now loads Vref with 0.1 pF, and every step reads 0.80 to 0.81 %.
+so it now loads Vref with 0.1 pF, and every step reads 0.80 to 0.82 % at the three
+corners (trim bench, extracted core, CI run of 2026-12-25).
 
 Crossings
 ---------
@@ -186,33 +196,35 @@ Each block's bench was run once at the crossings that the specification's ranges
 with ``make crossings`` (scripts/run_crossings.py on crossings/kokarev_crossings.toml, one
 run without mismatch at each corner, extracted core, the other blocks as schematics,
 2026-12-25, after the folding sources and NMOS mirror were enlarged and with the drift
-bench reading each temperature from a power-up). slow_cold is ss at 1.14 V and -20 C with slow passives. fast_hot_low is ff at
-1.14 V and 105 C with fast passives. slow_mos_fast_passives is ss at 1.14 V and -20 C with
-res, cap and hbt at bcs, and fast_mos_slow_passives is ff at 1.32 V and 105 C with res,
-cap and hbt at wcs. The trim figures are at 27 C, and the start-up figure is the worst of
--20 and 105 C with 0.1 and 5 pF. Every row was met, so no case was added.
+bench reading each temperature from a power-up). slow_cold is ss at 1.14 V and -20 C with
+slow passives. fast_hot_low is ff at 1.14 V and 105 C with fast passives.
+slow_mos_fast_passives is ss at 1.14 V and -20 C with res, cap and hbt at bcs, and
+fast_mos_slow_passives is ff at 1.32 V and 105 C with res, cap and hbt at wcs. The trim
+figures are at 27 C, and the start-up figure is the worst of -20 and 105 C with 0.1 and 5
+pF. Every row was met, so no case was added.
 
-=========================  ========  ========  =========  =========
-Figure                     slow_cold fast_hot  ss, fast   ff, slow
-                                     _low      passives   passives
-=========================  ========  ========  =========  =========
-Trimmed Vref at 27 C (mV)  600.93    600.09    600.67     601.69
-Drift (ppm/C)              17.4      28.6      15.4       21.4
-PSRR at 100 Hz (dB)        57.2      47.0      58.1       48.6
-Phase margin (deg)         60.5      71.1      58.4       72.8
-Settling (us)              33.0      29.4      26.6       39.7
-Line step (%)              0.179     0.207     0.177      0.194
-Power-down current (nA)    0.37      54.3      0.37       67.2
-Smallest trim step (%)     0.805     0.804     0.806      0.798
-=========================  ========  ========  =========  =========
+=========================  =========  ============  =================  =================
+Figure                     slow_cold  fast_hot_low  ss, fast passives  ff, slow passives
+=========================  =========  ============  =================  =================
+Trimmed Vref at 27 C (mV)  600.93     600.09        600.67             601.69
+Drift (ppm/C)              17.4       28.6          15.4               21.4
+PSRR at 100 Hz (dB)        57.2       47.0          58.1               48.6
+Phase margin (deg)         60.5       71.1          58.4               72.8
+Settling (us)              33.0       29.4          26.6               39.7
+Line step (%)              0.179      0.207         0.177              0.194
+Power-down current (nA)    0.37       54.3          0.37               67.2
+Smallest trim step (%)     0.805      0.804         0.806              0.798
+=========================  =========  ============  =================  =================
 
 Drift across mismatch
 ---------------------
 
-In the 30-sample drift run at tt (extracted core, seeds 1 to 30) the box drift averaged
+In a 30-sample drift run at tt (signoff sim of the drift bench outside CI, extracted
+core, seeds 1 to 30, with the earlier amplifier sizes) the box drift averaged
 27.8 ppm/C with a sigma of 16.1 ppm/C, and samples 27, 11 and 17 gave 64.6, 62.1 and
 61.9 ppm/C, over the specification's 60 ppm/C. Short block runs with the kit's mismatch
-drawn in one family at a time (30 samples each, tt) give these shares of the sigma of the
+drawn in one family at a time (scratch runs outside CI, schematic, 30 samples each, tt)
+give these shares of the sigma of the
 Vref slope after trim:
 
 =======================================  ===========  =======
@@ -229,25 +241,26 @@ Rb, Rsa, Rsb and the trim string         0.5          0.8
 Root sum of squares                      17.3         28.9
 =======================================  ===========  =======
 
-A whole-circuit run with every family drawn gave 16.5 uV/K, so the list accounts for the
-spread. The amplifier's offset (1.08 mV sigma) reaches Vref with a gain of -4.24, and the
-part that drifts comes from the folding sources and the NMOS mirror, whose mismatch in
-current grows with temperature against the pair's gm (about 2.5 to 2.9 uV/K per mV of
-offset). The input pair has the largest offset but almost no drift. These runs used the
-netlist with Rs at l=9044u, whose nominal slope was -16 uV/K; Rs at l=9180u centres it.
+A whole-circuit scratch run with every family drawn gave 16.5 uV/K, so the list accounts
+for the spread. The amplifier's offset (1.08 mV sigma) reaches Vref with a gain of -4.24,
+and the part that drifts comes from the folding sources and the NMOS mirror, whose
+mismatch in current grows with temperature against the pair's gm (about 2.5 to 2.9 uV/K
+per mV of offset). The input pair has the largest offset but almost no drift. These runs
+used the netlist with Rs at l=9044u, whose nominal slope was -16 uV/K; Rs at l=9180u
+centres it.
 
 The folding sources are now w=2u l=20u (four times the area) and the NMOS mirror w=0.7u
-l=56u (twice the area), with their replicas in the bias network scaled alike, so their
-W/L and operating points are unchanged. The mirror stops there, because its gate loads
-the mirror node, whose pole then falls towards the loop's unity gain. The schematic offset
-sigma fell from 1.02 to 0.74 mV (30 samples, tt). In the CI run of 2026-12-25 on a clean
-clone (extracted core, other blocks as schematics) the worst of the 30 samples gives 56.6
-ppm/C (sample 4), the mean is 23.6 and the sigma 15.1 ppm/C, 6 samples exceed the stretch
-row's 40 ppm/C, and the offset sigma is 0.65 mV. The phase margin is at least 60.5 degrees
-at the three corners and 58.4 degrees at the slow-MOS, fast-passive crossing, and the
-noise at 1 kHz fell from 1.54 to 1.70 to 1.33 to 1.38 uV/rtHz. Q1 is the largest share
-that is left. Eighteen devices a site would cut it by a third, at twice the array area
-and simulation time, and is not done.
+l=56u (twice the area), with their replicas in the bias network scaled alike, so their W/L
+and operating points are unchanged. The mirror stops there, because its gate loads the
+mirror node, whose pole then falls towards the loop's unity gain. The schematic offset
+sigma fell from 1.02 to 0.74 mV (scratch runs, 30 samples, tt). In the CI run of
+2026-12-25 on a clean clone (extracted core, other blocks as schematics) the worst of the
+30 samples gives 56.6 ppm/C (sample 4), the mean is 23.6 and the sigma 15.1 ppm/C, 6
+samples exceed the stretch row's 40 ppm/C, and the offset sigma is 0.65 mV. The phase
+margin is at least 60.5 degrees at the three corners and 58.4 degrees at the slow-MOS,
+fast-passive crossing, and the noise at 1 kHz fell from 1.54 to 1.70 to 1.33 to 1.38
+uV/rtHz. Q1 is the largest share that is left. Eighteen devices a site would cut it by a
+third, at twice the array area and simulation time, and is not done.
 
 Transient op stalled in a mismatch sample
 -----------------------------------------
@@ -262,11 +275,14 @@ while the schematic array has it off; at 22 nA a device the heating itself is ne
 A scratch copy of the extracted netlist with selft=0 added finished at once (599.13 mV).
 
 Each held point then became a power-up: supply and enable ramp from zero over 50 us and
-Vref is read over the last 20 us of 200 us. Solved from an operating point at t=0, this was
-still slow in places: the first Newton step met the same NaN even from a dead supply, with
-or without the .nodeset, and the transient op that followed ran for minutes (sample 22 at
--7.5 C with the guess; 80 C at tt without it, about 8 minutes). Raising gmin to 1e-12 let
-it finish but moved Vref by 50 to 90 uV through the gigaohm nodes, so gmin stays.
+Vref is read over the last 20 us of 200 us. Solved from an operating point at t=0, this
+was still slow in places: the first Newton step met the same NaN even from a dead supply,
+with or without the .nodeset, and the transient op that followed ran for minutes. With the
+guess, sample 22 at -7.5 C had not finished after nearly 5 minutes (signoff sim of the
+drift bench at tt, outside CI). Without it, the nominal run's eleven points took 534 s,
+against 148 s or less in 25 of the 31 runs of that sim, and a scratch run of the 80 C
+point alone had not finished after 200 s. Raising gmin to 1e-12 let such points finish but
+moved Vref by 50 to 90 uV through the gigaohm nodes (scratch runs), so gmin stays.
 
 The drift, offset and tap benches now start the power-up with uic, from every node at 0 V,
 and include the cell without its .nodeset (the bench writes that copy into the run's
@@ -277,3 +293,21 @@ and each Vref equals that of the power-up solved from t=0 to 1 uV (8.57 ppm/C at
 ppm/C in sample 4, the worst). With selft=0 added to a scratch copy of the extracted
 netlist, sample 22 gives 597.385 mV at -7.5 C against 597.384 mV. The plain decks keep the
 transient op at full supply from the guess, which has finished at every corner.
+
+Small-signal figures from an unchecked operating point
+------------------------------------------------------
+
+The psrr, loop and noise benches check a held state and then ``reset``, so that the ac or
+noise analysis solves its own operating point by the same transient op. That second
+solve was not checked, and a dead core gives the rail nothing to couple into Vref, so
+the psrr bench could have printed a large, passing rejection for it. Reading a node with
+``@device[i]`` after the ac analysis gives its small-signal value, not its DC one (3.9 mV
+for Vref in a scratch run at tt). The psrr and loop decks now carry probes: a B-source
+whose value is a DC node voltage times a separate 1 V ac source that drives nothing else,
+so its small-signal value in the ac plot is the DC value that the analysis linearised
+around. Each deck prints no figure unless that Vref is within 0.05 % of the held value and
+the Rb drop is above 50 mV. At tt the probe reads 597.768 mV against 597.767 mV held, and
+the rejection is unchanged and the margins move by 0.001 degree (signoff sim of the psrr and loop benches at
+tt, extracted core). The noise analysis returns no node values, so the noise bench still
+rests on the held state alone; its row is a stretch row and gates nothing.
+

@@ -78,8 +78,9 @@ Review of the plan
    * - R10
      - The noise budget left out resistors, diodes and mirrors.
      - Minor
-     - The budget carries them. The transistor figure is 1.55 uV/rtHz at 1 kHz (tt, schematic), so the
-       stretch row is not met.
+     - The budget carries them. The transistor figure was 1.55 uV/rtHz at 1 kHz on the first
+       cut (tt, schematic) and is 1.33 to 1.38 uV/rtHz over the corners in the CI run of
+       2026-12-25 (extracted core), so the stretch row is not met.
      - noise_1khz row (stretch)
    * - R11
      - A very good model agreement would be read as a unit slip.
@@ -159,7 +160,9 @@ Review of the architecture changes
    * - A5
      - Rnom of 1.38 MOhm puts the trim centre 2.4 % high.
      - Minor
-     - Rnom set on transistors. Code 6 gives 597.7 mV at tt, so the centre is 0.6 % low.
+     - Rnom set on transistors. On the first cut code 6 gave 597.7 mV at tt, so the centre
+       was 0.6 % low. On the final core code 7 gives 597.77 mV at tt (CI run of 2026-12-25,
+       extracted core).
      - trim rows at every corner
    * - A6
      - The rppd bars alone give 22 to 30 degrees of lag at 250 kHz.

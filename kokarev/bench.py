@@ -127,9 +127,9 @@ def held_point(tag, label):
         "let last = length(v(vref)) - 1",
         f"meas tran vref_start find v(vref) at={HOLD_FROM}",
         "let vref_end = v(vref)[last]",
-        "let drop_start = v(xdut.xopen.vb)[last] - v(xdut.xopen.vq2)[last]",
-        "let vos_start = v(xdut.xopen.vb)[last] - v(xdut.xopen.va)[last]",
-        f"echo {tag} {label} $&vref_start $&vref_end $&drop_start $&vos_start",
+        "let drop_end = v(xdut.xopen.vb)[last] - v(xdut.xopen.vq2)[last]",
+        "let vos_end = v(xdut.xopen.vb)[last] - v(xdut.xopen.va)[last]",
+        f"echo {tag} {label} $&vref_start $&vref_end $&drop_end $&vos_end",
     ]
 
 
@@ -191,7 +191,7 @@ def trim_main():
 
 
 def tap_voltages():
-    # Read all 16 taps in one held operating point. No DC current flows in the select
+    # Read all 16 taps at the end of one held power-up. No DC current flows in the select
     # tree, so each tap is the Vref of its code; the trim bench drives the pins code by code.
     taps = [f"v(xdut.xopen.xtrim.tap_{index:02d})" for index in range(TRIM_CODES - 1)]
     taps.append("v(xdut.xopen.vtop)")

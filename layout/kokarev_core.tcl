@@ -1,6 +1,8 @@
 # Kokarev core layout
 
 # set the device sizes (um): total width, length, fingers per device
+# They are the sizes of cells/kokarev_core.spice and cells/kokarev_amp.spice, whose comments
+# give the reason for each; LVS holds the two together.
 # The finger counts belong to the drawn patterns (the mirrors over two rows, the pair ABBA),
 # so a resize changes w and l only.
 array set size {

@@ -179,14 +179,18 @@ def test_closest_neighbour_is_reported_first(tmp_path, closer_left):
     assert (worst.x < 0) == closer_left
 
 
-def test_metal2_over_10um_needs_0_6um(tmp_path):
-    print("M2.f: 12 um wide Metal2 0.5 um apart over 12 um")
-    result = check(tmp_path, metal_pair(METAL2, 12, 0.5, 12), rules.check_wide_spacing)
-    assert [violation.rule for violation in result.violations] == ["M2.f"]
-    print("M2.f: the same 0.7 um apart")
-    assert check(tmp_path, metal_pair(METAL2, 12, 0.7, 12), rules.check_wide_spacing).violations == []
-    print("M2.f: 0.5 um apart over 9.9 um")
-    assert check(tmp_path, metal_pair(METAL2, 12, 0.5, 9.9), rules.check_wide_spacing).violations == []
+@pytest.mark.parametrize("name, layer, width, close, apart, run, short_run", [
+    ("M2.f", METAL2, 12, 0.5, 0.7, 12, 9.9),
+    ("TM2.bR", TOPMETAL2, 6, 4, 5, 60, 40),
+])
+def test_long_wide_lines_need_the_wider_space(tmp_path, name, layer, width, close, apart, run, short_run):
+    print(f"{name}: {width} um wide lines {close} um apart over {run} um")
+    result = check(tmp_path, metal_pair(layer, width, close, run), rules.check_wide_spacing)
+    assert [violation.rule for violation in result.violations] == [name]
+    print(f"{name}: the same {apart} um apart")
+    assert check(tmp_path, metal_pair(layer, width, apart, run), rules.check_wide_spacing).violations == []
+    print(f"{name}: {close} um apart over {short_run} um")
+    assert check(tmp_path, metal_pair(layer, width, close, short_run), rules.check_wide_spacing).violations == []
 
 
 def test_spot_breaking_both_rules_counts_once_under_the_worst(tmp_path):
@@ -205,14 +209,7 @@ def test_upper_metals_need_0_24um(tmp_path, name, layer):
     assert check(tmp_path, metal_pair(layer, 0.5, 0.25, 2), rules.check_wide_spacing).violations == []
 
 
-def test_topmetal2_over_50um_needs_5um(tmp_path):
-    print("TM2.bR: 6 um wide TopMetal2 4 um apart over 60 um")
-    result = check(tmp_path, metal_pair(TOPMETAL2, 6, 4, 60), rules.check_wide_spacing)
-    assert [violation.rule for violation in result.violations] == ["TM2.bR"]
-    print("TM2.bR: the same 5 um apart")
-    assert check(tmp_path, metal_pair(TOPMETAL2, 6, 5, 60), rules.check_wide_spacing).violations == []
-    print("TM2.bR: 4 um apart over 40 um")
-    assert check(tmp_path, metal_pair(TOPMETAL2, 6, 4, 40), rules.check_wide_spacing).violations == []
+def test_topmetal2_narrower_than_5um_is_free(tmp_path):
     print("TM2.bR: 4 um wide lines 4 um apart over 60 um")
     assert check(tmp_path, metal_pair(TOPMETAL2, 4, 4, 60), rules.check_wide_spacing).violations == []
 

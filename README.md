@@ -140,8 +140,8 @@ each later analysis in the same run its own `reset`, so that it solves again.
 
 With the extracted core, each npn13G2 has self-heating on, because extraction drops the
 schematic's selft=0. From a guess, or even from a dead supply, the first Newton step then
-meets NaN in their thermal nodes and the transient op can run for minutes (about 8 minutes
-at 80 C at tt). Where that happens, start from a power-up instead: ramp the supply and en
+meets NaN in their thermal nodes and the transient op can run for minutes (at tt, 80 C,
+one point took several minutes in a run outside CI; design notes). Where that happens, start from a power-up instead: ramp the supply and en
 from zero and run the transient with `uic`, leaving out the .nodeset lines of
 cells/kokarev.spice. The drift, offset and tap benches do this (kokarev/bench.py: a 50 us
 ramp, `tran 0.5u 200u uic`, Vref read over the last 20 us), and every point of the drift
