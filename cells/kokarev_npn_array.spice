@@ -11,7 +11,8 @@
 * collector-substrate junctions as qb and the two leak alike when hot. The other nine
 * have every terminal on vss.
 * Self-heating is off (selft=0): at 22 nA it is a few microkelvin, and the thermal node
-* stalls the operating point at zero current.
+* stalls the operating point at zero current. Extraction of the drawn core drops
+* selft=0, so the extracted devices have it on (design notes).
 .subckt kokarev_npn_array qa qb vss
 xd_r00c00 vss vss vss vss npn13G2 selft=0
 xd_r00c01 qa qa qa vss npn13G2 selft=0

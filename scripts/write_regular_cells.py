@@ -48,7 +48,8 @@ def npn_array():
     yield "* collector-substrate junctions as qb and the two leak alike when hot. The other nine"
     yield "* have every terminal on vss."
     yield "* Self-heating is off (selft=0): at 22 nA it is a few microkelvin, and the thermal node"
-    yield "* stalls the operating point at zero current."
+    yield "* stalls the operating point at zero current. Extraction of the drawn core drops"
+    yield "* selft=0, so the extracted devices have it on (design notes)."
     yield ".subckt kokarev_npn_array qa qb vss"
     for row in range(side):
         for column in range(side):

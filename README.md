@@ -63,7 +63,7 @@ off and Vref falls to ground through Rout.
 ## Results
 
 The table below comes from spec/table.md of the CI run of 2026-12-25 on a clean clone
-(`make check` at commit 9985684: `signoff run signoff/kokarev.toml`, and its last row from
+(`make check` at commit acc9fe0: `signoff run signoff/kokarev.toml`, and its last row from
 `signoff run signoff/kokarev_core.toml`), with a Netlist column added that says what each
 row simulated. Every bench of signoff/kokarev.toml includes the extracted core (kokarev_core
 with the amplifier and the npn13G2 array, wire capacitance extracted) and the other blocks
