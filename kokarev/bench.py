@@ -209,7 +209,8 @@ def tap_voltages():
     return [vref * 1000 for _, vref in points]
 
 
-def drift_main():
+def trimmed_curve():
+    # Trim at the corner's temperature by the taps, then read Vref at that code over the range.
     vrefs_mv = tap_voltages()
     code, vref_mv = pick_trim(vrefs_mv)
     report(f"drift: code {code} gives {vref_mv:.2f} mV at the corner's temperature")
@@ -233,9 +234,13 @@ def drift_main():
         vrefs.append(end)
     if temps != [float(temp) for temp in DRIFT_TEMPS]:
         raise MeasurementError(f"drift points at {temps}, expected {list(DRIFT_TEMPS)}")
-    table = np.array(vrefs)
     (folder / "drift_curve.txt").write_text(
         "".join(f"{temp:g} {vref:.9g}\n" for temp, vref in zip(temps, vrefs)))
+    return code, temps, np.array(vrefs)
+
+
+def drift_main():
+    code, temps, table = trimmed_curve()
     drift = box_drift_ppm(temps, table, float(setting("TEMP")))
     print(f"trim_code = {code}")
     print(f"vref_min_mv = {table.min() * 1000:.4f}")
@@ -257,10 +262,14 @@ def offset_main():
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m kokarev.bench")
-    parser.add_argument("bench", choices=["trim", "drift", "offset"])
+    parser.add_argument("bench", choices=["trim", "drift", "offset", "model"])
     options = parser.parse_args(arguments)
     try:
-        {"trim": trim_main, "drift": drift_main, "offset": offset_main}[options.bench]()
+        if options.bench == "model":
+            from kokarev.model_bench import model_main
+            model_main()
+        else:
+            {"trim": trim_main, "drift": drift_main, "offset": offset_main}[options.bench]()
     except CircuitStateError as error:
         # A core out of its working state is a result: no figure, and no failed simulation.
         report(f"{options.bench}: {error}, so no figure is printed")
