@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := $(SIGNOFF) sim signoff/kokarev.toml
 
-.PHONY: all cells layout picture rules crossings demo check signoff test clean
+.PHONY: all cells layout picture rules crossings demo check signoff test plots clean
 
 all: demo
 
@@ -69,3 +69,7 @@ test:
 
 clean:
 	rm -rf build
+
+# datasheet plots from the run that make signoff leaves
+plots:
+	/usr/bin/python3 scripts/plot_datasheet.py build/signoff/kokarev --out doc

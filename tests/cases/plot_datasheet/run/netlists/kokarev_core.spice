@@ -1,0 +1,1 @@
+* stands in for the extracted core netlist that signoff writes
