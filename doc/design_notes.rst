@@ -311,3 +311,97 @@ the rejection is unchanged and the margins move by 0.001 degree (signoff sim of 
 tt, extracted core). The noise analysis returns no node values, so the noise bench still
 rests on the held state alone; its row is a stretch row and gates nothing.
 
+
+The notes from here on belong to the model of errors and noise.
+
+Block benches of the extracted core
+-----------------------------------
+
+The model's first block bench swept the diode array of the extracted core with ``dc temp``
+and the mirrors with ``dc`` on gp. Both stopped at the first or second point: the
+extracted npn13G2 have self-heating on, their thermal nodes met NaN ("The temperature
+limiting function received NaN") and the transient op gave "timestep too small". An
+operating point of the same core with every node forced by a voltage source does solve,
+so the noise deck keeps one. Every other block point is now a transient from 0 V with
+uic, as in the whole-reference benches. The array and resistors are read at the end of a
+60 us transient, gp falls slowly through the mirrors' range (0.35 to 0.85 V of
+source-gate voltage over 200 us), and the amplifier's input difference rises and falls
+slowly through its offset. An array point takes about a second.
+
+Amplifier offset in the model
+-----------------------------
+
+The first amplifier bench forced gp and found where amp_out met it while vb - va rose over
+200 us. It gave +0.31 mV at 27 C against -0.07 mV in the whole reference, read as vb - va
+at the end of the held power-up. Two causes were found in scratch runs at tt, 30 C
+(extracted core).
+
+The amplifier's output lags the ramp. A ramp ten times slower gave 0.09 mV, so the lag was
+about 0.24 mV at that rate. The bench now ramps up and down at 10 V/s and averages the two
+crossings (0.172 and -0.068 mV, mean 0.052 mV). A ramp four times slower again moves the
+mean by 10 uV.
+
+In the closed loop amp_out is gp, and it must also carry the DC current of the gp loads.
+With every node held at its closed-loop value, the bench's amp_out sat at 0.316 V against
+gp at 0.637 V. vgp fed 0.50 nA into gp, almost all gate leakage of the PMOS mirrors and
+bias copies, and the amplifier must sink it, which takes about 0.14 mV at its input.
+The bench now draws from amp_out what vgp gives to gp, through a current-controlled
+source, and amp_out then sat within 0.6 mV of gp. The offset is now -0.042 mV at -20 C
+and -0.134 mV at 105 C, against -0.050 and -0.154 mV in the whole reference.
+
+After that the model stood 0.07 mV above the transistors when cold and 0.54 mV below them
+at 105 C. The model had taken the current into va as that into vb. The mirror bench now
+also reads the current into va, less Q1's current at the forced voltage, and gives the
+ratio of the two. At tt that ratio is 1.00000 at 27 C and 1.0028 at 105 C, about 1.2 nA of
+leakage into va when hot. With it the gap is 0.066 to 0.118 mV at tt (signoff sim of the
+model bench at tt, extracted core) and 0.007 to 0.022 mV at slow_cold.
+
+Noise contributors
+------------------
+
+Each device's share of the noise at 1 kHz was read from ngspice's noise analysis with its
+per-device summary on (the noise bench's deck at tt, schematic, with
+``noise v(vref) vsupply dec 10 100 10k 1``). The devices sum to 1.350 uV/rtHz, the bench's
+own figure, and on the extracted core every group is within 1 % of the schematic.
+
+=============================  =========  ========  =======  =====
+Group                          uV/rtHz    Share     Flicker  White
+=============================  =========  ========  =======  =====
+MPb                            0.846      39.3 %    23.5 %   15.8 %
+MPo                            0.624      21.4 %    12.8 %   8.6 %
+Folding sources xmsl, xmsr     0.553      16.8 %    10.4 %   6.4 %
+Input pair                     0.386      8.2 %     3.1 %    5.1 %
+Rb                             0.294      4.7 %     0        4.7 %
+NMOS mirror xmml, xmmr         0.227      2.8 %     1.0 %    1.8 %
+MPa                            0.223      2.7 %     1.6 %    1.1 %
+Rsb                            0.152      1.3 %     0        1.3 %
+Trim string                    0.144      1.1 %     0        1.1 %
+Q1 and Q2                      0.150      1.2 %     0        1.2 %
+Everything else                under 0.07 under 0.5 %
+=============================  =========  ========  =======  =====
+
+MPb outweighs MPa because the loop turns a current at vb into about 1.4 times as much at
+the output, and one at va into about 0.4 times. MPo's noise goes straight into Rout. About
+92 % of the power comes from devices inside the drawn core, so no change to the resistors,
+trim string, bias network or start-up alone can reach 1 uV/rtHz.
+
+Two reductions were tried in scratch runs. Halving every resistor, so that the same
+mirrors carry twice the current, gave 0.997 uV/rtHz at tt and 1.063 at fast_hot (extracted
+core) for 5.40 uA of supply current at tt, against 2.72 uA and a limit of 6 uA. It is not
+taken, because it doubles the reference's power and still misses the stretch row at
+fast_hot. Mirrors of twice the length (w=4u l=40u) at the present current gave 1.113
+uV/rtHz at tt (schematic), and with the halved resistors and w=8u l=40u 0.808 uV/rtHz with
+13 dB less loop gain. Both change the drawn core: the first redraw of the mirrors at l=40u
+left Cc's vdd plate floating in the extraction, so the Magic script needs rework before
+either can be signed off. The stretch row stays open.
+
+Start-up overshoot
+------------------
+
+The start-up records (signoff sim of the startup bench at tt, extracted core) show Vref
+rising to 918 to 993 mV about 5 to 6 us after enable with 0.1 pF, and to 689 to 808 mV
+with 5 pF, before it settles to 597 mV. The likely cause, not yet traced in a run, is that the
+start-up holds gp low until the Rb drop passes its threshold, so the mirrors carry several
+times their working current until the loop takes gp back. No row limits the overshoot, and the settling row judges only the 1 %
+band. The datasheet states it, because a load that must not see more than 0.6 V would need
+its own clamp.

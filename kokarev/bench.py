@@ -33,6 +33,8 @@ NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simu
 TRIM_HOLD_S = 20e-6
 TRIM_WINDOW_S = 10e-6
 TRIM_EDGE_S = 0.1e-6
+# each code is read this long before the end of its window
+TRIM_READ_BEFORE_END_S = 0.05e-6
 
 
 def setting(name):
@@ -176,7 +178,7 @@ def trim_main():
     check_hold(table["vref"][0], np.interp(TRIM_HOLD_S, time, table["vref"]))
     vrefs_mv = []
     for code in range(TRIM_CODES):
-        end = TRIM_HOLD_S + (code + 1) * TRIM_WINDOW_S - 0.05e-6
+        end = TRIM_HOLD_S + (code + 1) * TRIM_WINDOW_S - TRIM_READ_BEFORE_END_S
         vref = float(np.interp(end, time, table["vref"]))
         drop = float(np.interp(end, time, table["vb"]) - np.interp(end, time, table["vq2"]))
         check_alive(drop, vref, code)

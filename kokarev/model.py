@@ -6,7 +6,6 @@ import numpy as np
 
 from kokarev.measure import MeasurementError, box_drift_ppm
 
-BOLTZMANN = 1.380649e-23
 TRIM_CODES = 16
 
 # per-temperature parameters, one value for each entry of temperatures_c
@@ -30,10 +29,14 @@ class Parameters:
             raise MeasurementError(f"{source}: temperatures_c must rise, got {list(self.temperatures_c)}")
         for name in CURVES:
             setattr(self, name, self._curve(data, name, count))
-        for name in ("bench_current_a", "slope_q1_v", "slope_q2_v", "rb_ohm", "rsa_ohm", "rsb_ohm",
-                     "rout_ohm", "branch_ratio", "mirror_ratio", "vbe1_v", "dvbe_v"):
+        for name in ("bench_current_a", "rb_ohm", "rsa_ohm", "rsb_ohm", "rout_ohm", "branch_ratio",
+                     "mirror_ratio", "vbe1_v", "dvbe_v"):
             if np.any(getattr(self, name) <= 0):
                 raise MeasurementError(f"{source}: {name} must be positive")
+        # a zero slope stands for a diode whose voltage does not move with its current
+        for name in ("slope_q1_v", "slope_q2_v"):
+            if np.any(getattr(self, name) < 0):
+                raise MeasurementError(f"{source}: {name} must not be negative")
 
         # tap ratio of each trim code, at each temperature
         taps = data.get("tap_ratio")
@@ -206,8 +209,15 @@ def noise_estimate(parameters, code):
     return math.sqrt(sum(value ** 2 for value in noise_terms(parameters, code).values()))
 
 
-def thermal_current(resistance_ohm, temp_c):
-    return math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) / resistance_ohm)
+def largest_gap(model_v, transistors_v):
+    # Largest gap, either sign, between two curves at the same temperatures
+    model_v = np.asarray(model_v, dtype=float)
+    transistors_v = np.asarray(transistors_v, dtype=float)
+    if model_v.shape != transistors_v.shape or model_v.ndim != 1 or len(model_v) == 0:
+        raise MeasurementError(f"curves of {model_v.shape} and {transistors_v.shape} points do not match")
+    if not (np.all(np.isfinite(model_v)) and np.all(np.isfinite(transistors_v))):
+        raise MeasurementError("a curve holds a value that is not finite")
+    return float(np.max(np.abs(model_v - transistors_v)))
 
 
 def drift_ppm(parameters, code, reference_temp_c=27.0):

@@ -8,7 +8,8 @@ from kokarev import blocks
 from kokarev.bench import (
     DRIFT_TEMPS, ROOT, echoed, missing_leaves, report, run_ngspice, setting, trimmed_curve)
 from kokarev.measure import MeasurementError, box_drift_ppm
-from kokarev.model import Parameters, noise_estimate, noise_terms, offset_gain, operating_point
+from kokarev.model import (
+    Parameters, largest_gap, noise_estimate, noise_terms, offset_gain, operating_point)
 
 NOISE_LINE = re.compile(r"^noise_point (\S+) (\S+)$", re.M)
 
@@ -90,7 +91,7 @@ def model_main():
     report("model: noise terms at 1 kHz " + " ".join(f"{name} {value * 1e9:.1f}" for name, value in terms.items())
            + " nV/rtHz")
     print(f"trim_code = {code}")
-    print(f"agreement_mv = {np.max(np.abs(gap)) * 1e3:.4f}")
+    print(f"agreement_mv = {largest_gap(model, transistors) * 1e3:.4f}")
     print(f"model_drift_ppm = {box_drift_ppm(temps, model, corner_temp):.4f}")
     print(f"transistor_drift_ppm = {box_drift_ppm(temps, transistors, corner_temp):.4f}")
     print(f"offset_gain = {offset_gain(parameters, code, corner_temp):.4f}")

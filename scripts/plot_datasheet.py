@@ -13,12 +13,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kokarev.bench import TRIM_CODES, TRIM_HOLD_S, TRIM_WINDOW_S  # noqa: E402
+from kokarev.bench import TRIM_CODES, TRIM_HOLD_S, TRIM_READ_BEFORE_END_S, TRIM_WINDOW_S  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "kokarev.toml"
 CAPTION = "Extracted kokarev_core with the other blocks as schematics"
-# trim_main reads each code this long before the end of its window
-TRIM_READ_BEFORE_END_S = 0.05e-6
 WIDTH_IN = 6.4
 HEIGHT_IN = 4.0
 DPI = 100
