@@ -61,14 +61,19 @@ Review of the plan
    * - R7
      - The offset gain is about 3.8, not 3.73.
      - Minor
-     - The model is to take the gain from a bench. The model is not built yet.
-     - pending: model
+     - The model solves the core's equations with the ratios, Vbe and offset from its block
+       benches, and its gain follows from them: 4.25 at tt, 4.25 at slow_cold and 4.29 at
+       fast_hot (model bench), against 3.49 to first order.
+     - model_agreement row; tests/test_model.py (a known offset, a sign flip, a factor of 2)
    * - R8
      - Leakage onto gp acts as offset when hot.
      - Minor
      - Stacked long devices for the hold pull-up and the start-up pull-down. The pull-down
-       leaks 0.39 nA at tt and 105 C, above the 0.3 nA budget at fast_hot.
-     - drift row at fast_hot
+       leaks 0.39 nA at tt and 105 C, above the 0.3 nA budget at fast_hot. The gate leakage
+       of the PMOS mirrors and bias copies also feeds gp, 0.50 nA at tt and 30 C, which the
+       amplifier must sink at about 0.14 mV of input (scratch run, extracted core). The
+       model's offset bench draws the same current from amp_out.
+     - drift row at fast_hot; model_agreement row
    * - R9
      - Corner shift and mismatch together can exceed the ±6 % trim range.
      - Minor
@@ -85,13 +90,15 @@ Review of the plan
    * - R11
      - A very good model agreement would be read as a unit slip.
      - Minor
-     - The model bench is to list agreement_mv in as_printed. The model is not built yet.
-     - pending: model
+     - The model bench lists agreement_mv in as_printed. At slow_cold it printed 0.022 mV,
+       under 1/32 of the limit (signoff sim of the model bench).
+     - model_agreement row
    * - R12
      - Q2 runs below the npn13G2 card's stated valid range of Vbe.
      - Minor
-     - Stated in the datasheet once it is written. Q2 stays within the card's Gummel data.
-     - array bench, which prints Vbe1 and dVbe
+     - Stated in the datasheet. Q1 also runs below 0.65 V when hot (0.43 V at 105 C). Both
+       stay within the card's Gummel data.
+     - array bench, which prints Vbe1 and dVbe; the model bench's array points
 
 Second reading of the plan
 --------------------------

@@ -1,6 +1,7 @@
 # Kokarev block benches for the model
 import math
 import pathlib
+import re
 
 import numpy as np
 
@@ -203,7 +204,7 @@ def read_mirror(folder, index, state, row, target_a):
     }
 
 
-def offset_deck(temps, states, gps):
+def offset_deck(temps, states, gps, name="model_offset"):
     # At each temperature, ramp vb - va slowly with gp at the value that gives the branch
     # current, and record where amp_out meets gp, as it does in the closed loop.
     first = states[0]
@@ -229,21 +230,21 @@ def offset_deck(temps, states, gps):
             f"alter vvq2 dc = {state['vq2']:.9g}",
             f"alter vvtop dc = {state['vtop']:.9g}",
             f"tran {STEP} {SETTLE_S + 2 * span:.9g} uic",
-            f"wrdata model_offset_{index}.txt v(vb)-v(va) v(amp_out) v(gp)",
+            f"wrdata {name}_{index}.txt v(vb)-v(va) v(amp_out) v(gp)",
         ]
     return lines + [".endc"]
 
 
-def read_offset(folder, index):
-    table = read_table(folder / f"model_offset_{index}.txt", ["time", "vdiff", "out", "gp"])
+def read_offset(folder, index, name="model_offset"):
+    table = read_table(folder / f"{name}_{index}.txt", ["time", "vdiff", "out", "gp"])
     ramp = table["time"] > SETTLE_S
     vdiff, gap = table["vdiff"][ramp], table["out"][ramp] - table["gp"][ramp]
     crossings = np.flatnonzero(np.sign(gap[:-1]) != np.sign(gap[1:]))
     if len(crossings) != 2:
-        raise MeasurementError(f"model_offset_{index}.txt: amp_out meets gp {len(crossings)} times, not once each way")
+        raise MeasurementError(f"{name}_{index}.txt: amp_out meets gp {len(crossings)} times, not once each way")
     rising, falling = (int(at) for at in crossings)
     if not (gap[rising] < 0 < gap[rising + 1] and gap[falling] > 0 > gap[falling + 1]):
-        raise MeasurementError(f"model_offset_{index}.txt: amp_out moves against vb, so the + input is not on vb")
+        raise MeasurementError(f"{name}_{index}.txt: amp_out moves against vb, so the + input is not on vb")
 
     # average the crossings of the rising and the falling ramp
     points = []
@@ -251,6 +252,22 @@ def read_offset(folder, index):
         fraction = gap[at] / (gap[at] - gap[at + 1])
         points.append(vdiff[at] + fraction * (vdiff[at + 1] - vdiff[at]))
     return float(sum(points) / 2)
+
+
+def seeded_header(text, seed):
+    # The corner's header with its MOS models drawn for one mismatch sample
+    lines = text.splitlines()
+    pattern = re.compile(r"^\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+mos_[a-z]{2}(_mismatch)?$", re.I)
+    found = [index for index, line in enumerate(lines) if pattern.match(line.strip())]
+    seeds = [index for index, line in enumerate(lines) if line.lower().startswith(".option seed=")]
+    if len(found) != 2 or len(seeds) != 1:
+        raise MeasurementError(f"header: expected the two MOS corner libraries and one seed option, "
+                               f"found {len(found)} and {len(seeds)}")
+    for index in found:
+        line = lines[index].strip()
+        lines[index] = line if line.lower().endswith("_mismatch") else line + "_mismatch"
+    lines[seeds[0]] = re.sub(r"seed=\d+", f"seed={seed}", lines[seeds[0]], flags=re.I)
+    return "\n".join(lines) + "\n"
 
 
 def noise_deck(temp, state, gp, offset):

@@ -1,5 +1,6 @@
 # Kokarev model bench
 import json
+import pathlib
 import re
 
 import numpy as np
@@ -14,11 +15,16 @@ from kokarev.model import (
 NOISE_LINE = re.compile(r"^noise_point (\S+) (\S+)$", re.M)
 
 
-def block_deck(title, lines):
+# one fixed mismatch sample of the MOS devices for the offset's drift, at three temperatures
+SEED = 1
+SEEDED_TEMPS = (-20.0, 30.0, 105.0)
+
+
+def block_deck(title, lines, header=None):
     # Header and netlist from signoff, so that the drawn core is its extraction where there is one.
     netlist = setting("NETLIST")
     leaves = [f'.include "{ROOT}/cells/{name}.spice"' for name in missing_leaves(netlist)]
-    return "\n".join([f"* Kokarev model bench: {title}", f'.include "{setting("HEADER")}"',
+    return "\n".join([f"* Kokarev model bench: {title}", f'.include "{header or setting("HEADER")}"',
                       f'.include "{netlist}"', *leaves, *lines])
 
 
@@ -59,6 +65,18 @@ def model_main():
     data["offset_v"] = [blocks.read_offset(folder, index) for index in range(len(temps))]
     report("model: offset " + " ".join(f"{offset * 1e3:.4f}" for offset in data["offset_v"]) + " mV")
 
+    # the same offset bench with the MOS devices of one seeded mismatch sample
+    header = pathlib.Path(setting("HEADER")).read_text()
+    seeded_path = folder / "header_seeded.spice"
+    seeded_path.write_text(blocks.seeded_header(header, SEED))
+    picks = [temps.index(temp) for temp in SEEDED_TEMPS]
+    run_ngspice(block_deck(f"amplifier offset, mismatch seed {SEED}",
+                           blocks.offset_deck([temps[i] for i in picks], [states[i] for i in picks],
+                                              [gps[i] for i in picks], "model_seeded"), header=seeded_path),
+                "model_offset_seeded")
+    seeded = np.array([blocks.read_offset(folder, index, "model_seeded") for index in range(len(picks))])
+    report("model: seeded offset " + " ".join(f"{offset * 1e3:.4f}" for offset in seeded) + " mV")
+
     # noise of each block at the corner's temperature
     second = Parameters(data, source="second solve")
     point = operating_point(second.at(corner_temp), 7)
@@ -97,3 +115,12 @@ def model_main():
     print(f"offset_gain = {offset_gain(parameters, code, corner_temp):.4f}")
     print(f"offset_mv = {second.at(corner_temp)['offset_v'] * 1e3:.5f}")
     print(f"noise_1khz_estimate_uv = {noise_estimate(parameters, code) * 1e6:.4f}")
+
+    # the model with the seeded sample's offset in place of the corner's
+    shifted = dict(data, offset_v=list(np.interp(temps, SEEDED_TEMPS, seeded)))
+    shifted_model = np.array([operating_point(Parameters(shifted).at(temp), code)["vref"] for temp in temps])
+    drift_uv = (seeded[-1] - seeded[0]) / (SEEDED_TEMPS[-1] - SEEDED_TEMPS[0]) * 1e6
+    print(f"seeded_offset_mv = {np.interp(corner_temp, SEEDED_TEMPS, seeded) * 1e3:.5f}")
+    print(f"seeded_offset_drift_uv_per_k = {drift_uv:.4f}")
+    print(f"seeded_vref_shift_mv = {np.interp(corner_temp, temps, shifted_model - model) * 1e3:.4f}")
+    print(f"seeded_model_drift_ppm = {box_drift_ppm(temps, shifted_model, corner_temp):.4f}")

@@ -17,6 +17,7 @@ from kokarev.bench import TRIM_CODES, TRIM_HOLD_S, TRIM_READ_BEFORE_END_S, TRIM_
 
 CONFIG = ROOT / "signoff" / "kokarev.toml"
 CAPTION = "Extracted kokarev_core with the other blocks as schematics"
+MODEL_CAPTION = "Transistors: extracted kokarev_core, other blocks as schematics. Model: kokarev/model.py"
 WIDTH_IN = 6.4
 HEIGHT_IN = 4.0
 DPI = 100
@@ -35,7 +36,7 @@ def report(text):
 
 # Readers
 
-def read_columns(path, names, single_scale):
+def read_columns(path, names, single_scale, comments=False):
     # A wrdata file holds the scale once with wr_singlescale, else an x/y pair for each vector.
     path = pathlib.Path(path)
     try:
@@ -51,7 +52,7 @@ def read_columns(path, names, single_scale):
     rows = []
     for number, line in enumerate(lines, 1):
         fields = line.split()
-        if not fields:
+        if not fields or (comments and line.startswith("*")):
             continue
         try:
             row = [float(field) for field in fields]
@@ -92,6 +93,14 @@ def read_drift(path):
     if len(table["temp"]) < 3:
         raise InputError(f"{path}: {len(table['temp'])} temperatures, at least 3 needed")
     return {"temp_c": table["temp"], "vref_mv": table["vref"] * 1e3}
+
+
+def read_model(path):
+    # the model bench writes temperature, the transistors' Vref and the model's, under a title line
+    table = read_columns(path, ["temp", "transistors", "model"], single_scale=True, comments=True)
+    check_scale(path, table["temp"], "temperature", strict=True)
+    return {"temp_c": table["temp"], "transistors_mv": table["transistors"] * 1e3,
+            "model_mv": table["model"] * 1e3}
 
 
 def read_trim(path):
@@ -272,6 +281,7 @@ PLOTS = {
     "loop.png": ("loop", "loop_curve.txt", read_loop),
     "psrr.png": ("psrr", "psrr_curve.txt", read_psrr),
     "noise.png": ("noise", "noise_curve.txt", read_noise),
+    "model.png": ("model", "model_curve.txt", read_model),
 }
 BENCHES = [bench for bench, _, _ in PLOTS.values()]
 
@@ -284,7 +294,7 @@ def read_all(roots, skip, config=CONFIG):
         if bench in skip:
             report(f"{bench}: skipped, so {png} is not drawn")
             continue
-        swept = ("temp",) if bench == "drift" else ()
+        swept = ("temp",) if bench in ("drift", "model") else ()
         root, runs = find_runs(roots, bench, filename, corners, swept)
         curves = []
         for label, path in runs:
@@ -330,6 +340,17 @@ def draw(png, curves, comment, target):
         phase.set_xlabel("Frequency (Hz)")
         axes = [gain, phase]
         title, place = "Core loop gain and phase", "lower left"
+    elif png == "model.png":
+        plot = figure.subplots()
+        for colour, (label, data) in zip(colours, curves):
+            plot.plot(data["temp_c"], data["transistors_mv"], color=colour, label=f"{label}, transistors",
+                      marker="o", markersize=3, linewidth=1.2)
+            plot.plot(data["temp_c"], data["model_mv"], color=colour, label=f"{label}, model",
+                      linestyle="--", linewidth=1.2)
+        plot.set_xlabel("Temperature (C)")
+        plot.set_ylabel("Vref (mV)")
+        axes = [plot]
+        title, place = "Trimmed Vref, transistors against the model", "best"
     else:
         title, xlabel, x, ylabel, y, log_x, log_y, place = AXES[png]
         plot = figure.subplots()
@@ -354,7 +375,8 @@ def draw(png, curves, comment, target):
         axis.yaxis.label.set_size(9)
     axes[0].legend(fontsize=7, ncol=2 if len(curves) > 4 else 1, loc=place)
     figure.suptitle(title, fontsize=11)
-    figure.text(0.5, 0.015, CAPTION, ha="center", va="bottom", fontsize=8, style="italic")
+    caption = MODEL_CAPTION if png == "model.png" else CAPTION
+    figure.text(0.5, 0.015, caption, ha="center", va="bottom", fontsize=8, style="italic")
     figure.subplots_adjust(left=0.12, right=0.97, top=0.9, bottom=0.17, hspace=0.12)
     figure.savefig(target, format="png", dpi=DPI, metadata={"Comment": comment})
     plt.close(figure)

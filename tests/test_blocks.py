@@ -135,3 +135,33 @@ def test_core_instance_needs_every_port():
     nets.pop("gp")
     with pytest.raises(MeasurementError, match="gp"):
         blocks.core("xcore", **nets)
+
+
+HEADER = """* tt temp=27
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerMOShv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerHBT.lib hbt_typ
+.option seed=1 reltol=1e-4
+.temp 27
+"""
+
+
+def test_seeded_header_draws_the_mos_devices_only():
+    print("the MOS libraries take their mismatch sections and the seed is set; the rest stays")
+    lines = blocks.seeded_header(HEADER, 5).splitlines()
+    assert lines[1].endswith("cornerMOSlv.lib mos_tt_mismatch")
+    assert lines[2].endswith("cornerMOShv.lib mos_tt_mismatch")
+    assert lines[3].endswith("res_typ") and lines[4].endswith("hbt_typ")
+    assert lines[5] == ".option seed=5 reltol=1e-4"
+    again = blocks.seeded_header("\n".join(lines), 5).splitlines()
+    assert again[1].endswith("mos_tt_mismatch")
+
+
+@pytest.mark.parametrize("header", [
+    HEADER.replace(".lib /kit/models/cornerMOShv.lib mos_tt\n", ""),
+    HEADER.replace(".option seed=1 reltol=1e-4\n", ""),
+])
+def test_seeded_header_refuses_an_unknown_header(header):
+    with pytest.raises(MeasurementError, match="expected the two MOS"):
+        blocks.seeded_header(header, 5)

@@ -27,6 +27,7 @@ FILES = {
     "loop": RUN / "spec/loop/tt_cload_5p/loop_curve.txt",
     "psrr": RUN / "spec/psrr/tt/psrr_curve.txt",
     "noise": RUN / "spec/noise/tt/noise_curve.txt",
+    "model": RUN / "spec/model/tt_temp_27/model_curve.txt",
 }
 
 
@@ -44,6 +45,8 @@ EXPECTED = {
     "loop": {"frequency_hz": [1, 1e3, 1e5], "gain_db": [58.5, 40, -2], "phase_deg": [-0.6, -90, -115]},
     "psrr": {"frequency_hz": [1, 100, 1e6], "rejection_db": [52.8, 52.5, 47.3]},
     "noise": {"frequency_hz": [10, 1e3, 1e5], "noise_uv": [9.8, 1.35, 0.2]},
+    "model": {"temp_c": [-20, 42.5, 105], "transistors_mv": [597.4, 597.8, 597.1],
+              "model_mv": [597.47, 597.88, 597.22]},
 }
 
 
@@ -82,6 +85,7 @@ def test_missing_file_fails(kind, tmp_path):
     ("loop", "differs from column 1"),
     ("psrr", "not finite"),
     ("noise", "not a number"),
+    ("model", "2 columns, expected 3"),
 ])
 def test_garbled_file_fails(kind, message):
     path = CASES / "garbled" / FILES[kind].name

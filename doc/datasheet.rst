@@ -1,0 +1,388 @@
+Kokarev 0.6 V bandgap reference
+===============================
+
+Kokarev is a 0.6 V current-summing bandgap reference for a power-management chip on IHP
+SG13G2. It runs from a 1.14 to 1.32 V rail, draws 2.7 µA, drives 0.1 to 5 pF and holds
+60 ppm/C from -20 to 105 C once its 4-bit trim is set at 27 C.
+
+Design
+------
+
+Three equal PMOS mirrors (MPa, MPb, MPo) share one gate net, gp. MPa feeds Q1 (9
+npn13G2) in parallel with Rsa at node va. MPb feeds Rb in series with Q2 (216 npn13G2, so
+N = 24) and, in parallel, Rsb at node vb. An NMOS-input folded-cascode amplifier, + input on
+vb and - input on va, drives gp so that va and vb are equal. Each branch then carries a
+PTAT current dVbe/Rb and a CTAT current Vbe1/Rs. MPo copies their sum into the tapped Rout
+string, and the trim selects the tap that becomes Vref:
+
+.. code-block:: text
+
+   Vref = k(code) · Rout · (Vbe1/Rs + dVbe/Rb)
+
+The amplifier's input pair runs in weak inversion at long L, and its tail and cascode
+biases are copies of the core current, so the amplifier needs no bias of its own. Its
+input offset Vos reaches Vref with a gain of about 4.25, which is Rout/Rb plus the smaller
+Rout/Rs and dVbe terms. A start-up circuit senses the Rb drop and pulls gp down until the
+core runs. The core (amplifier, npn13G2 array, PMOS mirrors and Cc) is drawn and extracted.
+The resistors, trim string, bias network and start-up are schematic blocks.
+
+.. figure:: kokarev_core_layout.png
+   :width: 60 %
+
+   Drawn core, 152.3 x 204.5 µm (made by layout/plot_layout.py from the GDS that
+   layout/kokarev_core.tcl draws).
+
+Normal operation
+----------------
+
+Tie vdd and vss to the rail, set the trim code on trim3 to trim0 and drive en high. Vref
+settles within 1 % in at most 34 µs (5 pF, -20 C). The reference regulates a current, not
+a voltage, so Vref is the voltage of a resistor tap: load it with a gate or a buffer and
+with no DC current. With en low the core draws only leakage and Vref falls to ground
+through Rout.
+
+Ports
+-----
+
+===================== ========= =================================================================
+Port                  Direction Description
+===================== ========= =================================================================
+vdd                   supply    1.14 to 1.32 V
+vss                   ground    ground and substrate
+en                    input     enable, active high, vdd-level CMOS
+trim3 trim2 trim1     input     trim code, straight binary, trim3 the most significant bit,
+trim0                           vdd-level CMOS, static
+vref                  output    600 mV after trim, 0.1 to 5 pF, no DC load
+===================== ========= =================================================================
+
+Operating conditions
+--------------------
+
+====================== ====== ====== ====== ======
+Condition              Min    Typ    Max    Unit
+====================== ====== ====== ====== ======
+Supply vdd             1.14   1.2    1.32   V
+Temperature            -20    27     105    C
+Load on vref           0.1           5      pF
+DC load current on vref               0      A
+====================== ====== ====== ====== ======
+
+Electrical characteristics
+--------------------------
+
+Typical figures are at the tt corner (1.2 V, 27 C). Minimum and maximum are over the tt,
+slow_cold (ss models, wcs passives, 1.14 V, -20 C) and fast_hot (ff models, bcs passives,
+1.32 V, 105 C) corners, at 27 C where a row names it. Every figure comes from the CI run
+`make check` of commit abc66b5 on a clean clone (``signoff run signoff/kokarev.toml``),
+whose benches simulate the extracted core with the other blocks as schematics, unless the
+Source column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 8 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Trimmed Vref
+     - 27 C, each corner's code
+     - 597.77
+     - 597.77
+     - 601.30
+     - mV
+     - trim bench
+   * - Trim code chosen
+     - 27 C
+     - 7
+     - 7
+     - 8
+     -
+     - trim bench
+   * - Drift, box method
+     - -20 to 105 C, code of 27 C
+     - 8.57
+     - 8.57
+     - 17.39
+     - ppm/C
+     - drift bench
+   * - Drift across 30 mismatch samples
+     - tt, each sample's code
+     - 6.37
+     - 23.6 (mean)
+     - 56.64
+     - ppm/C
+     - drift bench, mismatch run
+   * - Amplifier input offset, sigma
+     - tt, 30 samples
+     -
+     - 0.65
+     -
+     - mV
+     - offset bench, signoff/kokarev_core.toml
+   * - Rejection of the rail
+     - 100 Hz
+     - 49.5
+     - 52.8
+     - 57.2
+     - dB
+     - psrr bench
+   * - Loop phase margin
+     - 0.1 pF and 5 pF
+     - 60.5
+     - 64.6
+     - 72.3
+     - deg
+     - loop bench
+   * - Settling to 1 %
+     - after a 10 µs ramp, -20 and 105 C, 0.1 and 5 pF
+     - 10.3
+     -
+     - 33.3
+     - µs
+     - startup bench
+   * - Supply current
+     - enabled
+     -
+     - 2.72
+     -
+     - µA
+     - supply bench
+   * - Supply current
+     - en low
+     - 0.37
+     - 2.84
+     - 67.2
+     - nA
+     - powerdown bench
+   * - Largest excursion in a 100 mV supply dip
+     - 1 µs edges
+     - 0.179
+     - 0.185
+     - 0.194
+     - %
+     - linestep bench
+   * - Output noise
+     - 1 kHz
+     - 1.33
+     - 1.35
+     - 1.38
+     - µV/√Hz
+     - noise bench (.noise)
+   * - Output resistance
+     - DC, code 7
+     -
+     - 1.43
+     -
+     - MΩ
+     - model, from the trim string bench
+   * - Model against transistors
+     - largest gap, -20 to 105 C
+     - 0.022
+     - 0.118
+     - 0.185
+     - mV
+     - model bench
+   * - Core area
+     - bounding box
+     -
+     - 31,157
+     -
+     - µm²
+     - drawn core (GDS)
+
+The figures above from the model bench were read in signoff sim runs of that bench at each
+corner before the CI run and are to be replaced by the CI run's own.
+
+Temperature
+-----------
+
+.. figure:: vref_temperature.png
+
+   Trimmed Vref against temperature at each corner (drift bench).
+
+The curve is a shallow arch at tt. The slow_cold corner's curve tilts most (17.4 ppm/C),
+because its passives and bipolars both move the Vbe slope. Mismatch tilts the curve of
+each part by its own PTAT error, mostly from Q1's area: the worst of 30 samples gives
+56.6 ppm/C, within the specification's 60 ppm/C. A trim at 27 C removes the offset of each
+part, not its tilt.
+
+Trim
+----
+
+========= ======================================================
+Item      Value
+========= ======================================================
+Code      0 to 15, straight binary on trim3 (MSB) to trim0 (LSB)
+Vref      about (0.94 + 0.008 · code) times the string's top voltage
+Step      0.800 to 0.818 % (smallest and largest over the corners)
+Range     -6.04 % at code 0 and +6.04 % at code 15, from the middle
+========= ======================================================
+
+.. figure:: vref_trim.png
+
+   Vref against trim code at each corner, 27 C (trim bench).
+
+To trim, read Vref at a known code c at 27 C and pick
+
+.. code-block:: text
+
+   code = round((600 mV / Vref(c) · (0.94 + 0.008 c) - 0.94) / 0.008)
+
+The trim scales Vref and does not change its ppm/C. Each code selects a tap of the string
+through a tree of NMOS switches that carries no DC current, so a switch's resistance adds
+only to the output resistance.
+
+Output impedance
+----------------
+
+Vref is the voltage of a tap on Rout, so its DC output resistance is the string below the
+tap, 1.43 MΩ at tt and code 7 (Rout from the model bench's trim string bench, 1.433 MΩ at
+27 C). A DC load current I moves Vref by about I · 1.43 MΩ: 1 nA gives 1.4 mV (0.24 %).
+Drive a gate, a comparator input or a buffer. The load capacitance and that resistance form
+the output pole, at 22 kHz with 5 pF, which also filters the noise above it.
+
+Rejection
+---------
+
+.. figure:: psrr.png
+
+   Rejection of the rail against frequency (psrr bench).
+
+Rejection is at least 49.5 dB at 100 Hz over the corners. Cc runs from gp to vdd, so the
+mirrors' gates follow a fast supply step and the current holds.
+
+Line step
+---------
+
+A 100 mV dip of the rail with 1 µs edges moves Vref by at most 0.194 % (fast_hot), and it
+returns within the bench's window (linestep bench).
+
+Noise
+-----
+
+.. figure:: noise.png
+
+   Output noise density against frequency (noise bench, .noise).
+
+The output noise at 1 kHz is 1.33 to 1.38 µV/√Hz over the corners, so the stretch goal of
+1 µV/√Hz is missed. The largest contributors at tt (schematic, per-device noise of the
+noise bench's deck) are:
+
+=============================  ========  ========
+Contributor                    µV/√Hz    Share
+=============================  ========  ========
+MPb                            0.846     39 %
+MPo                            0.624     21 %
+Folding sources xmsl, xmsr     0.553     17 %
+Input pair                     0.386     8 %
+Rb                             0.294     5 %
+NMOS mirror, MPa, Rsb, string  under 0.23 each
+=============================  ========  ========
+
+The model's own estimate adds the blocks' .noise through its gains and is an estimate: it
+gives 1.39 µV/√Hz at tt, 1.47 at slow_cold and 1.32 at fast_hot.
+
+Start-up
+--------
+
+.. figure:: startup.png
+
+   Vref after enable at tt, -20 and 105 C, 0.1 and 5 pF (startup bench).
+
+After the supply has ramped for 10 µs and en rises, Vref settles within 1 % in 10.3 to
+33.3 µs over the corners, temperatures and loads. Vref overshoots on its way: at tt it
+peaks at 918 to 993 mV about 5 µs after enable with 0.1 pF, and at 689 to 808 mV with
+5 pF. If the load must not see more than 0.6 V, give it its own clamp or enable it after
+Vref has settled.
+
+Loop stability
+--------------
+
+.. figure:: loop.png
+
+   Loop gain and phase with 0.1 pF and 5 pF (loop bench, Tian probe between amp_out and gp).
+
+The dominant pole is set by Cc (about 5.4 pF from gp to vdd). The load on Vref sits outside
+the loop, behind the string, so the margin barely moves with it: 60.5 to 72.3 degrees.
+
+Power-down
+----------
+
+With en low the amplifier's tail and the bias network are off, gp is held at vdd and the
+start-up draws nothing. The supply current is then 2.84 nA at tt and 67.2 nA at fast_hot,
+all leakage. Vref falls to ground through Rout. Raising en starts the reference as above.
+
+The model
+---------
+
+kokarev/model.py predicts Vref against temperature and trim code. It solves the core's
+equations from its blocks' own figures, which the model bench (``python3 -m kokarev.bench
+model``, run by signoff at each corner) reads from the extracted core and the schematic
+blocks:
+
+- the diode array: Vbe1 and dVbe at 200 nA of PTAT current, and their slopes with current;
+- the resistors Rb, Rsa and Rsb, and the trim string's Rout and tap ratios, at the core's
+  voltages at each temperature;
+- the mirrors: MPo over MPb and the current into va over MPb, at the branch current;
+- the amplifier's offset at each temperature, with gp held at the branch current and
+  amp_out loaded by the gp net's leakage.
+
+The same bench then reads the transistors' trimmed curve, compares the two and prints the
+largest gap (at most 2 mV), the model's own drift and its noise estimate. The parameter
+file of each run is model_parameters.json in its folder.
+
+======================= ======== ========= ========
+Figure (model bench)    tt       slow_cold fast_hot
+======================= ======== ========= ========
+Gap to transistors, mV  0.118    0.022     0.185
+Model drift, ppm/C      8.05     17.54     13.35
+Offset, mV at 27 C      -0.078   -0.040    -0.186
+Offset gain             4.25     4.25      4.29
+Noise estimate, µV/√Hz  1.39     1.47      1.32
+======================= ======== ========= ========
+
+Limits of the kit's models
+--------------------------
+
+- The npn13G2 card states a valid range of Vbe from 0.65 to 0.96 V. Q2 runs at 0.57 V at
+  -20 C down to 0.32 V at 105 C, and Q1 at 0.64 down to 0.43 V (model bench, tt). Both stay
+  within the card's Gummel data, which reach down to 0.3 V, but the card makes no claim
+  there.
+- Extraction writes each npn13G2 without the schematic's selft=0, so the extracted devices
+  have self-heating on. At 22 nA a device the heating is negligible, but their thermal
+  nodes can meet NaN when Newton starts from a guess.
+- From a cold start the kit's MOS models meet NaN at the start-up logic, so a direct Newton
+  solve of the whole reference is not reliable.
+- ngspice's noise analysis returns no node values, so the noise bench cannot read back the
+  operating point of its analysis. It checks the held state before it.
+
+Simulating the IP at the top level
+----------------------------------
+
+Include cells/kokarev.spice and the leaf cells, or the extracted core in place of
+cells/kokarev_core.spice, cells/kokarev_amp.spice and cells/kokarev_npn_array.spice, and
+instantiate ``kokarev``. The cell carries a .nodeset for each of its nodes, which ngspice
+applies to every instance. Use these options:
+
+.. code-block:: text
+
+   .option reltol=1e-4 gmin=1e-15 method=gear
+   optran 1 0 0 0.5u 100u 10u      (in .spiceinit or the control block)
+
+gmin must be low, because gp and the amplifier output are gigaohm nodes. The transient op
+ramps the supplies over 10 µs and lets the reference settle for 100 µs before its last
+Newton step. Check the state that you get: the Rb drop (vb - vq2) is 70 to 110 mV when
+the core runs, and Vref must not move in a short transient from it. Give each later
+analysis in the same run its own ``reset``.
+
+With the extracted core, start from a power-up where the transient op stalls: ramp the
+supply and en from zero, run the transient with ``uic`` and leave out the .nodeset lines.
+The project's drift, offset and model benches do this (kokarev/bench.py: a 50 µs ramp,
+``tran 0.5u 200u uic``, Vref read over the last 20 µs).
+
+The plots in this datasheet are made by scripts/plot_datasheet.py from the output of the
+CI run named above (``make plots`` after ``make check``).

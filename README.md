@@ -13,6 +13,14 @@ and cap_cmim. The core (amplifier, npn13G2 array, PMOS mirrors and Cc) is drawn 
 script (layout/kokarev_core.tcl), and every bench simulates its extracted netlist with the
 other blocks as schematics.
 
+If you integrate Kokarev, start with the datasheet, [doc/datasheet.rst](doc/datasheet.rst):
+ports, operating conditions, characteristics over the corners, trim, start-up, noise, the
+model and how to simulate the IP at the top level.
+
+A Python model (kokarev/model.py) predicts Vref against temperature and trim code from the
+figures of block benches that the model bench runs on the same netlist at each corner, and
+CI holds it within 2 mV of the transistors.
+
 ![Drawn core](doc/kokarev_core_layout.png)
 
 The drawn core is 152.3 x 204.5 um (31,157 um2, core_area in the CI run). The 21 x 21 npn13G2 array fills the lower
@@ -109,6 +117,7 @@ signoff/pending, the one list of what is not met yet.
 | `make demo` | runs the whole reference at the typical corner and prints Vref, the trim code, the settling time and the supply current |
 | `make check` | runs what CI runs: draws the core, `signoff run` on each configuration in signoff/, the own layout rule check, then the tests |
 | `make test` | runs the tests alone |
+| `make plots` | redraws the datasheet's plots in doc/ from the run that `make check` leaves in build/signoff/kokarev |
 
 `make layout` draws the core into build/layout/kokarev_core.gds with Magic.
 `make rules` checks LU.b and the wide-metal spacing on it with
@@ -149,6 +158,9 @@ bench at tt, in the nominal run and 30 mismatch samples, finished in under 10 s.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, a user guide for the integrator, with the characteristics
+  over the corners, the trim, start-up, noise and rejection plots, the model and how to
+  simulate the IP at the top level.
 - doc/architecture_changes.rst: where the design departs from its plan, and why.
 - doc/design_review.rst: the review findings, with their fixes and the tests that cover them.
 - doc/design_notes.rst: the failures met during design, with their causes and fixes.
