@@ -21,10 +21,12 @@ string, and the trim selects the tap that becomes Vref:
 
 The amplifier's input pair runs in weak inversion at long L, and its tail and cascode
 biases are copies of the core current, so the amplifier needs no bias of its own. Its
-input offset Vos reaches Vref with a gain of about 4.25, which is Rout/Rb plus the smaller
-Rout/Rs and dVbe terms. A start-up circuit senses the Rb drop and pulls gp down until the
-core runs. The core (amplifier, npn13G2 array, PMOS mirrors and Cc) is drawn and extracted.
-The resistors, trim string, bias network and start-up are schematic blocks.
+input offset Vos reaches Vref with a gain of 4.25 at tt (model bench). The string below the
+tap over Rb gives 3.3 of it and over Rs 0.57, and the rest comes from the change in the Q1
+to Q2 current ratio that the offset makes. A start-up circuit senses the Rb drop and pulls
+gp down until the core runs. The core (amplifier, npn13G2 array, PMOS mirrors and Cc) is
+drawn and extracted. The resistors, trim string, bias network and start-up are schematic
+blocks.
 
 .. figure:: kokarev_core_layout.png
    :width: 60 %
@@ -38,34 +40,34 @@ Normal operation
 Tie vdd and vss to the rail, set the trim code on trim3 to trim0 and drive en high. Vref
 settles within 1 % in at most 34 µs (5 pF, -20 C). The reference regulates a current, not
 a voltage, so Vref is the voltage of a resistor tap: load it with a gate or a buffer and
-with no DC current. With en low the core draws only leakage and Vref falls to ground
+with no DC current. With en low the core draws only leakage and Vref falls towards ground
 through Rout.
 
 Ports
 -----
 
-===================== ========= =================================================================
-Port                  Direction Description
-===================== ========= =================================================================
-vdd                   supply    1.14 to 1.32 V
-vss                   ground    ground and substrate
-en                    input     enable, active high, vdd-level CMOS
-trim3 trim2 trim1     input     trim code, straight binary, trim3 the most significant bit,
-trim0                           vdd-level CMOS, static
-vref                  output    600 mV after trim, 0.1 to 5 pF, no DC load
-===================== ========= =================================================================
+================ ========= ===============================================================
+Port             Direction Description
+================ ========= ===============================================================
+vdd              supply    1.14 to 1.32 V
+vss              ground    ground and substrate
+en               input     enable, active high, vdd-level CMOS
+trim3 to trim0   input     static trim code, straight binary, trim3 the most significant
+                           bit, vdd-level CMOS
+vref             output    600 mV after trim, 0.1 to 5 pF, no DC load
+================ ========= ===============================================================
 
 Operating conditions
 --------------------
 
-====================== ====== ====== ====== ======
-Condition              Min    Typ    Max    Unit
-====================== ====== ====== ====== ======
-Supply vdd             1.14   1.2    1.32   V
-Temperature            -20    27     105    C
-Load on vref           0.1           5      pF
-DC load current on vref               0      A
-====================== ====== ====== ====== ======
+======================== ====== ====== ====== ======
+Condition                Min    Typ    Max    Unit
+======================== ====== ====== ====== ======
+Supply vdd               1.14   1.2    1.32   V
+Temperature              -20    27     105    C
+Load capacitance on vref 0.1           5      pF
+DC load current on vref                0      A
+======================== ====== ====== ====== ======
 
 Electrical characteristics
 --------------------------
@@ -73,9 +75,9 @@ Electrical characteristics
 Typical figures are at the tt corner (1.2 V, 27 C). Minimum and maximum are over the tt,
 slow_cold (ss models, wcs passives, 1.14 V, -20 C) and fast_hot (ff models, bcs passives,
 1.32 V, 105 C) corners, at 27 C where a row names it. Every figure comes from the CI run
-`make check` of commit abc66b5 on a clean clone (``signoff run signoff/kokarev.toml``),
-whose benches simulate the extracted core with the other blocks as schematics, unless the
-Source column says otherwise.
+(``make check``) of commit abc66b5 on a clean clone, made by ``signoff run
+signoff/kokarev.toml``, whose benches simulate the extracted core with the other blocks as
+schematics, unless the Source column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +124,7 @@ Source column says otherwise.
      - 0.65
      -
      - mV
-     - offset bench, signoff/kokarev_core.toml
+     - offset bench, same CI run (signoff/kokarev_core.toml)
    * - Rejection of the rail
      - 100 Hz
      - 49.5
@@ -175,17 +177,17 @@ Source column says otherwise.
    * - Output resistance
      - DC, code 7
      -
-     - 1.43
+     - 1.35
      -
      - MΩ
-     - model, from the trim string bench
+     - model bench's trim string (Rout 1.433 MΩ, tap 7 at 0.939 of it)
    * - Model against transistors
      - largest gap, -20 to 105 C
      - 0.022
      - 0.118
      - 0.185
      - mV
-     - model bench
+     - model bench (model and transistors)
    * - Core area
      - bounding box
      -
@@ -194,9 +196,6 @@ Source column says otherwise.
      - µm²
      - drawn core (GDS)
 
-The figures above from the model bench were read in signoff sim runs of that bench at each
-corner before the CI run and are to be replaced by the CI run's own.
-
 Temperature
 -----------
 
@@ -204,11 +203,11 @@ Temperature
 
    Trimmed Vref against temperature at each corner (drift bench).
 
-The curve is a shallow arch at tt. The slow_cold corner's curve tilts most (17.4 ppm/C),
-because its passives and bipolars both move the Vbe slope. Mismatch tilts the curve of
-each part by its own PTAT error, mostly from Q1's area: the worst of 30 samples gives
-56.6 ppm/C, within the specification's 60 ppm/C. A trim at 27 C removes the offset of each
-part, not its tilt.
+The curve is a shallow arch at tt and fast_hot, and rises over most of the range at
+slow_cold, whose drift is the largest (17.4 ppm/C). Mismatch tilts the curve of each part
+by its own PTAT error, and Q1's area mismatch gives the largest share of it (design
+notes): the worst of 30 samples gives 56.6 ppm/C, within the specification's 60 ppm/C. A
+trim at 27 C removes the offset of each part, not its tilt.
 
 Trim
 ----
@@ -217,7 +216,7 @@ Trim
 Item      Value
 ========= ======================================================
 Code      0 to 15, straight binary on trim3 (MSB) to trim0 (LSB)
-Vref      about (0.94 + 0.008 · code) times the string's top voltage
+Vref      (0.94 + 0.008 · code) / 1.06 of the string's top voltage
 Step      0.800 to 0.818 % (smallest and largest over the corners)
 Range     -6.04 % at code 0 and +6.04 % at code 15, from the middle
 ========= ======================================================
@@ -239,11 +238,12 @@ only to the output resistance.
 Output impedance
 ----------------
 
-Vref is the voltage of a tap on Rout, so its DC output resistance is the string below the
-tap, 1.43 MΩ at tt and code 7 (Rout from the model bench's trim string bench, 1.433 MΩ at
-27 C). A DC load current I moves Vref by about I · 1.43 MΩ: 1 nA gives 1.4 mV (0.24 %).
-Drive a gate, a comparator input or a buffer. The load capacitance and that resistance form
-the output pole, at 22 kHz with 5 pF, which also filters the noise above it.
+Vref is the voltage of a tap on Rout, and MPo feeds the top of the string as a current
+source, so the DC output resistance is the string below the tap: 1.35 MΩ at tt and code 7
+(the model bench's trim string gives Rout = 1.433 MΩ at 27 C and tap 7 at 0.939 of it). A
+DC load current I moves Vref by I · 1.35 MΩ, so 1 nA gives 1.35 mV (0.23 %). Drive a gate,
+a comparator input or a buffer. The load capacitance and that resistance form the output
+pole, at 24 kHz with 5 pF, which also filters the noise above it.
 
 Rejection
 ---------
@@ -258,8 +258,8 @@ mirrors' gates follow a fast supply step and the current holds.
 Line step
 ---------
 
-A 100 mV dip of the rail with 1 µs edges moves Vref by at most 0.194 % (fast_hot), and it
-returns within the bench's window (linestep bench).
+A 100 mV dip of the rail with 1 µs edges moves Vref by 0.179 to 0.194 % over the corners
+(linestep bench), the most at fast_hot.
 
 Noise
 -----
@@ -269,19 +269,20 @@ Noise
    Output noise density against frequency (noise bench, .noise).
 
 The output noise at 1 kHz is 1.33 to 1.38 µV/√Hz over the corners, so the stretch goal of
-1 µV/√Hz is missed. The largest contributors at tt (schematic, per-device noise of the
-noise bench's deck) are:
+1 µV/√Hz is missed. The largest contributors at tt are listed below, from the per-device
+noise of a scratch run of the noise bench's deck on the schematic (1.350 µV/√Hz in all,
+and within 1 % of it on the extracted core):
 
-=============================  ========  ========
-Contributor                    µV/√Hz    Share
-=============================  ========  ========
-MPb                            0.846     39 %
-MPo                            0.624     21 %
-Folding sources xmsl, xmsr     0.553     17 %
-Input pair                     0.386     8 %
-Rb                             0.294     5 %
-NMOS mirror, MPa, Rsb, string  under 0.23 each
-=============================  ========  ========
+==============================  ===========  ========
+Contributor                     µV/√Hz       Share
+==============================  ===========  ========
+MPb                             0.846        39 %
+MPo                             0.624        21 %
+Folding sources xmsl, xmsr      0.553        17 %
+Input pair                      0.386        8 %
+Rb                              0.294        5 %
+NMOS mirror, MPa, Rsb, string   under 0.23   under 3 % each
+==============================  ===========  ========
 
 The model's own estimate adds the blocks' .noise through its gains and is an estimate: it
 gives 1.39 µV/√Hz at tt, 1.47 at slow_cold and 1.32 at fast_hot.
@@ -291,13 +292,14 @@ Start-up
 
 .. figure:: startup.png
 
-   Vref after enable at tt, -20 and 105 C, 0.1 and 5 pF (startup bench).
+   Vref after enable at each corner, -20 and 105 C, 0.1 and 5 pF (startup bench).
 
 After the supply has ramped for 10 µs and en rises, Vref settles within 1 % in 10.3 to
-33.3 µs over the corners, temperatures and loads. Vref overshoots on its way: at tt it
-peaks at 918 to 993 mV about 5 µs after enable with 0.1 pF, and at 689 to 808 mV with
-5 pF. If the load must not see more than 0.6 V, give it its own clamp or enable it after
-Vref has settled.
+33.3 µs over the corners, temperatures and loads. Vref overshoots on its way. It peaks
+4 to 9 µs after enable, at 817 to 1100 mV with 0.1 pF and at 670 to 946 mV with 5 pF, the
+highest at fast_hot and 105 C (read from the same run's start-up records). If the load must
+not see more than 0.6 V, give it its own clamp or let it sample Vref only after it has
+settled.
 
 Loop stability
 --------------
@@ -313,8 +315,10 @@ Power-down
 ----------
 
 With en low the amplifier's tail and the bias network are off, gp is held at vdd and the
-start-up draws nothing. The supply current is then 2.84 nA at tt and 67.2 nA at fast_hot,
-all leakage. Vref falls to ground through Rout. Raising en starts the reference as above.
+start-up draws nothing. The supply current is then 0.37 nA at slow_cold, 2.84 nA at tt and
+67.2 nA at fast_hot, all leakage. Vref falls towards ground through Rout, but leakage into
+the string holds it at 5 to 13 mV at tt and up to 46 mV at fast_hot and 105 C (the start-up
+records before enable). Raising en starts the reference as above.
 
 The model
 ---------
@@ -335,6 +339,10 @@ The same bench then reads the transistors' trimmed curve, compares the two and p
 largest gap (at most 2 mV), the model's own drift and its noise estimate. The parameter
 file of each run is model_parameters.json in its folder.
 
+.. figure:: model.png
+
+   Trimmed Vref of the transistors and of the model at each corner (model bench).
+
 ======================= ======== ========= ========
 Figure (model bench)    tt       slow_cold fast_hot
 ======================= ======== ========= ========
@@ -344,6 +352,14 @@ Offset, mV at 27 C      -0.078   -0.040    -0.186
 Offset gain             4.25     4.25      4.29
 Noise estimate, µV/√Hz  1.39     1.47      1.32
 ======================= ======== ========= ========
+
+The model bench also runs the amplifier's offset bench once more with the MOS devices of
+one fixed mismatch sample (seed 1) at -20, 30 and 105 C, and puts that offset into the
+model. In a signoff sim of the model bench at tt with the code of commit b5c405d, that
+sample's offset is -0.152 mV at 27 C and drifts by -2.80 µV/K, against -0.74 µV/K without
+mismatch. The model then moves Vref by -0.31 mV and tilts its curve from 8.05 to
+18.3 ppm/C. A trim at 27 C removes the shift but not the tilt, which is why the drift
+spreads over the mismatch run.
 
 Limits of the kit's models
 --------------------------

@@ -360,25 +360,25 @@ Noise contributors
 ------------------
 
 Each device's share of the noise at 1 kHz was read from ngspice's noise analysis with its
-per-device summary on (the noise bench's deck at tt, schematic, with
+per-device summary on (a scratch run of the noise bench's deck at tt, schematic, with
 ``noise v(vref) vsupply dec 10 100 10k 1``). The devices sum to 1.350 uV/rtHz, the bench's
 own figure, and on the extracted core every group is within 1 % of the schematic.
 
-=============================  =========  ========  =======  =====
-Group                          uV/rtHz    Share     Flicker  White
-=============================  =========  ========  =======  =====
-MPb                            0.846      39.3 %    23.5 %   15.8 %
-MPo                            0.624      21.4 %    12.8 %   8.6 %
-Folding sources xmsl, xmsr     0.553      16.8 %    10.4 %   6.4 %
-Input pair                     0.386      8.2 %     3.1 %    5.1 %
-Rb                             0.294      4.7 %     0        4.7 %
-NMOS mirror xmml, xmmr         0.227      2.8 %     1.0 %    1.8 %
-MPa                            0.223      2.7 %     1.6 %    1.1 %
-Rsb                            0.152      1.3 %     0        1.3 %
-Trim string                    0.144      1.1 %     0        1.1 %
-Q1 and Q2                      0.150      1.2 %     0        1.2 %
-Everything else                under 0.07 under 0.5 %
-=============================  =========  ========  =======  =====
+=============================  ==========  ============  =======  ======
+Group                          uV/rtHz     Share         Flicker  White
+=============================  ==========  ============  =======  ======
+MPb                            0.846       39.3 %        23.5 %   15.8 %
+MPo                            0.624       21.4 %        12.8 %   8.6 %
+Folding sources xmsl, xmsr     0.553       16.8 %        10.4 %   6.4 %
+Input pair                     0.386       8.2 %         3.1 %    5.1 %
+Rb                             0.294       4.7 %         0        4.7 %
+NMOS mirror xmml, xmmr         0.227       2.8 %         1.0 %    1.8 %
+MPa                            0.223       2.7 %         1.6 %    1.1 %
+Rsb                            0.152       1.3 %         0        1.3 %
+Trim string                    0.144       1.1 %         0        1.1 %
+Q1 and Q2                      0.150       1.2 %         0        1.2 %
+Everything else                under 0.07  under 0.5 %
+=============================  ==========  ============  =======  ======
 
 MPb outweighs MPa because the loop turns a current at vb into about 1.4 times as much at
 the output, and one at va into about 0.4 times. MPo's noise goes straight into Rout. About
@@ -398,10 +398,10 @@ either can be signed off. The stretch row stays open.
 Start-up overshoot
 ------------------
 
-The start-up records (signoff sim of the startup bench at tt, extracted core) show Vref
-rising to 918 to 993 mV about 5 to 6 us after enable with 0.1 pF, and to 689 to 808 mV
-with 5 pF, before it settles to 597 mV. The likely cause, not yet traced in a run, is that the
-start-up holds gp low until the Rb drop passes its threshold, so the mirrors carry several
-times their working current until the loop takes gp back. No row limits the overshoot, and the settling row judges only the 1 %
-band. The datasheet states it, because a load that must not see more than 0.6 V would need
-its own clamp.
+The start-up records of the CI run of commit abc66b5 (extracted core) show Vref rising to
+817 to 1100 mV 4 to 9 us after enable with 0.1 pF, and to 670 to 946 mV with 5 pF, before
+it settles. The likely cause, not yet traced in a run, is that the start-up holds gp low
+until the Rb drop passes its threshold, so the mirrors carry several times their working
+current until the loop takes gp back. No row limits the overshoot, and the settling row
+judges only the 1 % band. The datasheet states it, because a load that must not see more
+than 0.6 V would need its own clamp.

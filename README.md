@@ -49,7 +49,7 @@ the amplifier. The picture is made by layout/plot_layout.py.
 | vss | ground | substrate and ground |
 | en | input | enable, active high, vdd-level CMOS |
 | trim3 trim2 trim1 trim0 | input | static trim code, straight binary, vdd-level CMOS |
-| vref | output | 600 mV after trim, 0.1 to 5 pF, no DC load; output resistance about 1.4 MOhm |
+| vref | output | 600 mV after trim, 0.1 to 5 pF, no DC load; output resistance about 1.35 MOhm at code 7 |
 
 Vref at code N is about (0.94 + 0.008 N) times its untrimmed value, so each step is 0.8 %
 and the range is ±6 %. With en low, gp is held at vdd, the amplifier and bias network are
@@ -71,13 +71,15 @@ off and Vref falls to ground through Rout.
 ## Results
 
 The table below comes from spec/table.md of the CI run of 2026-12-25 on a clean clone
-(`make check` at commit acc9fe0: `signoff run signoff/kokarev.toml`, and its last row from
+(`make check` at commit abc66b5: `signoff run signoff/kokarev.toml`, and its last row from
 `signoff run signoff/kokarev_core.toml`), with a Netlist column added that says what each
-row simulated. Every bench of signoff/kokarev.toml includes the extracted core (kokarev_core
+row simulated. Both configurations ended SIGNOFF PASS, and the three planted circuit faults
+and the layout fault were caught. Every bench of signoff/kokarev.toml includes the extracted core (kokarev_core
 with the amplifier and the npn13G2 array, wire capacitance extracted) and the other blocks
 as schematics. signoff's table says "met on the schematic" for those rows, since not every
-block of the reference is drawn; the words "on the schematic" are left out here.
-signoff/pending lists what is open.
+block of the reference is drawn; the words "on the schematic" are left out here. The two
+stretch rows that are missed gate nothing, and signoff/pending lists them with what else is
+open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -89,7 +91,7 @@ signoff/pending lists what is open.
 | Core loop phase margin with Vref loaded by 0.1 pF and by 5 pF | at least 55 | 60.533 | deg | slow_cold cload=0.1p | 60.533 | 72.304 | extracted core, other blocks as schematics | met |
 | Vref within 1% of its final value after enable, following a 10 us supply ramp | at most 200 | 33.272 | us | tt cload=5p temp=-20 | 10.304 | 33.272 | extracted core, other blocks as schematics | met |
 | Supply current, enabled | at most 6 | 2.7249 | uA | tt | 2.7249 | 2.7249 | extracted core, other blocks as schematics | met |
-| Largest gap between the model and the transistors on trimmed Vref, -20 to 105 C | at most 2 |  | mV |  |  |  | none yet | not measured |
+| Largest gap between the model and the transistors on trimmed Vref, -20 to 105 C | at most 2 | 0.1846 | mV | fast_hot temp=27 | 0.0224 | 0.1846 | extracted core, other blocks as schematics, against the model built from block benches of the same netlist | met |
 | Box-method drift in every sample of the mismatch run, each with its own trim code | at most 40 | 56.644 | ppm/C | tt temp=27 sample 4 | 6.3704 | 56.644 | extracted core, other blocks as schematics | missed (stretch) |
 | Output spot noise at 1 kHz, from .noise | at most 1 | 1.3809 | uV/rtHz | fast_hot | 1.3326 | 1.3809 | extracted core, other blocks as schematics | missed (stretch) |
 | Drawn core area, reported only | no limit | 31157 | um2 | the bounding box of kokarev_core | 31157 | 31157 | drawn core (GDS) | measured (stretch) |
