@@ -21,9 +21,10 @@ string, and the trim selects the tap that becomes Vref:
 
 The amplifier's input pair runs in weak inversion at long L, and its tail and cascode
 biases are copies of the core current, so the amplifier needs no bias of its own. Its
-input offset Vos reaches Vref with a gain of 4.25 at tt (model bench). The string below the
-tap over Rb gives 3.3 of it and over Rs 0.57, and the rest comes from the change in the Q1
-to Q2 current ratio that the offset makes. A start-up circuit senses the Rb drop and pulls
+input offset Vos reaches Vref with a gain of 4.25 at tt (model bench, in the CI run named
+under the electrical characteristics). With that run's resistors, the string below the tap
+over Rb gives 3.3 of it and over Rs 0.57, and the rest comes from the change in the Q1 to
+Q2 current ratio that the offset makes. A start-up circuit senses the Rb drop and pulls
 gp down until the core runs. The core (amplifier, npn13G2 array, PMOS mirrors and Cc) is
 drawn and extracted. The resistors, trim string, bias network and start-up are schematic
 blocks.
@@ -343,6 +344,8 @@ file of each run is model_parameters.json in its folder.
 
    Trimmed Vref of the transistors and of the model at each corner (model bench).
 
+The table gives the model bench's figures in the CI run of commit abc66b5.
+
 ======================= ======== ========= ========
 Figure (model bench)    tt       slow_cold fast_hot
 ======================= ======== ========= ========
@@ -365,7 +368,8 @@ Limits of the kit's models
 --------------------------
 
 - The npn13G2 card states a valid range of Vbe from 0.65 to 0.96 V. Q2 runs at 0.57 V at
-  -20 C down to 0.32 V at 105 C, and Q1 at 0.64 down to 0.43 V (model bench, tt). Both stay
+  -20 C down to 0.32 V at 105 C, and Q1 at 0.64 down to 0.43 V (model bench's array points
+  at tt in the CI run of commit abc66b5). Both stay
   within the card's Gummel data, which reach down to 0.3 V, but the card makes no claim
   there.
 - Extraction writes each npn13G2 without the schematic's selft=0, so the extracted devices

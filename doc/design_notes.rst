@@ -356,6 +356,29 @@ ratio of the two. At tt that ratio is 1.00000 at 27 C and 1.0028 at 105 C, about
 leakage into va when hot. With it the gap is 0.066 to 0.118 mV at tt (signoff sim of the
 model bench at tt, extracted core) and 0.007 to 0.022 mV at slow_cold.
 
+Held points read to six digits
+------------------------------
+
+The drift, offset, tap and model benches echo each held value from ngspice's control
+language, which prints six significant digits whatever numdgt is set to, so Vref is read
+to 1 uV (seen in drift_curve.txt of the signoff sim of the drift bench at tt). That moves a
+box-method drift by about 0.01 ppm/C and the model's gap by 1 uV, far inside every limit,
+so the benches are left as they are.
+
+Unchecked state of the model's noise deck
+-----------------------------------------
+
+The model's noise deck solves one operating point of the core with every node forced, and
+at first nothing showed whether the amplifier and its bias network were in their working
+state there. The deck now echoes amp_out and gp after an op, and the bench prints no figure
+unless amp_out lies within 0.2 V of gp, which a dead amplifier or bias network cannot meet.
+The first run with the check (signoff sim of the model bench at tt) refused the deck:
+amp_out sat at 0.323 V against gp at 0.636 V, because the noise deck lacked the copy of the
+gp loads' leakage that the offset deck has. With that copy added, amp_out sits 38, 82 and
+-3 mV from gp at tt, slow_cold and fast_hot, and the noise estimate is 1.3888, 1.4692 and
+1.3217 uV/rtHz (signoff sim of the model bench at each corner), against 1.3887, 1.4691 and
+1.3216 in the CI run of commit abc66b5, so the amplifier had been linear there.
+
 Noise contributors
 ------------------
 

@@ -63,7 +63,7 @@ Review of the plan
      - Minor
      - The model solves the core's equations with the ratios, Vbe and offset from its block
        benches, and its gain follows from them: 4.25 at tt, 4.25 at slow_cold and 4.29 at
-       fast_hot (model bench), against 3.49 to first order.
+       fast_hot (model bench, CI run of commit abc66b5), against 3.49 to first order.
      - model_agreement row; tests/test_model.py (a known offset, a sign flip, a factor of 2)
    * - R8
      - Leakage onto gp acts as offset when hot.
@@ -96,7 +96,8 @@ Review of the plan
    * - R12
      - Q2 runs below the npn13G2 card's stated valid range of Vbe.
      - Minor
-     - Stated in the datasheet. Q1 also runs below 0.65 V when hot (0.43 V at 105 C). Both
+     - Stated in the datasheet. Q1 also runs below 0.65 V when hot (0.43 V at 105 C, tt,
+       model bench in the CI run of commit abc66b5). Both
        stay within the card's Gummel data.
      - array bench, which prints Vbe1 and dVbe; the model bench's array points
 

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from kokarev.measure import MeasurementError, read_table
+from kokarev.measure import CircuitStateError, MeasurementError, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TRIM_CODES = 16
@@ -17,6 +17,9 @@ FIRST_VA = 0.565
 FIRST_VQ2 = 0.482
 FIRST_VTOP = 0.64
 NOISE_HZ = 1e3
+# amp_out within this of gp in the noise deck's operating point; at a gain near 2000 it is
+# 0.1 mV at the input, against an offset read to about 10 uV
+NOISE_STATE_V = 0.2
 
 # Each block point is a transient from 0 V with uic, as in the whole-reference benches,
 # because an operating point solved for the extracted npn13G2 (self-heating on) meets NaN
@@ -254,6 +257,23 @@ def read_offset(folder, index, name="model_offset"):
     return float(sum(points) / 2)
 
 
+def check_noise_state(text):
+    # The noise analyses linearise the forced core about its operating point, which is only
+    # the working one when amp_out sits near gp with the offset applied: a dead amplifier or
+    # bias network leaves amp_out at a rail.
+    found = re.findall(r"^noise_state (\S+) (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise MeasurementError(f"model_noise: {len(found)} noise_state lines, expected 1")
+    try:
+        out, gp = (float(value) for value in found[0])
+    except ValueError:
+        raise MeasurementError(f"model_noise: noise_state is not numeric: {found[0]}") from None
+    if not abs(out - gp) < NOISE_STATE_V:
+        raise CircuitStateError(f"model_noise: amp_out at {out:.3f} V is not within {NOISE_STATE_V} V of gp "
+                                f"at {gp:.3f} V, so the amplifier is not in its working state")
+    return out - gp
+
+
 def seeded_header(text, seed):
     # The corner's header with its MOS models drawn for one mismatch sample
     lines = text.splitlines()
@@ -279,6 +299,8 @@ def noise_deck(temp, state, gp, offset):
     lines = [line + " ac 1" if line.startswith("vdiff ") else line for line in lines]
     lines += [
         f"vgp gp 0 dc {gp:.9g}",
+        "* amp_out feeds the gp loads' DC current, as in the offset deck",
+        "fload amp_out 0 vgp -1",
         "* Rb alone, and Rsa and Rsb with Rb shorted",
         "xrb 0 rbb rbb_q2 0 kokarev_resistors",
         f"vrbb rbb 0 dc {state['vb']:.9g}",
@@ -292,6 +314,10 @@ def noise_deck(temp, state, gp, offset):
         "hrb nrb 0 vrbq 1", "hrsa nrsa 0 vrsa 1", "hrsb nrsb 0 vrsb 1", "hrout nrout 0 vtop 1",
         ".control",
         f"option temp={temp:g}",
+        "op",
+        "let state_out = v(amp_out)",
+        "let state_gp = v(gp)",
+        "echo noise_state $&state_out $&state_gp",
         f"noise v(amp_out) vdiff lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
         "let density = inoise_spectrum",
         "echo noise_point amplifier_v $&density",

@@ -83,7 +83,10 @@ def model_main():
     gp = float(np.interp(corner_temp, temps, gps))
     lines, names = blocks.noise_deck(corner_temp, point, gp, point["vb"] - point["va"])
     run_ngspice(block_deck("noise at 1 kHz", lines), "model_noise")
-    found = dict(NOISE_LINE.findall((folder / "model_noise.log").read_text()))
+    log = (folder / "model_noise.log").read_text()
+    state_gap = blocks.check_noise_state(log)
+    report(f"model: noise deck has amp_out {state_gap * 1e3:+.1f} mV from gp")
+    found = dict(NOISE_LINE.findall(log))
     if sorted(found) != sorted(names):
         raise MeasurementError(f"model_noise: noise lines for {sorted(found)}, expected {sorted(names)}")
     try:

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from kokarev import blocks
-from kokarev.measure import MeasurementError
+from kokarev.measure import CircuitStateError, MeasurementError
 
 STATE = {"va": 0.56, "vb": 0.56, "vq2": 0.48, "vtop": 0.64, "iq1": 2.0e-7}
 RB, RS, ROUT = 410e3, 2.36e6, 1.4e6
@@ -165,3 +165,21 @@ def test_seeded_header_draws_the_mos_devices_only():
 def test_seeded_header_refuses_an_unknown_header(header):
     with pytest.raises(MeasurementError, match="expected the two MOS"):
         blocks.seeded_header(header, 5)
+
+
+def test_noise_state_in_the_working_range():
+    print("amp_out 30 mV above gp passes and returns the gap")
+    assert blocks.check_noise_state("x\nnoise_state 0.667 0.637\n") == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("text", ["noise_state 1.199 0.637\n", "noise_state 0.002 0.637\n"])
+def test_noise_state_at_a_rail_gives_no_figure(text):
+    print(f"{text.strip()} is a dead amplifier")
+    with pytest.raises(CircuitStateError, match="not in its working state"):
+        blocks.check_noise_state(text)
+
+
+@pytest.mark.parametrize("text, message", [("", "0 noise_state"), ("noise_state x 0.6\n", "not numeric")])
+def test_noise_state_missing_or_garbled(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        blocks.check_noise_state(text)
