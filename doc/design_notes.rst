@@ -377,7 +377,7 @@ amp_out sat at 0.323 V against gp at 0.636 V, because the noise deck lacked the 
 gp loads' leakage that the offset deck has. With that copy added, amp_out sits 38, 82 and
 -3 mV from gp at tt, slow_cold and fast_hot, and the noise estimate is 1.3888, 1.4692 and
 1.3217 uV/rtHz (signoff sim of the model bench at each corner), against 1.3887, 1.4691 and
-1.3216 in the CI run of commit abc66b5, so the amplifier had been linear there.
+1.3216 in the CI run of commit abc66b5, so the estimates in the datasheet stand.
 
 Noise contributors
 ------------------
