@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := $(SIGNOFF) sim signoff/kokarev.toml
 
-.PHONY: all cells layout picture rules crossings demo check signoff test plots clean
+.PHONY: all cells layout picture rules crossings range demo check signoff test plots clean
 
 all: demo
 
@@ -38,6 +38,10 @@ rules: layout
 # each block's bench at the crossings of the specification's ranges, outside CI
 crossings: layout
 	$(PYTHON) scripts/run_crossings.py --out build/crossings
+
+# the loop bench over every MOS corner, both passive extremes, temperature, supply and load, outside CI
+range: layout
+	$(PYTHON) scripts/run_range.py --bench loop --figure phase_margin_deg --out build/range
 
 # run the whole reference at the typical corner
 demo: layout

@@ -30,7 +30,7 @@ if (rb_drop > 0.05) & (abs(vref_error) < 0.05) & (abs(vref_hold) < 5e-4)
   * End the transient op on long steps. ngspice keeps the matrix of its last step as the
   * operating point, and each npn13G2 then carries its charge over that step as a
   * conductance, which at 0.5 us lowers Q2's impedance by about 40 % (design notes).
-  optran 1 0 0 50u 1m 10u
+  optran 1 0 0 50u 2m 100u
   reset
   ac dec 10 1 1e6
   * The ac analysis solved its own operating point: it must be the held one.
@@ -44,6 +44,10 @@ if (rb_drop > 0.05) & (abs(vref_error) < 0.05) & (abs(vref_hold) < 5e-4)
     let psrr_10khz_db = -vdb(vref)[40]
     let psrr_1mhz_db = -vdb(vref)[60]
     print psrr_10khz_db psrr_1mhz_db
+    * the lowest rejection over the whole sweep, 1 Hz to 1 MHz
+    meas ac band_peak_db max vdb(vref) from=1 to=1e6
+    let psrr_band_db = -band_peak_db
+    print psrr_band_db
     wrdata psrr_curve.txt vdb(vref)
   else
     echo the ac analysis solved another state than the held one, so psrr is not printed

@@ -28,6 +28,7 @@ xwire_bias vbn vss cparasitic c=20f ; bias network to the amplifier tail
 .nodeset v(xbias.rp1)=1.13679 v(xbias.rp2)=0.932262
 .nodeset v(xstartup.dsb)=0.827488
 .nodeset v(xstartup.hold)=3.98369e-06 v(xstartup.hyst)=0.356449 v(xstartup.leak1)=0.0653534 v(xstartup.leak2)=0.0337681 v(xstartup.leak3)=0.0145489
+.nodeset v(xstartup.limit)=0
 .nodeset v(xstartup.norp)=0.193743 v(xstartup.nref)=0.258009 v(xstartup.pd)=1.19999 v(xstartup.pull)=1.90179e-06 v(xstartup.sense)=1.17531
 .nodeset v(xstartup.tail)=0.356449 v(xtrim.sel0_0)=0.573351 v(xtrim.sel0_1)=0.583102 v(xtrim.sel0_2)=0.592853 v(xtrim.sel0_3)=0.602604
 .nodeset v(xtrim.sel0_4)=0.612354 v(xtrim.sel0_5)=0.622105 v(xtrim.sel0_6)=0.631855 v(xtrim.sel0_7)=0.641605 v(xtrim.sel1_0)=0.583102

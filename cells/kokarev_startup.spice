@@ -53,10 +53,15 @@ xmnorn1 pull sense vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.
 xmnorn2 pull enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
 
 * limited pull-down of gp
-* Two long devices in series limit the pull and keep the leakage onto gp low after release.
-* A scratch run gave 0.39 nA at tt and 105 C, over the 0.3 nA budget (review item R8).
-xmpd1 gp pull pd vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; current limit and leakage
-xmpd2 pd pull vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stacked with xmpd1
+* Two long switches in series keep the leakage onto gp low after release. Below them, two
+* copies of the start-up bias limit the pull, so that gp falls slower than the core can
+* follow and the amplifier, once the core biases it, outruns the pull.
+xmpd1 gp pull pd vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch next to gp, off by 0.6 V after release
+xmpd2 pd pull limit vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stacked with xmpd1
+xmlimit1 limit nref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one of four bias units
+xmlimit2 limit nref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; two of four
+xmlimit3 limit nref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; three of four
+xmlimit4 limit nref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; four of four
 
 * stack node of the pull-down held at vdd after release, so that xmpd1 is off by 0.6 V
 xmpdhigh pd pull vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u ; holds the node against xmpd2's leakage, weak so that it barely fights the pull

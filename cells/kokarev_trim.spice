@@ -10,6 +10,11 @@
 * 0.5 V or more below its source and drain, which keeps its leakage negligible when hot.
 .subckt kokarev_trim vdd vss vtop vref trim3 trim2 trim1 trim0
 
+* filter on the top of the string
+* Outside the loop, it shunts what reaches MPo's drain from the rail above the loop's
+* unity gain, and with Rout it sets a pole near 30 kHz.
+xfilter vtop vss cap_cmim w=52u l=52u
+
 * base of the string
 xbase tap_00 vss vss rppd w=1u l=4940u b=0
 

@@ -258,3 +258,18 @@ def settle_time(times, values, start, final, band=0.01):
     edge = final + math.copysign(tolerance, v[last] - final)
     fraction = (v[last] - edge) / (v[last] - v[last + 1])
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def overshoot_pct(times, values, start, final):
+    times, values = _record(times, values)
+    start = _scalar(start, "start")
+    final = _scalar(final, "final value")
+    if final == 0:
+        raise MeasurementError("final value is zero, so the overshoot has no scale")
+    if not times[0] <= start <= times[-1]:
+        raise MeasurementError(f"start {start} outside the record {times[0]} .. {times[-1]}")
+
+    # take the peak from the value interpolated at start onwards
+    later = times > start
+    v = np.concatenate(([np.interp(start, times, values)], values[later]))
+    return float((np.max(v) / final - 1) * 100)

@@ -3,7 +3,8 @@ import argparse
 import sys
 
 from kokarev.measure import (
-    CircuitStateError, MeasurementError, check_alive, read_table, settle_time, tail_mean)
+    CircuitStateError, MeasurementError, check_alive, overshoot_pct, read_table, settle_time,
+    tail_mean)
 
 COLUMNS = ["time", "vref", "vb", "vq2"]
 
@@ -11,7 +12,7 @@ COLUMNS = ["time", "vref", "vb", "vq2"]
 def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m kokarev.settle",
-        description="Print settle_us and vref_final_mv from a wrdata start-up record.")
+        description="Print settle_us, overshoot_pct and vref_final_mv from a wrdata start-up record.")
     parser.add_argument("data", help="wrdata file with time, vref, vb, vq2")
     parser.add_argument("--start", type=float, required=True, help="enable edge in seconds")
     parser.add_argument("--code", type=int, required=True, help="trim code 0..15")
@@ -31,6 +32,7 @@ def main(arguments=None):
         print(f"settle: alive, Rb drop {rb_drop * 1e3:.1f} mV", file=sys.stderr)
 
         settle = settle_time(time, table["vref"], options.start, final)
+        overshoot = overshoot_pct(time, table["vref"], options.start, final)
     except CircuitStateError as error:
         # A dead or unsettled circuit is a result, not a failed measurement: no figure.
         print(f"settle: {error}, so settle_us is not printed", file=sys.stderr)
@@ -40,6 +42,7 @@ def main(arguments=None):
         return 1
 
     print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"overshoot_pct = {overshoot:.3f}")
     print(f"vref_final_mv = {final * 1e3:.3f}")
     return 0
 

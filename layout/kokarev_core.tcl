@@ -18,7 +18,7 @@ array set size {
 }
 
 # set the side of the compensation capacitor xcc, one square cap_cmim (um)
-set cap_side 60
+set cap_side 75
 
 # lay out the npn13G2 array
 # The array is 21 x 21 devices, row 0 at the top and column 0 at the left, so the

@@ -13,6 +13,9 @@ RING = 3
 BASE = "w=1u l=4940u b=0"
 STEP = "w=1u l=42.1u b=0"
 TAPS = 16
+
+# filter capacitor from vtop to vss, about 4 pF
+FILTER = "w=52u l=52u"
 BITS = 4
 
 # tap switch and bit inverter sizes
@@ -76,6 +79,11 @@ def trim():
     yield "* on resistance only adds to the output resistance, and every off switch has its gate"
     yield "* 0.5 V or more below its source and drain, which keeps its leakage negligible when hot."
     yield ".subckt kokarev_trim vdd vss vtop vref trim3 trim2 trim1 trim0"
+    yield ""
+    yield "* filter on the top of the string"
+    yield "* Outside the loop, it shunts what reaches MPo's drain from the rail above the loop's"
+    yield "* unity gain, and with Rout it sets a pole near 30 kHz."
+    yield f"xfilter vtop vss cap_cmim {FILTER}"
     yield ""
     yield "* base of the string"
     yield f"xbase tap_00 vss vss rppd {BASE}"

@@ -14,6 +14,7 @@ from kokarev.measure import (
     expected_vref_mv,
     pick_trim,
     read_table,
+    overshoot_pct,
     settle_time,
     tail_mean,
     trim_ladder,
@@ -426,6 +427,52 @@ def test_settle_refuses_empty_band():
         settle_time([0, 1], [1, 1], 0, 0.0)
 
 
+# check overshoot_pct
+
+def test_overshoot_of_a_known_peak():
+    times = np.linspace(0, 100e-6, 10001)
+    values = np.where(times >= 20e-6, 0.6, 0.0)
+    values = np.where((times >= 30e-6) & (times < 35e-6), 0.63, values)
+    assert overshoot_pct(times, values, 10e-6, 0.6) == pytest.approx(5.0)
+
+    # twice the excursion gives twice the figure
+    values = np.where((times >= 30e-6) & (times < 35e-6), 0.66, values)
+    assert overshoot_pct(times, values, 10e-6, 0.6) == pytest.approx(10.0)
+
+
+def test_overshoot_highest_peak_wins_both_orders():
+    times = np.linspace(0, 100e-6, 10001)
+    values = np.full(len(times), 0.6)
+    first = (times >= 20e-6) & (times < 30e-6)
+    second = (times >= 50e-6) & (times < 60e-6)
+    for early, late in ((0.69, 0.612), (0.612, 0.69)):
+        record = np.where(first, early, values)
+        record = np.where(second, late, record)
+        assert overshoot_pct(times, record, 0.0, 0.6) == pytest.approx(15.0)
+
+
+def test_overshoot_ignores_what_comes_before_start():
+    times = np.linspace(0, 100e-6, 10001)
+    values = np.where(times < 10e-6, 0.9, exponential(times, 20e-6, 0.6, 5e-6))
+    assert overshoot_pct(times, values, 20e-6, 0.6) == pytest.approx(0.0, abs=1e-3)
+
+    # a monotonic rise never passes its final value, so the figure is negative or zero
+    assert overshoot_pct(times, values, 20e-6, 0.61) < 0
+
+
+@pytest.mark.parametrize("times, values, start, message", [
+    ([0, 1, 2], [1, 1], 0, "3 times against 2"),
+    ([0, 2, 1], [1, 1, 1], 0, "not sorted at sample 2"),
+    ([0, 1, 2], [1, float("nan"), 1], 0, "value 1 is not finite"),
+    ([0, 1, 2], [1, 1, 1], 2.5, "outside the record"),
+])
+def test_overshoot_refuses(times, values, start, message):
+    with pytest.raises(MeasurementError, match=message):
+        overshoot_pct(times, values, start, 1.0)
+    with pytest.raises(MeasurementError, match="zero"):
+        overshoot_pct([0, 1], [1, 1], 0, 0.0)
+
+
 # check the settle command
 
 def run_settle(path, start, code):
@@ -445,9 +492,10 @@ def test_settle_command_rc_step(name):
     result = run_settle(CASES / name, RC_START, 7)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["settle_us", "vref_final_mv"]
+    assert list(values) == ["settle_us", "overshoot_pct", "vref_final_mv"]
     assert values["settle_us"] == pytest.approx(RC_TAU * math.log(100) * 1e6, rel=0.01)
     assert values["vref_final_mv"] == pytest.approx(600.0, abs=0.01)
+    assert values["overshoot_pct"] == pytest.approx(0.0, abs=0.01)
 
 
 def write_record(path, vref, rb_drop):
