@@ -91,6 +91,50 @@ tt and at least 60.5 degrees at every corner. A capacitor from gp to vb still cl
 positive loop around the amplifier's + input, and the planted fault cc_on_vb keeps that
 case.
 
+Larger Cc
+---------
+
+Over the whole operating range the loop with Cc of 5.4 pF kept 54.4 degrees of phase margin
+at its worst point, fast MOS with fast passives at -20 C and 1.14 V with 5 pF (loop bench,
+extracted core), against 55 degrees in the specification. With Cc to vdd there is no pole
+splitting, so the margin rests on the ratio of the loop's unity gain to the poles at va
+and vb, which the array's junctions and the rppd resistors' own capacitance set, and on the
+amplifier's mirror pole. Cold and fast, the pair's gm rises while those poles stay put.
+
+Cc is now one cap_cmim of 75 x 75 um (about 8.4 pF), the largest single device that the
+kit's rule MIM.g allows. It still lies over the amplifier, and the drawn core keeps its
+outline. The unity gain falls by the ratio of the capacitors, which buys about nine
+degrees at the worst point, and gp follows the rail more closely above the unity gain.
+
+Filter on the output string
+---------------------------
+
+Near the loop's unity gain the loop no longer holds the mirrors' current, while Cc does
+not yet hold gp fully to the rail, so rail ripple reaches MPo's current and the tapped
+string turns it into Vref. With 0.1 pF on Vref the rejection fell to 22 dB between 160
+and 200 kHz (tt).
+
+kokarev_trim now holds a cap_cmim of 52 x 52 um (about 4 pF) from vtop to vss. With Rout it
+forms a pole near 30 kHz outside the loop, which filters that current and also the noise of
+MPo above it. The code changes nothing at vtop, so the trim steps do not slow down. The
+settling after enable gains about Rout times 4 pF, some 5 us per time constant.
+
+Start-up pull limited by its own bias
+-------------------------------------
+
+The first start-up pulled gp down with two long NMOS devices in series, about 1 to 3 uA,
+until the Rb drop passed its threshold. gp then fell by 0.2 to 0.35 V per us, far faster
+than the core's nodes could follow, and by the time the comparator released gp the mirrors
+carried up to four times their current. Vref rose to 1.11 to 1.85 times its settled value
+before the amplifier slewed Cc back.
+
+Below the two switches, four copies of the start-up's own bias unit now limit the pull to
+a few hundred nA, so gp falls by about 20 mV per us. The core's current then tracks gp, the
+comparator releases while the current is still near or below its working value, and the
+amplifier, which the core biases as soon as it runs, brings gp the rest of the way. The
+switches and the stack node held at vdd after release are unchanged, so the leakage onto
+gp is as before.
+
 Leak-balancing ring in the array
 --------------------------------
 
