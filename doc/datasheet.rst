@@ -401,7 +401,7 @@ analysis in the same run its own ``reset``.
 
 With the extracted core, start from a power-up where the transient op stalls: ramp the
 supply and en from zero, run the transient with ``uic`` and leave out the .nodeset lines.
-The project's drift, offset and model benches do this (kokarev/bench.py: a 50 µs ramp,
+The project's drift, offset and model benches do this (kokarev/common.py: a 50 µs ramp,
 ``tran 0.5u 200u uic``, Vref read over the last 20 µs).
 
 The plots in this datasheet are made by scripts/plot_datasheet.py from the output of the

@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from kokarev import blocks
-from kokarev.bench import (
+from kokarev.common import (
     DRIFT_TEMPS, ROOT, echoed, missing_leaves, report, run_ngspice, setting, trimmed_curve)
 from kokarev.measure import MeasurementError, box_drift_ppm
 from kokarev.model import (

@@ -1,7 +1,7 @@
 # Command bench helpers
 import pytest
 
-from kokarev import bench
+from kokarev import bench, common
 from kokarev.measure import CircuitStateError, MeasurementError, check_hold
 
 
@@ -51,7 +51,7 @@ def test_trim_sequence_steps_through_every_code():
 def test_missing_leaves_reads_the_netlist(tmp_path):
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(".subckt kokarev_core a b\n.ends\n.SUBCKT Kokarev_Amp c d\n.ends\n")
-    missing = bench.missing_leaves(netlist)
+    missing = common.missing_leaves(netlist)
     print(f"missing: {missing}")
     assert "kokarev_core" not in missing and "kokarev_amp" not in missing
     assert missing == ["kokarev_npn_array", "kokarev_resistors", "kokarev_trim", "kokarev_bias", "kokarev_startup"]
@@ -61,28 +61,28 @@ def test_missing_leaves_refuses_a_foreign_or_missing_netlist(tmp_path):
     foreign = tmp_path / "foreign.spice"
     foreign.write_text(".subckt something a b\n.ends\n")
     with pytest.raises(MeasurementError, match="none of the reference"):
-        bench.missing_leaves(foreign)
+        common.missing_leaves(foreign)
     with pytest.raises(MeasurementError, match="cannot read"):
-        bench.missing_leaves(tmp_path / "absent.spice")
+        common.missing_leaves(tmp_path / "absent.spice")
 
 
 def test_echoed_reads_tagged_lines(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "run.log").write_text("noise\ndrift_point -20 0.598 0.598 0.07 0.0001\n"
                                       "drift_point 105 0.596 0.596 0.1 0.0001\n")
-    rows = bench.echoed(tmp_path, "run", "drift_point", 2, 5)
+    rows = common.echoed(tmp_path, "run", "drift_point", 2, 5)
     assert rows[1] == [105.0, 0.596, 0.596, 0.1, 0.0001]
     with pytest.raises(MeasurementError, match="expected 3"):
-        bench.echoed(tmp_path, "run", "drift_point", 3, 5)
+        common.echoed(tmp_path, "run", "drift_point", 3, 5)
     (tmp_path / "bad.log").write_text("drift_point -20 0.598 x 0.07 0.0001\n")
     with pytest.raises(MeasurementError, match="not numeric"):
-        bench.echoed(tmp_path, "bad", "drift_point", 1, 5)
+        common.echoed(tmp_path, "bad", "drift_point", 1, 5)
 
 
 def test_unguessed_cell_drops_only_the_nodeset(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    cell = (bench.ROOT / "cells" / "kokarev.spice").read_text().splitlines()
-    written = bench.unguessed_cell().read_text().splitlines()
+    cell = (common.ROOT / "cells" / "kokarev.spice").read_text().splitlines()
+    written = common.unguessed_cell().read_text().splitlines()
     assert not [line for line in written if line.lower().startswith(".nodeset")]
     kept = [line for line in cell if not line.lower().startswith(".nodeset")]
     assert written[1:] == kept
@@ -93,10 +93,10 @@ def test_unguessed_cell_refuses_a_cell_without_guess(tmp_path, monkeypatch):
     root = tmp_path / "root"
     (root / "cells").mkdir(parents=True)
     (root / "cells" / "kokarev.spice").write_text(".subckt kokarev a b\n.ends\n")
-    monkeypatch.setattr(bench, "ROOT", root)
+    monkeypatch.setattr(common, "ROOT", root)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
-        bench.unguessed_cell()
+        common.unguessed_cell()
 
 
 def test_powerup_deck_starts_from_zero_without_guess(tmp_path, monkeypatch):
@@ -105,10 +105,10 @@ def test_powerup_deck_starts_from_zero_without_guess(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    deck = bench.circuit(7)
+    deck = common.circuit(7)
     assert "kokarev_unguessed.spice" in deck
-    assert f"pwl(0 0 {bench.POWERUP_RAMP} {{vdd}})" in deck
-    assert bench.HOLD.endswith(" uic")
-    steady = bench.circuit(7, powerup=False)
-    assert f'{bench.ROOT}/cells/kokarev.spice"' in steady
+    assert f"pwl(0 0 {common.POWERUP_RAMP} {{vdd}})" in deck
+    assert common.HOLD.endswith(" uic")
+    steady = common.circuit(7, powerup=False)
+    assert f'{common.ROOT}/cells/kokarev.spice"' in steady
     assert "dc {vdd}" in steady

@@ -154,7 +154,7 @@ schematic's selft=0. From a guess, or even from a dead supply, the first Newton 
 meets NaN in their thermal nodes and the transient op can run for minutes (at tt, 80 C,
 one point took several minutes in a run outside CI; design notes). Where that happens, start from a power-up instead: ramp the supply and en
 from zero and run the transient with `uic`, leaving out the .nodeset lines of
-cells/kokarev.spice. The drift, offset and tap benches do this (kokarev/bench.py: a 50 us
+cells/kokarev.spice. The drift, offset and tap benches do this (kokarev/common.py: a 50 us
 ramp, `tran 0.5u 200u uic`, Vref read over the last 20 us), and every point of the drift
 bench at tt, in the nominal run and 30 mismatch samples, finished in under 10 s.
 
