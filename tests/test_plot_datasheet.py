@@ -196,7 +196,8 @@ def png_facts(path):
 
 
 def test_plots_are_written(tmp_path):
-    pytest.importorskip("matplotlib")
+    import matplotlib
+    print(f"drawing with matplotlib {matplotlib.__version__}")
     out = tmp_path / "doc"
     assert plot_datasheet.main([str(RUN), "--out", str(out)]) == 0
     for png in plot_datasheet.PLOTS:
