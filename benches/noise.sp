@@ -27,7 +27,7 @@ if (rb_drop > 0.05) & (abs(vref_error) < 0.05) & (abs(vref_hold) < 5e-4)
   * End the transient op on long steps. ngspice keeps the matrix of its last step as the
   * operating point, and each npn13G2 then carries its charge over that step as a
   * conductance, which at 0.5 us lowers Q2's impedance by about 40 % (design notes).
-  optran 1 0 0 50u 2m 100u
+  optran 1 0 0 50u 5m 1m
   reset
   noise v(vref) vsupply dec 10 10 100k
   setplot noise1
