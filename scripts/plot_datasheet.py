@@ -209,7 +209,7 @@ def condition_text(key, value):
     return f"{key}={value}"
 
 
-def find_runs(roots, bench, filename, corners, swept=()):
+def find_runs(roots, bench, filename, corners, swept=(), needed=()):
     # Every nominal run of one bench, in one root folder only.
     found = [(root, root / "spec" / bench) for root in roots if (root / "spec" / bench).is_dir()]
     if not found:
@@ -227,6 +227,9 @@ def find_runs(roots, bench, filename, corners, swept=()):
         corner, changes, sample = parse_point(run.name, corners)
         if sample is not None:
             samples += 1
+            continue
+        if any(name not in changes for name in needed):
+            report(f"{bench}: {run.name} does not set {' and '.join(needed)}, left out")
             continue
         settings = {name: f"{corners[corner][name]:g}" for name in ("temp", "vdd") if name in corners[corner]}
         key = (corner, tuple(sorted((settings | changes).items())))
@@ -295,7 +298,9 @@ def read_all(roots, skip, config=CONFIG):
             report(f"{bench}: skipped, so {png} is not drawn")
             continue
         swept = ("temp",) if bench in ("drift", "model") else ()
-        root, runs = find_runs(roots, bench, filename, corners, swept)
+        # The rejection plot shows the band rows' runs, which set both loads.
+        needed = ("cload",) if bench == "psrr" else ()
+        root, runs = find_runs(roots, bench, filename, corners, swept, needed)
         curves = []
         for label, path in runs:
             curves.append((label, reader(path, start_s) if bench == "startup" else reader(path)))

@@ -25,7 +25,7 @@ FILES = {
     "trim": RUN / "spec/trim/tt/trim_sequence.txt",
     "startup": RUN / "spec/startup/tt_cload_5p_temp_-20/startup.txt",
     "loop": RUN / "spec/loop/tt_cload_5p/loop_curve.txt",
-    "psrr": RUN / "spec/psrr/tt/psrr_curve.txt",
+    "psrr": RUN / "spec/psrr/tt_cload_5p/psrr_curve.txt",
     "noise": RUN / "spec/noise/tt/noise_curve.txt",
     "model": RUN / "spec/model/tt_temp_27/model_curve.txt",
 }
@@ -114,7 +114,7 @@ def test_run_folder_gives_every_plot():
 
 def test_missing_file_in_a_run_fails(tmp_path, capsys):
     run = copy_run(tmp_path)
-    (run / "spec/psrr/tt/psrr_curve.txt").unlink()
+    (run / "spec/psrr/tt_cload_5p/psrr_curve.txt").unlink()
     assert plot_datasheet.main([str(run), "--out", str(tmp_path / "doc")]) == 1
     assert "psrr_curve.txt: no such file" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
@@ -150,6 +150,15 @@ def test_same_point_is_drawn_once(tmp_path):
     shutil.copytree(run / "spec/trim/tt", run / "spec/trim/slow_cold_temp_27")
     curves = plot_datasheet.read_all([run], set())["vref_trim.png"][1]
     assert [label for label, _ in curves] == ["tt", "slow_cold, 27 C"]
+
+
+def test_rejection_needs_a_load(tmp_path):
+    print("a psrr run without cload, such as the 100 Hz row's, is left out of the plot")
+    run = copy_run(tmp_path)
+    shutil.copytree(run / "spec/psrr/tt_cload_5p", run / "spec/psrr/tt")
+    shutil.copytree(run / "spec/psrr/tt_cload_5p", run / "spec/psrr/tt_cload_0.1p")
+    curves = plot_datasheet.read_all([run], set())["psrr.png"][1]
+    assert [label for label, _ in curves] == ["tt, 0.1 pF", "tt, 5 pF"]
 
 
 @pytest.mark.parametrize("name, corner, changes, sample", [
