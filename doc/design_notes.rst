@@ -418,13 +418,103 @@ uV/rtHz at tt (schematic), and with the halved resistors and w=8u l=40u 0.808 uV
 left Cc's vdd plate floating in the extraction, so the Magic script needs rework before
 either can be signed off. The stretch row stays open.
 
+
+The notes from here on belong to the work that held the loop, the start-up and the output
+over the whole operating range.
+
+Small-signal figures after the transient op
+-------------------------------------------
+
+The loop bench gave 56.7 degrees at tt, -20 C and 1.2 V with 0.1 pF, but 60.3 to 60.6
+degrees at 1.14, 1.26 and 1.32 V (signoff sim of the loop bench on the code of commit
+83a8c3d, extracted core). The operating points agreed to 0.1 uV on every node but one
+floating node of the start-up logic, yet the 1.2 V curve had 0.33 dB more DC loop gain and
+3 degrees more lag near unity gain. The cell's .nodeset was taken at 1.2 V, so at 1.2 V
+ngspice's first Newton solve converged from it, while at the other supplies Newton failed
+and the transient op gave the operating point.
+
+ngspice keeps the matrix of the transient op's last step as the operating point, and the
+npn13G2 then carry their junction charge over that 0.5 us step as a conductance. In the
+ac analysis at 1.14 V, Q2 looked like 79 kOhm instead of the 127 kOhm of Vt over its
+current, which the Newton point gave (vq2 over vb of the ac dump against the resistor
+divider). A lone diode-connected npn13G2 fed from 1.2 V through 100 MOhm shows the same in
+a scratch deck at -20 C: 3.73 MOhm from Newton, 3.56 MOhm after a transient op on 0.5 us
+steps, 3.72 MOhm on 10 us steps and 3.73 MOhm on 50 us steps. The sg13_lv devices are not
+affected. The transient op's supply ramp also leaves a DC current source short of its value
+(a diode fed with 1 uA sat at 0.56 V), so no bench feeds the reference from a DC current
+source through it.
+
+The loop, psrr and noise decks now end their own transient op on 50 us steps, with the
+supplies ramped over 1 ms (``optran 1 0 0 50u 5m 1m`` before their ``reset``), and the
+conductance falls with the step. A 10 us ramp on 10 to 50 us steps stopped with "timestep
+too small" after minutes at some points, and a 100 us ramp stalled at tt, 27 C and 1.14 V.
+With the long steps the margin at tt, -20 C and 1.14 V is 56.8 degrees against 56.7 from
+Newton at 1.2 V, so the supplies agree. At fast_hot, -20 C and 1.14 V it stays 54.8
+degrees with 0.1 pF and is 54.5 degrees with 5 pF (signoff sim of the loop bench, code of
+commit 7a00e49). Loop, rejection and noise figures of earlier runs that came from the
+transient op read the array's impedance low, and the margins up to 3.6 degrees high.
+
+Phase margin over the whole range
+---------------------------------
+
+The three corners never visit fast MOS when cold, where the pair's gm is highest while
+the poles at va and vb stay put. In the ac dump at tt, -20 C and 1.2 V, the core's own
+transfer from gp to vb - va lags by 22 degrees at the 108 kHz unity gain, most of it at
+vb, where Rb, Rsb with its own capacitance and Q2's 216 junctions meet. With Cc from gp to
+vdd there is no pole splitting to push those poles up, so the unity gain must come down.
+
+Cc is now 8.4 pF (75 x 75 um, the largest single cap_cmim) against 5.4 pF. On the
+schematic at fast_hot, -20 C and 1.14 V the unity gain fell from 128 to 96 kHz and the
+margin rose from 54.7 to 63.7 degrees with 0.1 pF (signoff sim of the loop bench with
+--schematic). The drawn core keeps its outline, because the capacitor lies over the
+amplifier.
+
 Start-up overshoot
 ------------------
 
 The start-up records of the CI run of commit abc66b5 (extracted core) show Vref rising to
 817 to 1100 mV 4 to 9 us after enable with 0.1 pF, and to 670 to 946 mV with 5 pF, before
-it settles. The likely cause, not yet traced in a run, is that the start-up holds gp low
-until the Rb drop passes its threshold, so the mirrors carry several times their working
-current until the loop takes gp back. No row limits the overshoot, and the settling row
-judges only the 1 % band. The datasheet states it, because a load that must not see more
-than 0.6 V would need its own clamp.
+it settles. In a start-up record at tt and 105 C with 0.1 pF (schematic, Cc already at
+8.4 pF), gp fell from 1.2 to 0.51 V within 2 us of enable, about 3 uA into Cc, while the
+Rb drop was still 27 mV. The comparator released gp 1 to 2 us later with the drop at
+145 mV and rising to 348 mV, and the amplifier then needed about 2 us before it began to
+slew gp back. Vref peaked at 975 mV.
+
+The pull-down is now limited by four copies of the start-up's own bias unit below its two
+switches. gp now falls by about 11 mV per us with two copies (tt, 105 C) and 34 mV per us
+with four (fast_hot, 105 C), the comparator releases while the core's current is still
+rising towards its working value, and Vref rises without passing its final value:
+0.00 % overshoot at tt, 105 C and 0.1 pF, at slow_cold, -20 C and 5 pF, and at fast_hot,
+105 C and 0.1 pF, settling in 97.9 us at slow_cold with 5 pF and 41.8 us at fast_hot (scratch
+runs of the startup bench, extracted core). Eight copies settled in 82 us at slow_cold but let
+the Rb drop overshoot by 36 % at fast_hot, hidden from Vref only by the filter on vtop, so
+four were kept.
+
+Other ways to start the core were run from the same netlist at fast_hot, 105 C and 0.1 pF
+(scratch decks from the startup bench's run folder): en tied to the supply during ramps
+of 1 us, 10 us and 1 ms, en pulsed low for 10 us after the core had settled, and the supply
+dipped to 0.7 V and to 0.2 V for 20 us with 1 us edges. Vref overshot by 0.01 % at most
+(the 1 ms ramp). After the fast ramps, the pulse and the dips it settled within 37 to 53 us
+of the event, and after the 1 ms ramp within 690 us of its start.
+
+Rejection near the loop's unity gain
+------------------------------------
+
+With 0.1 pF on Vref the rejection fell to 22.2 dB between 160 and 200 kHz at tt (CI run of
+commit 83a8c3d). In an ac run at tt with Cc at 8.4 pF and no filter (schematic), the mirrors'
+source-gate voltage carried -61.7 dB of the rail at low frequency, where the loop holds the
+current, but -47 to -44 dB from 100 to 316 kHz, where the loop gain has fallen and Cc, with
+about 60 fF from gp to ground, does not yet hold gp to the rail. MPo turns that into current
+and the string into Vref, which carried -32 dB there.
+
+A cap_cmim of about 4 pF from vtop to vss now filters it outside the loop, with a pole near
+30 kHz against Rout. The lowest rejection from 1 Hz to 1 MHz is 36.6 dB at fast_hot with
+0.1 pF and 37.0 dB at tt (scratch runs of the psrr bench, extracted core).
+
+Transient op after the slower start-up
+--------------------------------------
+
+With the limited pull-down the core needs 40 to 90 us to start, and Vref then settles
+with Rout and the filter. The transient op of 100 us no longer ended in the working state:
+the psrr bench's 20 us hold refused every corner but one (Vref moved by 0.1 to 3.3 %). The
+configuration's transient op now runs for 300 us (``optran 1 0 0 0.5u 300u 10u``).
