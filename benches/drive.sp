@@ -7,12 +7,13 @@ vsupply supply 0 dc {vdd}
 venable enable_drive 0 dc {vdd}
 xdut vdd vss en trim3 trim2 trim1 trim0 vref kokarev
 
-* DC load, 1 nA from 20 us and 5 nA from 70 us, released at 120 us
-iload vref vss pwl(0 0 20u 0 20.01u 1n 70u 1n 70.01u 5n 120u 5n 120.01u 0)
+* DC load, 1 nA from 20 us and 5 nA from 120 us, released at 220 us
+* Each load holds for 100 us, because Rout and the filter on vtop settle in about 12 us.
+iload vref vss pwl(0 0 20u 0 20.01u 1n 120u 1n 120.01u 5n 220u 5n 220.01u 0)
 
-* kickback, 10 fC at 170 us and 60 fC at 220 us, each in 1 ns
-ikick10 vref vss pulse(0 10u 170u 0.1n 0.1n 0.9n 1)
-ikick60 vref vss pulse(0 60u 220u 0.1n 0.1n 0.9n 1)
+* kickback, 10 fC at 300 us and 60 fC at 360 us, each in 1 ns
+ikick10 vref vss pulse(0 10u 300u 0.1n 0.1n 0.9n 1)
+ikick60 vref vss pulse(0 60u 360u 0.1n 0.1n 0.9n 1)
 
 * lv inverter input at 0.6 V for the gate leakage
 * It has its own supply, so its crossover current stays off the reference's rail, and each
@@ -24,7 +25,7 @@ xgate_n gate_out gate_n 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xgate_p gate_out gate_p probe_supply probe_supply sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
-tran 1n 270u 0 50n
+tran 1n 420u 0 50n
 
 * Preset each measure, so that a failed one leaves a value that the checks refuse.
 let unset = 1e30
@@ -38,12 +39,12 @@ let vref_low60 = unset
 let gate_n_current = unset
 let gate_p_current = unset
 meas tran vref_held find v(vref) at=20u
-meas tran vref_1na avg v(vref) from=60u to=70u
-meas tran vref_5na avg v(vref) from=110u to=120u
-meas tran vref_before10 avg v(vref) from=160u to=170u
-meas tran vref_before60 avg v(vref) from=210u to=220u
-meas tran vref_low10 min v(vref) from=170u to=171u
-meas tran vref_low60 min v(vref) from=220u to=221u
+meas tran vref_1na avg v(vref) from=110u to=120u
+meas tran vref_5na avg v(vref) from=210u to=220u
+meas tran vref_before10 avg v(vref) from=290u to=300u
+meas tran vref_before60 avg v(vref) from=350u to=360u
+meas tran vref_low10 min v(vref) from=300u to=301u
+meas tran vref_low60 min v(vref) from=360u to=361u
 meas tran gate_n_current avg i(vgate_n) from=10u to=20u
 meas tran gate_p_current avg i(vgate_p) from=10u to=20u
 
@@ -54,10 +55,10 @@ let back10 = unset
 let back60 = unset
 let miss10_end = unset
 let miss60_end = unset
-meas tran back10 when miss10=1e-3 cross=last from=170u to=220u
-meas tran back60 when miss60=1e-3 cross=last from=220u to=270u
-meas tran miss10_end find miss10 at=219u
-meas tran miss60_end find miss60 at=269u
+meas tran back10 when miss10=1e-3 cross=last from=300u to=360u
+meas tran back60 when miss60=1e-3 cross=last from=360u to=420u
+meas tran miss10_end find miss10 at=359u
+meas tran miss60_end find miss60 at=419u
 let measured = (vref_held lt unset) and (vref_1na lt unset) and (vref_5na lt unset) and (vref_before10 lt unset) and (vref_before60 lt unset) and (vref_low10 lt unset) and (vref_low60 lt unset) and (gate_n_current lt unset) and (gate_p_current lt unset) and (back10 lt unset) and (back60 lt unset) and (miss10_end lt unset) and (miss60_end lt unset)
 
 * The held state must be the working one, must not move before the load and must return after it.
@@ -72,8 +73,8 @@ if measured & (rb_drop > 0.05) & (abs(vref_error) < 0.05) & (abs(vref_hold) < 5e
   let load_1pct_na = 0.01*vref_held/(rout_5na_mohm*1e6)/1n
   let kick10_step_mv = 1000*(vref_before10 - vref_low10)
   let kick60_step_mv = 1000*(vref_before60 - vref_low60)
-  let kick10_recovery_us = (back10 - 170u)/1u
-  let kick60_recovery_us = (back60 - 220u)/1u
+  let kick10_recovery_us = (back10 - 300u)/1u
+  let kick60_recovery_us = (back60 - 360u)/1u
   * A positive leakage is drawn from the node that drives the gate.
   let gate_n_leakage_pa = -gate_n_current/1p
   let gate_p_leakage_pa = -gate_p_current/1p

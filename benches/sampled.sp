@@ -29,8 +29,8 @@ rsample_b sample_b_drive sample_b 1k
 rreset reset_drive reset 1k
 
 .control
-* Hold the operating point for 20 us with the clocks stopped, then clock for 60 periods.
-tran 2n 80u 0 50n
+* Hold the operating point for 20 us with the clocks stopped, then clock for 140 periods.
+tran 2n 160u 0 50n
 
 * Preset each measure, so that a failed one leaves a value that the checks refuse.
 let unset = 1e30
@@ -40,10 +40,10 @@ let vref_late = unset
 let vref_top = unset
 let vref_bottom = unset
 meas tran vref_held find v(vref) at=20u
-meas tran vref_early avg v(vref) from=60u to=70u
-meas tran vref_late avg v(vref) from=70u to=80u
-meas tran vref_top max v(vref) from=70u to=80u
-meas tran vref_bottom min v(vref) from=70u to=80u
+meas tran vref_early avg v(vref) from=140u to=150u
+meas tran vref_late avg v(vref) from=150u to=160u
+meas tran vref_top max v(vref) from=150u to=160u
+meas tran vref_bottom min v(vref) from=150u to=160u
 let measured = (vref_held lt unset) and (vref_early lt unset) and (vref_late lt unset) and (vref_top lt unset) and (vref_bottom lt unset)
 
 * The held state must be the working one and must not move before the clocks start.
