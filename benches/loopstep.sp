@@ -59,7 +59,8 @@ if (vref_held > -1e29) & (vref_stepped > -1e29) & (current_before > -1e29) & (cu
     if (peak_up > -1e29) & (peak_down > -1e29)
       let overshoot_up_pct = 100*(peak_up - 1)
       let overshoot_down_pct = 100*(peak_down - 1)
-      print overshoot_up_pct overshoot_down_pct
+      let step_overshoot_pct = (overshoot_up_pct + overshoot_down_pct)/2
+      print overshoot_up_pct overshoot_down_pct step_overshoot_pct
 
       * Read no margin from an overshoot under 0.1 %. The solver's noise on the response is
       * near 0.01 %, and every margin from 74 to 76 deg gives less.
@@ -90,12 +91,11 @@ if (vref_held > -1e29) & (vref_stepped > -1e29) & (current_before > -1e29) & (cu
 
           * An edge up and an edge down that disagree mean the response is not linear.
           if margin_spread_deg < 1
-            let step_overshoot_pct = (overshoot_up_pct + overshoot_down_pct)/2
             let step_margin_deg = mean(margin)
             let peak_time = (time_up - 20.05e-6 + time_down - 120.05e-6)/2
             let step_ring_khz = 1e-3/(2*peak_time)
             let step_unity_khz = step_ring_khz*mean(crossing/sqrt(1 - damping^2))
-            print step_overshoot_pct step_margin_deg step_ring_khz step_unity_khz
+            print step_margin_deg step_ring_khz step_unity_khz
             wrdata loopstep_wave.txt response_up response_down v(vref)
           else
             echo no margin is printed because the step up and the step down disagree beyond linearity
