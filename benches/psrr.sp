@@ -26,16 +26,13 @@ print rb_drop vref_error vref_hold gp_v
 if (rb_drop > 0.05) & (abs(vref_error) < 0.05) & (abs(vref_hold) < 5e-4)
   let vref_held = v(vref)[last]
   set vref_held = "$&vref_held"
-  * Solve the next operating point by Newton from the held state. ngspice's transient op
-  * keeps the matrix of its last step, in which each npn13G2 carries its charge over the
-  * step as a conductance (design notes). The held deck guesses every node, and the
-  * fallback transient op is cut to 2 ns, so a failed Newton solve ends in a state that the
-  * probes refuse.
-  set filetype=ascii
-  write held.raw
-  shell PYTHONPATH=$ROOT python3 -m kokarev.held held.raw run.sp held.sp
-  optran 1 0 0 1n 2n 0
-  source held.sp
+  * Reset, so that the ac analysis finds its operating point by the same transient op.
+  * End the transient op on 2 us steps. ngspice keeps the matrix of its last step as the
+  * operating point, and each npn13G2 then carries its charge over that step as a
+  * conductance, which lowers the array's impedance by about 40 % on 0.5 us steps and by
+  * about a tenth of that on 2 us steps. Longer steps stalled at some points (design notes).
+  optran 1 0 0 2u 300u 10u
+  reset
   ac dec 10 1 1e6
   * The ac analysis solved its own operating point: it must be the held one.
   let rb_drop_ac = real(v(op_drop)[0])
