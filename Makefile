@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := $(SIGNOFF) sim signoff/kokarev.toml
 
-.PHONY: all cells layout picture rules crossings range demo check signoff test plots clean
+.PHONY: all cells layout extract picture rules crossings range demo check signoff test plots clean
 
 all: demo
 
@@ -27,6 +27,13 @@ layout:
 	@test -s build/layout/kokarev_core.gds
 	@grep -E '^(array|core|wrote)' build/layout/magic.log
 
+# extract the drawn core (by the drawn core's configuration, which takes Magic's netlist as it
+# is), then give its npn13G2 the schematic's selft=0 for the benches of the whole reference
+extract: layout
+	$(SIGNOFF) extract signoff/kokarev_core.toml kokarev_core
+	$(PYTHON) scripts/cool_extraction.py build/extracted/kokarev_core.spice \
+	  build/extracted/kokarev_core_cool.spice --devices 441
+
 # redraw the committed picture of the core
 picture: layout
 	$(PYTHON) layout/plot_layout.py build/layout/kokarev_core.gds doc/kokarev_core_layout.png
@@ -36,15 +43,15 @@ rules: layout
 	$(PYTHON) scripts/check_layout_rules.py build/layout/kokarev_core.gds --cell kokarev_core
 
 # each block's bench at the crossings of the specification's ranges, outside CI
-crossings: layout
+crossings: extract
 	$(PYTHON) scripts/run_crossings.py --out build/crossings
 
 # the loop bench over every MOS corner, both passive extremes, temperature, supply and load, outside CI
-range: layout
+range: extract
 	$(PYTHON) scripts/run_range.py --bench loop --figure phase_margin_deg --out build/range
 
 # run the whole reference at the typical corner
-demo: layout
+demo: extract
 	@mkdir -p build/demo
 	@echo "Kokarev at tt, 1.2 V, 27 C, 5 pF load"
 	@set -e; \
@@ -60,7 +67,7 @@ demo: layout
 # what CI runs: the drawn core, sign-off of every configuration, the rule check, then the tests
 check: signoff rules test
 
-signoff: layout
+signoff: extract
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -53,7 +53,7 @@ xmnorn1 pull sense vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.
 xmnorn2 pull enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
 
 * limited pull-down of gp
-* Two long switches in series keep the leakage onto gp low after release. Below them, two
+* Two long switches in series keep the leakage onto gp low after release. Below them, four
 * copies of the start-up bias limit the pull, so that gp falls slower than the core can
 * follow and the amplifier, once the core biases it, outruns the pull.
 xmpd1 gp pull pd vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch next to gp, off by 0.6 V after release
