@@ -444,15 +444,40 @@ affected. The transient op's supply ramp also leaves a DC current source short o
 (a diode fed with 1 uA sat at 0.56 V), so no bench feeds the reference from a DC current
 source through it.
 
-The loop, psrr and noise decks now end their own transient op on 50 us steps, with the
-supplies ramped over 1 ms (``optran 1 0 0 50u 5m 1m`` before their ``reset``), and the
-conductance falls with the step. A 10 us ramp on 10 to 50 us steps stopped with "timestep
-too small" after minutes at some points, and a 100 us ramp stalled at tt, 27 C and 1.14 V.
-With the long steps the margin at tt, -20 C and 1.14 V is 56.8 degrees against 56.7 from
-Newton at 1.2 V, so the supplies agree. At fast_hot, -20 C and 1.14 V it stays 54.8
-degrees with 0.1 pF and is 54.5 degrees with 5 pF (signoff sim of the loop bench, code of
-commit 7a00e49). Loop, rejection and noise figures of earlier runs that came from the
-transient op read the array's impedance low, and the margins up to 3.6 degrees high.
+Two ways round it were tried first. Ending the transient op on 50 us steps with the supplies
+ramped over 1 ms read 56.8 degrees at tt, -20 C and 1.14 V, against 56.7 from Newton at
+1.2 V, but it stalled for many minutes at other points (tt, 27 C, 1.14 V with fast
+passives), and a 10 us ramp on 10 to 50 us steps stopped with "timestep too small". A
+Newton solve of a copy of the deck that guesses every node at its held value (written by
+the deck through ngspice's shell and source commands) finished in 13 s and gave 56.70
+degrees there, but at tt and 27 C it converged on a false state: va 40 mV below vb with
+the same gp and Vref, which a transient from it left at once, and which the probes passed
+because Vref and the Rb drop were near their held values. Tighter reltol and vntol gave
+the same state. It was dropped.
+
+The loop, psrr and noise decks now end their own transient op on 2 us steps
+(``optran 1 0 0 2u 300u 10u`` before their ``reset``). That cuts the conductance to a
+quarter and finishes in about 35 s, while 5 us steps stalled at tt, -20 C and 1.14 V. The
+margin still reads about 0.9 degrees high at tt, -20 C and 1.14 V (57.6 against 56.7 from
+Newton, on the code of commit 83a8c3d) and about 1.5 degrees high at ss with slow passives
+at -20 C and 1.2 V (67.8 on 2 us steps, 66.9 on 5 us steps and 69.1 on 0.5 us steps, on
+the code of commit 5f757cf). The margins in the datasheet and the range sweep carry that
+bias, and the range sweep's lowest figure is taken against 60 degrees with it in mind.
+
+Self-heating of the extracted array
+-----------------------------------
+
+The schematic array gives every npn13G2 selft=0, but Magic's extraction writes the kit's
+device without it, so the extracted core had self-heating on. After the start-up change,
+the first Newton solve of the transient op met NaN in a thermal node ("The temperature
+limiting function received NaN") at slow_cold in the linestep and noise decks, and the
+transient op then stopped with "timestep too small" (signoff sim of each bench at
+slow_cold). Skipping that Newton solve made the transient op fail at every corner. At
+22 nA a device heats by about 0.15 mK (the kit's card gives about 11 K/mW for one device),
+so the benches now simulate a copy of the extraction with selft=0 on each of its 441
+npn13G2 (make extract, scripts/cool_extraction.py, the ``extracted`` key of the core in
+signoff/kokarev.toml). The linestep and noise decks then finish at slow_cold in 26 s. The
+drawn core's own configuration still checks and simulates Magic's netlist as it is.
 
 Phase margin over the whole range
 ---------------------------------
