@@ -116,20 +116,23 @@ and 200 kHz (tt).
 
 kokarev_trim now holds a cap_cmim of 52 x 52 um (about 4 pF) from vtop to vss. With Rout it
 forms a pole near 30 kHz outside the loop, which filters that current and also the noise of
-MPo above it. The code changes nothing at vtop, so the trim steps do not slow down. The
-settling after enable gains about Rout times 4 pF, some 5 us per time constant.
+MPo above it. The code changes nothing at vtop, so a static trim is read as before, but
+when the code changes under a 5 pF load the slow part of the step now settles with about
+12 us per time constant instead of about 7 us, because the load draws on the filter
+through the string. The settling after enable gains about Rout times 4 pF, some 5 us per
+time constant.
 
 Start-up pull limited by its own bias
 -------------------------------------
 
-The first start-up pulled gp down with two long NMOS devices in series, about 1 to 3 uA,
-until the Rb drop passed its threshold. gp then fell by 0.2 to 0.35 V per us, far faster
+The first start-up pulled gp down with two long NMOS devices in series, about 3 uA at tt
+and 105 C, until the Rb drop passed its threshold. gp then fell by 0.2 to 0.35 V per us, far faster
 than the core's nodes could follow, and by the time the comparator released gp the mirrors
 carried up to four times their current. Vref rose to 1.11 to 1.85 times its settled value
 before the amplifier slewed Cc back.
 
 Below the two switches, four copies of the start-up's own bias unit now limit the pull to
-a few hundred nA, so gp falls by about 20 mV per us. The core's current then tracks gp, the
+240 to 300 nA over the range, so gp falls by 17 to 34 mV per us. The core's current then tracks gp, the
 comparator releases while the current is still near or below its working value, and the
 amplifier, which the core biases as soon as it runs, brings gp the rest of the way. The
 switches and the stack node held at vdd after release are unchanged, so the leakage onto

@@ -32,13 +32,15 @@ Review of the plan
    * - R2
      - Cc from gp to vb closes a positive loop around the amplifier's + input.
      - Serious
-     - Cc is a Miller capacitor from gp to va in kokarev_core.
+     - Cc runs from gp to vdd in kokarev_core (architecture changes), never to vb. The plan's
+       Miller capacitor from gp to va was dropped after the supply-dip finding F4.
      - phase_margin row; planted fault cc_on_vb must fail it
    * - R3
      - No net between cells carried every loop, so the loop could not be broken.
      - Serious
      - kokarev_open keeps amp_out and gp apart, and the loop bench puts a Tian probe there.
-     - loop bench. The cross-check by a current step into gp was not run yet.
+     - loop bench; the loopstep bench steps 1 nA into gp at each corner and its overshoot
+       matches the step of T/(1+T) from the loop bench's curve (design notes, item G5)
    * - R4
      - A core stuck in a false state settles and draws current like a live one.
      - Serious
@@ -145,13 +147,16 @@ Review of the architecture changes
        Q1, which adds 0.37 mV to dVbe and 1.2 to 1.4 mV to Vref at the hot end. With the
        passives-against-transistors crossing the ideal core reaches 47 ppm/C.
      - Serious
-     - Not fixed yet. The proposed fix is dummies on va that balance the substrate
-       leakage. Listed in signoff/pending until the crossings are run.
-     - drift row at fast_hot; crossings run outside CI (not run yet)
+     - A ring of 207 dummies on va balances Q2's substrate leakage (item F3), and the
+       crossings were run with make crossings (design notes, table "Crossings").
+     - drift row at fast_hot; crossings run outside CI
    * - A2
      - Gate leakage of the mirrors onto gp is 1.3 nA at ff and 105 C, four times the budget.
      - Minor
-     - Not fixed yet. The budget line is to carry it, and the quarter-size copies stay.
+     - Accepted. The gate current onto gp is 0.80, 1.05 and 1.37 nA at -20, 27 and 105 C at
+       the fast corner (scratch run). The trim removes its constant part, and its change,
+       about 0.22 mV at the amplifier input, leaves no rise at the hot end of the drift
+       curve at fast_hot (design notes, "Leakage of Q2 at the hot end").
      - drift row at fast_hot
    * - A3
      - A w=1u copy of a w=4u mirror gives 10 to 17 % more than a quarter.
