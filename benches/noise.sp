@@ -24,11 +24,10 @@ if (rb_drop > 0.05) & (abs(vref_error) < 0.05) & (abs(vref_hold) < 5e-4)
   * Unlike the ac benches, this bench cannot read that operating point back: ngspice's
   * noise analysis returns no small-signal node values, so the probes of psrr.sp would not
   * show. The held state above is the only check (design notes).
-  * End the transient op on 2 us steps. ngspice keeps the matrix of its last step as the
-  * operating point, and each npn13G2 then carries its charge over that step as a
-  * conductance, which lowers the array's impedance by about 40 % on 0.5 us steps and by
-  * about a tenth of that on 2 us steps. Longer steps stalled at some points (design notes).
-  optran 1 0 0 2u 300u 10u
+  * The transient op keeps the matrix of its last 0.5 us step as the operating point, in
+  * which each npn13G2 carries its charge as a conductance, so the array's impedance reads
+  * low. Longer steps stalled at some points, and a Newton solve from the held state found a
+  * false state (design notes).
   reset
   noise v(vref) vsupply dec 10 10 100k
   setplot noise1
