@@ -455,14 +455,17 @@ the same gp and Vref, which a transient from it left at once, and which the prob
 because Vref and the Rb drop were near their held values. Tighter reltol and vntol gave
 the same state. It was dropped.
 
-The loop, psrr and noise decks now end their own transient op on 2 us steps
-(``optran 1 0 0 2u 300u 10u`` before their ``reset``). That cuts the conductance to a
-quarter and finishes in about 35 s, while 5 us steps stalled at tt, -20 C and 1.14 V. The
-margin still reads about 0.9 degrees high at tt, -20 C and 1.14 V (57.6 against 56.7 from
-Newton, on the code of commit 83a8c3d) and about 1.5 degrees high at ss with slow passives
-at -20 C and 1.2 V (67.8 on 2 us steps, 66.9 on 5 us steps and 69.1 on 0.5 us steps, on
-the code of commit 5f757cf). The margins in the datasheet and the range sweep carry that
-bias, and the range sweep's lowest figure is taken against 60 degrees with it in mind.
+Steps of 2 us cut the conductance to a quarter and read 57.6 degrees there, but at fast
+MOS with fast passives, -20 C and 1.14 V, the range's worst point, the transient op on 2 us
+steps had not finished after 10 minutes, and 5 us steps stalled at tt, -20 C and 1.14 V.
+The loop, psrr and noise decks therefore keep the configuration's transient op on 0.5 us
+steps, which finishes at every point of the range sweep, and their margins read high. The
+bias is 3.7 degrees at tt, -20 C and 1.14 V (60.4 against 56.7 from Newton, code of commit
+83a8c3d) and about 2.8 degrees at ss with slow passives at -20 C and 1.2 V (69.1 on 0.5 us
+steps, 67.8 on 2 us, 66.9 on 5 us, code of commit 5f757cf). Where this document or the
+datasheet gives a margin without naming its operating point, it comes from the 0.5 us
+transient op and carries that bias. The margin at the range's worst points was also read
+with long final steps, where they finished (section "Phase margin over the whole range").
 
 Self-heating of the extracted array
 -----------------------------------
@@ -491,8 +494,46 @@ vdd there is no pole splitting to push those poles up, so the unity gain must co
 Cc is now 8.4 pF (75 x 75 um, the largest single cap_cmim) against 5.4 pF. On the
 schematic at fast_hot, -20 C and 1.14 V the unity gain fell from 128 to 96 kHz and the
 margin rose from 54.7 to 63.7 degrees with 0.1 pF (signoff sim of the loop bench with
---schematic). The drawn core keeps its outline, because the capacitor lies over the
-amplifier.
+--schematic, transient op on 50 us final steps). The drawn core keeps its outline, because
+the capacitor lies over the amplifier.
+
+``make range`` runs the loop bench over tt, ss and ff MOS, each with both extremes of the
+passives (res, cap and hbt all bcs or all wcs, crossings/kokarev_range.toml), at -20, 27
+and 105 C, at 1.14, 1.2 and 1.32 V and with 0.1 and 5 pF, 108 points, and writes
+build/range/loop-table.txt (scripts/run_range.py). In the run on the code of commit
+fe46c0d (extracted core, the other blocks as schematics) the margin is, in degrees, over
+the three supplies and both loads at each temperature:
+
+=====================  ==============  ==============  ==============
+MOS, passives          -20 C           27 C            105 C
+=====================  ==============  ==============  ==============
+tt, fast               64.04 to 67.36  71.01 to 72.16  76.53 to 76.64
+tt, slow               67.96 to 69.72  72.48 to 73.80  76.54 to 78.81
+ss, fast               65.94 to 68.13  71.20 to 71.54  76.72 to 77.17
+ss, slow               68.46 to 69.60  73.54 to 74.42  76.80 to 78.75
+ff, fast               65.17 to 66.59  70.02 to 70.98  76.46 to 77.06
+ff, slow               64.91 to 68.84  72.31 to 73.56  76.53 to 78.77
+=====================  ==============  ==============  ==============
+
+Two of the 108 points gave no figure, and are failures of the sweep: at ff with fast
+passives, 27 C, 1.2 V and 5 pF the transient op of the held state stopped with "timestep
+too small", and at ff with slow passives, 105 C, 1.32 V and 5 pF the transient op of the ac
+analysis had not finished after 4 minutes and was stopped. The same corners with 0.1 pF,
+and the neighbouring supplies with 5 pF, gave 70.1 to 77.1 degrees.
+
+Most points come from the transient op on 0.5 us steps and read high (section "Small-signal
+figures after the transient op"); the points where Newton converged from the cell's guess
+read true, among them the lowest, 64.04 degrees at tt with fast passives, -20 C, 1.2 V and
+5 pF. The cold points of fast MOS with fast passives were read again with the transient op
+ending on 50 us steps (scratch copies of the sweep's decks): 63.35 and 63.21 degrees at
+1.14 V with 0.1 and 5 pF, 63.26 degrees at 1.32 V with 5 pF, against 65.46, 65.44 and 65.17
+in the sweep, and 64.11 degrees at tt with fast passives, -20 C, 1.14 V and 5 pF. Every
+point of the range therefore keeps at least 60 degrees, the least being about 63.2 degrees
+at fast MOS and passives, -20 C.
+
+The project rows phase_margin_fast_cold (fast_hot's process and passives at -20 C, 1.14 and
+1.32 V, both loads) and phase_margin_typical_cold (tt at -20 C, both loads) hold those
+points to the specification's 55 degrees in CI.
 
 Start-up overshoot
 ------------------

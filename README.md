@@ -121,11 +121,15 @@ signoff/pending, the one list of what is not met yet.
 | `make test` | runs the tests alone |
 | `make plots` | redraws the datasheet's plots in doc/ from the run that `make check` leaves in build/signoff/kokarev |
 
-`make layout` draws the core into build/layout/kokarev_core.gds with Magic.
+`make layout` draws the core into build/layout/kokarev_core.gds with Magic, and `make
+extract` extracts it and writes the copy with selft=0 on each npn13G2 that the benches of
+the whole reference simulate (design notes, "Self-heating of the extracted array").
 `make rules` checks LU.b and the wide-metal spacing on it with
 scripts/check_layout_rules.py, the project's own measurement of those two rules of the
 kit. `make crossings` runs each block's bench at the crossings of the specification's
-ranges (outside CI, results in build/crossings). `make cells` rewrites the two generated
+ranges (outside CI, results in build/crossings), and `make range` runs the loop bench over
+every MOS corner with both extremes of the passives, at both temperature ends and 27 C, three
+supplies and both loads (outside CI, results in build/range). `make cells` rewrites the two generated
 netlists from their script. CI (.ci/run) installs what it uses, runs `make check` and
 prints signoff/pending.
 
