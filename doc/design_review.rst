@@ -324,3 +324,143 @@ sigma and the CI time. Found sound by the reviewer of the changes: the mismatch 
 nine devices a site, Vbe1 and dVbe, the Q2 operating range, the mirror headroom, the
 amplifier input common mode, the start-up threshold, the tap-select arithmetic, the trim
 switch leakage, the settling with the tap string, the supply current and the CPU time.
+
+Review over the whole operating range
+-------------------------------------
+
+These findings came from running the design as an integrator of a power-management chip
+would use it, over the whole of the specification's ranges rather than the three corners
+alone. "Before" figures are from the code of commit 83a8c3d, "after" figures from the CI run
+named in the README unless a cell names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - The margin missed 55 degrees inside the range: 54.8 degrees at fast MOS and passives,
+       -20 C, 1.14 V and 0.1 pF (unity gain 124 kHz), and at tt, -20 C it read 56.7 degrees
+       at 1.2 V against 60.3 to 60.6 at the other supplies.
+     - Serious
+     - The odd supply was the bench, not the circuit: at 1.2 V Newton converged from the
+       cell's guess, elsewhere the transient op gave the operating point, and its last
+       0.5 us step left each npn13G2 with its charge as a conductance, which read the margin
+       3.7 degrees high (design notes). The circuit had about 54.5 degrees at the worst
+       point. Cc grew from 5.4 to 8.4 pF. The range sweep (make range, 108 points) now gives
+       at least 64.0 degrees, and about 63.2 degrees at fast MOS and passives, -20 C, read
+       with long final steps. Two points of the sweep gave no figure (design notes).
+     - rows phase_margin_fast_cold and phase_margin_typical_cold; make range; phase_margin
+       row
+   * - G2
+     - Every start-up overshot: Vref peaked at 669 to 1100 mV against 595 to 601 mV settled,
+       worst at fast_hot, 105 C and 0.1 pF, with the mirrors at four times their current
+       for about 5 us.
+     - Serious
+     - The pull-down fell from about 3 uA to 240 to 300 nA, limited by four copies of the
+       start-up's own bias, and a 4 pF filter sits on vtop. Vref now rises without passing
+       its settled value at every corner, both loads and both temperature ends, after the
+       bench's sequence, with en tied to the supply and after a dip of the rail to 0.2 V.
+       Settling takes 35.5 to 109.6 us, within 200 us. A dip to 0.7 V with en tied high
+       still overshoots (item K2).
+     - rows startup_overshoot, tied_overshoot and dip_overshoot (at most 5 %), settling,
+       tied_settling and dip_settling
+   * - G3
+     - With 0.1 pF the rejection fell to 22.2 dB between 160 and 200 kHz at tt, and with
+       5 pF to 36.4 to 37.2 dB near 140 kHz.
+     - Serious
+     - Near the unity gain neither the loop nor Cc holds the mirrors' source-gate voltage,
+       and MPo turns the ripple into current in the string (design notes). The filter on
+       vtop, a pole near 30 kHz outside the loop, and the larger Cc raise the lowest
+       rejection from 1 Hz to 1 MHz to at least 36.6 dB over the corners with both loads.
+     - row psrr_band (at least 30 dB), psrr bench's rejection plot with both loads
+   * - G4
+     - Vref is a tap of a 1.35 MOhm string: a 100 fF capacitor that samples it at 1 MHz and
+       is reset between samples pulled it by 11.9 %.
+     - Minor
+     - Not a fault of the reference, which has no buffer. The sampled bench and the drive
+       bench measure what vref can drive, and the datasheet states it. A buffered output is
+       later work.
+     - reported rows sampled_shift, drive_rout, drive_load_1pct, drive_kick_step and
+       drive_kick_recovery
+   * - G5
+     - The loop bench had no second check since the first cut (item R3).
+     - Minor
+     - The loopstep bench steps 1 nA into gp with the loop closed and reads the overshoot of
+       the amplifier's output current, which is the step of T/(1+T). On the code of commit
+       7a00e49 it matched the step computed from the loop bench's own curve within 0.1
+       points at every point that rang but slow_cold with 5 pF (9.5 against 8.4 %), and
+       the two-pole margin from it read 0.3 to 2.5 degrees above the Tian margin, because
+       the loop is not two-pole (design notes).
+     - reported row loop_step_overshoot
+   * - G6
+     - A test of the datasheet plots was skipped in CI for want of matplotlib.
+     - Minor
+     - CI installs python3-matplotlib, and the test imports it plainly, so a missing package
+       fails it.
+     - tests/test_plot_datasheet.py, none skipped
+   * - G7
+     - Items R2, A1 and A2 were out of date, and the datasheet gave the margin without saying
+       that it covered the three corners only.
+     - Minor
+     - The items and the datasheet were rewritten.
+     - none needed
+   * - G8
+     - kokarev/bench.py and kokarev/model_bench.py imported each other.
+     - Minor
+     - What they share moved to kokarev/common.py, which both import.
+     - tests/test_bench.py
+
+Review of the changes for the whole range
+-----------------------------------------
+
+A reviewer who had only the specification, the plan and the architecture changes document
+reviewed the three changes above (larger Cc, the filter on the output string and the start-up
+pull limited by its own bias) with concrete runs over the range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - With the changed netlist the phase_margin, psrr, psrr_band and line_step rows gave no
+       figure at slow_cold (and psrr at fast_hot with 0.1 pF): the extracted npn13G2, with
+       self-heating on, met NaN in their thermal nodes and the transient op stopped.
+     - Serious
+     - The benches simulate a copy of the extraction with selft=0 on each npn13G2, as the
+       schematic has (make extract). The decks then finish at every corner.
+     - every row at slow_cold; design notes
+   * - K2
+     - A dip of the rail to 0.7 V for 20 us with en tied high leaves Vref 6.2 % high on return
+       at tt, -20 C, 1.32 V and 0.1 pF (7.0 % at ff with fast passives and a dip to 0.75 V),
+       because the amplifier winds the mirrors' source-gate voltage up during the dip and Cc
+       carries it back with the rail. With 5 pF it is 3.4 to 3.6 %.
+     - Serious
+     - Not fixed. The proposed fix is a supply supervisor that holds the core off below about
+       0.9 V, so that a dip becomes a restart through the limited pull. Listed in
+       signoff/pending (brownout_dip).
+     - pending: brownout_dip; dip row covers the dip to 0.2 V
+   * - K3
+     - The start-up netlist said two copies of its bias limit the pull; it has four.
+     - Minor
+     - Comment corrected.
+     - none needed
+
+The reviewer also found sound the margin's rise at the worst point (63.2 to 63.3 degrees
+at ff with fast passives, -20 C, 1.14 V), start-up after the 10 us ramp at the corners and
+range corners (35.5 to 109.6 us, no overshoot), the pull current and its spread (242 to
+302 nA, 17 to 29 mV per us), en tied to the supply with fast and slow ramps, en pulsed low
+for 1 to 30 us, a dip to 0.2 V, the supply step (at most 0.20 %), the lowest rejection
+(35.9 dB at ff and ss with fast passives, -20 C, 1.32 V and 0.1 pF, against 30 dB), the
+power-down current (66.5 nA at ff and 105 C) and the leakage onto gp after release (1.25
+pA from the pull stack). It found that a code change under 5 pF now settles with about
+12 us per time constant instead of 7 us, and the change document was corrected.
