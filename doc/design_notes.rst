@@ -584,3 +584,27 @@ With the limited pull-down the core needs 40 to 90 us to start, and Vref then se
 with Rout and the filter. The transient op of 100 us no longer ended in the working state:
 the psrr bench's 20 us hold refused every corner but one (Vref moved by 0.1 to 3.3 %). The
 configuration's transient op now runs for 300 us (``optran 1 0 0 0.5u 300u 10u``).
+
+Loop cross-check by a current step
+----------------------------------
+
+The loopstep bench closes the loop through a 0 V source from amp_out to gp, steps 1 nA
+into gp with 100 ns edges, up at 20 us and down at 120 us, and reads the current in that
+source, the amplifier's output current. For a current injected at gp that current is
+exactly T/(1+T), so its overshoot is the closed loop's. gp, va, vb and vb - va carry zeros
+of their own and overshot less in a scratch run at tt with 5 pF (4.1 to 3.1 % against
+4.55 %). The step moves Vref by 0.14 to 0.22 %, and steps of 0.5, 1 and 2 nA give the same
+overshoot within 0.1 points. The bench also prints the margin of a two-pole loop with that
+overshoot where the overshoot is above 0.1 %.
+
+On the code of commit 7a00e49 (Cc of 5.4 pF) the overshoot matched the step of T/(1+T)
+computed from the loop bench's own curve within 0.1 points at tt with 5 pF (4.54 %),
+slow_cold with 0.1 pF (9.20 against 9.10 %) and fast_hot at -20 C and 1.14 V (12.86 and
+13.23 against 12.90 and 13.27 %), and read 9.51 against 8.44 % at slow_cold with 5 pF. At
+fast_hot at 105 C neither rang (under 0.001 %). The two-pole margin read 0.3 to 2.5 degrees
+above the Tian margin (for example 65.2 against 62.7 degrees at tt with 5 pF), because the
+loop falls at about 20 dB per decade through unity gain and its extra phase comes from
+poles well above it, which peak less than a second pole at the same margin would. The
+step is therefore a check of the loop bench's curve, not a second margin against the 55
+degree limit. The loop bench at tt with 0.1 pF failed in that run on the long-step transient
+op that the decks then used, which they no longer do.
