@@ -38,8 +38,9 @@ blocks.
 Normal operation
 ----------------
 
-Tie vdd and vss to the rail, set the trim code on trim3 to trim0 and drive en high. Vref
-settles within 1 % in at most 34 µs (5 pF, -20 C). The reference regulates a current, not
+Tie vdd and vss to the rail, set the trim code on trim3 to trim0 and drive en high, or tie
+en to the rail. Vref rises without overshoot and settles within 1 % in at most @@settle@@ µs
+(slow_cold, 5 pF). The reference regulates a current, not
 a voltage, so Vref is the voltage of a resistor tap: load it with a gate or a buffer and
 with no DC current. With en low the core draws only leakage and Vref falls towards ground
 through Rout.
@@ -236,25 +237,45 @@ The trim scales Vref and does not change its ppm/C. Each code selects a tap of t
 through a tree of NMOS switches that carries no DC current, so a switch's resistance adds
 only to the output resistance.
 
-Output impedance
-----------------
+Output drive
+------------
 
 Vref is the voltage of a tap on Rout, and MPo feeds the top of the string as a current
-source, so the DC output resistance is the string below the tap: 1.35 MΩ at tt and code 7
-(the model bench's trim string gives Rout = 1.433 MΩ at 27 C and tap 7 at 0.939 of it). A
-DC load current I moves Vref by I · 1.35 MΩ, so 1 nA gives 1.35 mV (0.23 %). Drive a gate,
-a comparator input or a buffer. The load capacitance and that resistance form the output
-pole, at 24 kHz with 5 pF, which also filters the noise above it.
+source, so the DC output resistance is the string below the tap: @@rout@@ MΩ over the
+corners at code 7 (drive bench). A DC or average load current I moves Vref by I times that
+resistance, so a shift of 1 % allows @@load1@@ nA. A 4 pF capacitor from vtop to vss inside the
+reference filters the top of the string.
+
+============================================ ==============================================
+Load on vref                                 Effect (drive and sampled benches, 5 pF)
+============================================ ==============================================
+lv CMOS gate (w=1u l=0.13u), static          leakage of @@gate@@ pA, no measurable shift
+DC or average current                        @@rout@@ MΩ, 1 % at @@load1@@ nA
+Charge of 10 fC drawn at once                step of 2.0 mV, back within 0.1 % in @@kick10@@ µs
+Charge of 60 fC drawn at once                step of 11.9 mV, back within 0.1 % in @@kick60@@ µs
+cap_cmim of 10 fF sampling at 1 MHz          Vref lower by @@s10@@ %
+cap_cmim of 100 fF sampling at 1 MHz         Vref lower by @@s100@@ %
+============================================ ==============================================
+
+With 0.1 pF instead of 5 pF the same charge pulls Vref far further at once (60 fC takes it
+to about 0.22 V) and it recovers in @@kick60small@@ µs. A switched-capacitor load that is reset
+between samples draws its charge on every cycle, so it acts as a resistor of 1/(f C) on
+vref: drive a comparator input or a static gate directly, and put a buffer in front of any
+sampling or switched load. A buffered output is not part of this IP.
 
 Rejection
 ---------
 
 .. figure:: psrr.png
 
-   Rejection of the rail against frequency (psrr bench).
+   Rejection of the rail against frequency with 0.1 pF and 5 pF (psrr bench).
 
-Rejection is at least 49.5 dB at 100 Hz over the corners. Cc runs from gp to vdd, so the
-mirrors' gates follow a fast supply step and the current holds.
+Rejection is at least @@psrr100@@ dB at 100 Hz over the corners, and at least @@band@@ dB at
+every frequency from 1 Hz to 1 MHz with either load. Cc runs from gp to vdd, so the
+mirrors' gates follow a fast supply step and the current holds. Near the loop's unity gain,
+around 100 to 300 kHz, the loop no longer holds the current and Cc does not yet hold gp
+fully to the rail. The filter on vtop takes that ripple out of the string, so the curve
+with 0.1 pF dips there and then rises again.
 
 Line step
 ---------
@@ -295,12 +316,19 @@ Start-up
 
    Vref after enable at each corner, -20 and 105 C, 0.1 and 5 pF (startup bench).
 
-After the supply has ramped for 10 µs and en rises, Vref settles within 1 % in 10.3 to
-33.3 µs over the corners, temperatures and loads. Vref overshoots on its way. It peaks
-4 to 9 µs after enable, at 817 to 1100 mV with 0.1 pF and at 670 to 946 mV with 5 pF, the
-highest at fast_hot and 105 C (read from the same run's start-up records). If the load must
-not see more than 0.6 V, give it its own clamp or let it sample Vref only after it has
-settled.
+After the supply has ramped for 10 µs and en rises, Vref settles within 1 % in @@settlemin@@ to
+@@settle@@ µs over the corners, temperatures and loads, and it never passes its settled value
+(overshoot 0 %). The start-up pulls gp down with about 240 to 300 nA, limited by its own
+bias, so the core's current rises with gp and the comparator releases it before the current
+reaches its working value. The same holds with en tied to the rail during a 10 µs ramp
+(settled in at most @@tied@@ µs) and after the rail dips to 0.2 V for 20 µs (settled in at most
+@@dip@@ µs after the dip). Runs outside CI found no overshoot with en tied high during ramps of
+1 µs and 1 ms or with en pulsed low for 1 to 30 µs (design notes).
+
+A shallower dip is the exception: if the rail falls to about 0.7 V for 20 µs while en is
+high, the core does not restart, the amplifier drives the mirrors harder while the rail is
+low, and Vref returns up to 6 to 7 % high for a few µs with 0.1 pF (3.5 % with 5 pF), at
+-20 C. If your supply can dip like that, hold en low until it has recovered.
 
 Loop stability
 --------------
@@ -309,8 +337,15 @@ Loop stability
 
    Loop gain and phase with 0.1 pF and 5 pF (loop bench, Tian probe between amp_out and gp).
 
-The dominant pole is set by Cc (about 5.4 pF from gp to vdd). The load on Vref sits outside
-the loop, behind the string, so the margin barely moves with it: 60.5 to 72.3 degrees.
+The dominant pole is set by Cc (about 8.4 pF from gp to vdd). The load on Vref sits outside
+the loop, behind the string, so the margin barely moves with it. At the three corners the
+margin is @@pmmin@@ to @@pmmax@@ degrees, and at the cold end, the worst place, the project
+rows hold fast MOS and passives at -20 C (@@pmcold@@ degrees) and tt at -20 C (@@pmtt@@
+degrees). A sweep over tt, ss and ff MOS with both passive extremes, -20 to 105 C, 1.14 to
+1.32 V and both loads (make range, design notes) gave at least 64.0 degrees, and about 63.2
+degrees at fast MOS and passives at -20 C when read with the exact linearisation. The
+bench's margins come from ngspice's transient operating point, which reads the diode
+array's impedance low, so most of them read 2 to 4 degrees high (design notes).
 
 Power-down
 ----------
@@ -373,8 +408,9 @@ Limits of the kit's models
   within the card's Gummel data, which reach down to 0.3 V, but the card makes no claim
   there.
 - Extraction writes each npn13G2 without the schematic's selft=0, so the extracted devices
-  have self-heating on. At 22 nA a device the heating is negligible, but their thermal
-  nodes can meet NaN when Newton starts from a guess.
+  have self-heating on. At 22 nA a device heats by about 0.15 mK, but their thermal nodes
+  can meet NaN when Newton starts from a guess, so the benches simulate the extraction with
+  selft=0 added (make extract).
 - From a cold start the kit's MOS models meet NaN at the start-up logic, so a direct Newton
   solve of the whole reference is not reliable.
 - ngspice's noise analysis returns no node values, so the noise bench cannot read back the
@@ -391,11 +427,14 @@ applies to every instance. Use these options:
 .. code-block:: text
 
    .option reltol=1e-4 gmin=1e-15 method=gear
-   optran 1 0 0 0.5u 100u 10u      (in .spiceinit or the control block)
+   optran 1 0 0 0.5u 300u 10u      (in .spiceinit or the control block)
 
 gmin must be low, because gp and the amplifier output are gigaohm nodes. The transient op
-ramps the supplies over 10 µs and lets the reference settle for 100 µs before its last
-Newton step. Check the state that you get: the Rb drop (vb - vq2) is 70 to 110 mV when
+ramps the supplies over 10 µs and lets the reference start and settle for 300 µs, since the
+limited start-up pull takes up to about 100 µs. ngspice keeps the matrix of its last step
+as the operating point, so an ac or noise analysis from it sees each npn13G2 with its
+charge over that step as a conductance: the diode array's impedance reads low, and loop
+margins read 2 to 4 degrees high (design notes). Check the state that you get: the Rb drop (vb - vq2) is 70 to 110 mV when
 the core runs, and Vref must not move in a short transient from it. Give each later
 analysis in the same run its own ``reset``.
 

@@ -142,19 +142,20 @@ Use these options:
 
 ```
 .option reltol=1e-4 gmin=1e-15 method=gear
-optran 1 0 0 0.5u 100u 10u      (in .spiceinit or the control block)
+optran 1 0 0 0.5u 300u 10u      (in .spiceinit or the control block)
 ```
 
 gmin must be low, because gp and the amplifier output are gigaohm nodes. A direct Newton
 solve is not reliable with the kit's models: from a cold start it meets NaN in the start-up
 logic, and from a guess it can stop on a state that is no solution (design notes). The
-transient op ramps the supplies over 10 us and lets the reference settle for 100 us before
-the last Newton step. Check the operating point that you get: the Rb drop (vb - vq2) is 70
+transient op ramps the supplies over 10 us and lets the reference start and settle for
+300 us; its last step's matrix makes the npn13G2 array's impedance read low in an ac or noise
+analysis, so loop margins read 2 to 4 degrees high (design notes). Check the operating point that you get: the Rb drop (vb - vq2) is 70
 to 110 mV in the working state, and Vref must not move in a short transient from it. Give
 each later analysis in the same run its own `reset`, so that it solves again.
 
-With the extracted core, each npn13G2 has self-heating on, because extraction drops the
-schematic's selft=0. From a guess, or even from a dead supply, the first Newton step then
+With Magic's extraction of the core, each npn13G2 has self-heating on, because extraction
+drops the schematic's selft=0 (the benches add it back, `make extract`). From a guess, or even from a dead supply, the first Newton step then
 meets NaN in their thermal nodes and the transient op can run for minutes (at tt, 80 C,
 one point took several minutes in a run outside CI; design notes). Where that happens, start from a power-up instead: ramp the supply and en
 from zero and run the transient with `uic`, leaving out the .nodeset lines of
