@@ -39,7 +39,7 @@ Normal operation
 ----------------
 
 Tie vdd and vss to the rail, set the trim code on trim3 to trim0 and drive en high, or tie
-en to the rail. Vref rises without overshoot and settles within 1 % in at most @@settle@@ µs
+en to the rail. Vref rises without overshoot and settles within 1 % in at most 110 µs
 (slow_cold, 5 pF). The reference regulates a current, not
 a voltage, so Vref is the voltage of a resistor tap: load it with a gate or a buffer and
 with no DC current. With en low the core draws only leakage and Vref falls towards ground
@@ -241,24 +241,24 @@ Output drive
 ------------
 
 Vref is the voltage of a tap on Rout, and MPo feeds the top of the string as a current
-source, so the DC output resistance is the string below the tap: @@rout@@ MΩ over the
+source, so the DC output resistance is the string below the tap: 1.23 to 1.51 MΩ over the
 corners at code 7 (drive bench). A DC or average load current I moves Vref by I times that
-resistance, so a shift of 1 % allows @@load1@@ nA. A 4 pF capacitor from vtop to vss inside the
+resistance, so a shift of 1 % allows 3.97 to 4.85 nA. A 4 pF capacitor from vtop to vss inside the
 reference filters the top of the string.
 
 ============================================ ==============================================
 Load on vref                                 Effect (drive and sampled benches, 5 pF)
 ============================================ ==============================================
-lv CMOS gate (w=1u l=0.13u), static          leakage of @@gate@@ pA, no measurable shift
-DC or average current                        @@rout@@ MΩ, 1 % at @@load1@@ nA
-Charge of 10 fC drawn at once                step of 2.0 mV, back within 0.1 % in @@kick10@@ µs
-Charge of 60 fC drawn at once                step of 11.9 mV, back within 0.1 % in @@kick60@@ µs
-cap_cmim of 10 fF sampling at 1 MHz          Vref lower by @@s10@@ %
-cap_cmim of 100 fF sampling at 1 MHz         Vref lower by @@s100@@ %
+lv CMOS gate (w=1u l=0.13u), static          leakage of at most 8.6 pA, no measurable shift
+DC or average current                        1.23 to 1.51 MΩ, 1 % at 3.97 to 4.85 nA
+Charge of 10 fC drawn at once                step of 2.0 mV, back within 0.1 % in 6.5 to 6.8 µs
+Charge of 60 fC drawn at once                step of 11.9 mV, back within 0.1 % in 26.8 to 33.8 µs
+cap_cmim of 10 fF sampling at 1 MHz          Vref lower by 1.37 to 2.08 %
+cap_cmim of 100 fF sampling at 1 MHz         Vref lower by 10.1 to 14.4 %
 ============================================ ==============================================
 
 With 0.1 pF instead of 5 pF the same charge pulls Vref far further at once (60 fC takes it
-to about 0.22 V) and it recovers in @@kick60small@@ µs. A switched-capacitor load that is reset
+to about 0.22 V) and it recovers in 16.9 to 22.7 µs. A switched-capacitor load that is reset
 between samples draws its charge on every cycle, so it acts as a resistor of 1/(f C) on
 vref: drive a comparator input or a static gate directly, and put a buffer in front of any
 sampling or switched load. A buffered output is not part of this IP.
@@ -270,7 +270,7 @@ Rejection
 
    Rejection of the rail against frequency with 0.1 pF and 5 pF (psrr bench).
 
-Rejection is at least @@psrr100@@ dB at 100 Hz over the corners, and at least @@band@@ dB at
+Rejection is at least 49.5 dB at 100 Hz over the corners, and at least 36.8 dB at
 every frequency from 1 Hz to 1 MHz with either load. Cc runs from gp to vdd, so the
 mirrors' gates follow a fast supply step and the current holds. Near the loop's unity gain,
 around 100 to 300 kHz, the loop no longer holds the current and Cc does not yet hold gp
@@ -316,13 +316,13 @@ Start-up
 
    Vref after enable at each corner, -20 and 105 C, 0.1 and 5 pF (startup bench).
 
-After the supply has ramped for 10 µs and en rises, Vref settles within 1 % in @@settlemin@@ to
-@@settle@@ µs over the corners, temperatures and loads, and it never passes its settled value
+After the supply has ramped for 10 µs and en rises, Vref settles within 1 % in 35.5 to
+110 µs over the corners, temperatures and loads, and it never passes its settled value
 (overshoot 0 %). The start-up pulls gp down with about 240 to 300 nA, limited by its own
 bias, so the core's current rises with gp and the comparator releases it before the current
 reaches its working value. The same holds with en tied to the rail during a 10 µs ramp
-(settled in at most @@tied@@ µs) and after the rail dips to 0.2 V for 20 µs (settled in at most
-@@dip@@ µs after the dip). Runs outside CI found no overshoot with en tied high during ramps of
+(settled in at most 116 µs) and after the rail dips to 0.2 V for 20 µs (settled in at most
+101 µs after the dip). Runs outside CI found no overshoot with en tied high during ramps of
 1 µs and 1 ms or with en pulsed low for 1 to 30 µs (design notes).
 
 A shallower dip is the exception: if the rail falls to about 0.7 V for 20 µs while en is
@@ -339,8 +339,8 @@ Loop stability
 
 The dominant pole is set by Cc (about 8.4 pF from gp to vdd). The load on Vref sits outside
 the loop, behind the string, so the margin barely moves with it. At the three corners the
-margin is @@pmmin@@ to @@pmmax@@ degrees, and at the cold end, the worst place, the project
-rows hold fast MOS and passives at -20 C (@@pmcold@@ degrees) and tt at -20 C (@@pmtt@@
+margin is 68.5 to 77.1 degrees, and at the cold end, the worst place, the project
+rows hold fast MOS and passives at -20 C (65.2 to 65.5 degrees) and tt at -20 C (65.0
 degrees). A sweep over tt, ss and ff MOS with both passive extremes, -20 to 105 C, 1.14 to
 1.32 V and both loads (make range, design notes) gave at least 64.0 degrees, and about 63.2
 degrees at fast MOS and passives at -20 C when read with the exact linearisation. The

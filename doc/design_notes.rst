@@ -608,3 +608,17 @@ poles well above it, which peak less than a second pole at the same margin would
 step is therefore a check of the loop bench's curve, not a second margin against the 55
 degree limit. The loop bench at tt with 0.1 pF failed in that run on the long-step transient
 op that the decks then used, which they no longer do.
+
+Power-ups that stopped in mismatch samples
+------------------------------------------
+
+After the start-up change, the CI run of commit e9d73b7 lost 7 of the 30 mismatch samples of
+the drift bench and 1 of the offset bench: the power-up from 0 V stopped with "timestep too
+small" 56 to 62 us after start, just after the 50 us ramp, with the trouble in one npn13G2
+of the array, while the limited pull was bringing the core up. The same point ran through
+in a scratch run with the en edge delayed by 10 us, with 0.1 us steps, with a 10 us ramp,
+and even unchanged in a fresh ngspice session, so the failure is numerical and depends on the
+run's history. Giving the extracted devices their self-heating back did not help (8 of 30
+samples stopped). The drift, tap and offset benches now run a power-up deck that stopped
+again on 0.1 us steps, and then on 0.2 us steps, before they give up
+(kokarev/common.py, run_powerup), and the log of every attempt stays in the run's folder.

@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 from kokarev.common import (
-    HOLD, TRIM_CODES, circuit, echoed, held_point, report, run_ngspice, setting, trimmed_curve)
+    HOLD, TRIM_CODES, circuit, echoed, held_point, report, run_ngspice, run_powerup, setting,
+    trimmed_curve)
 from kokarev.measure import (
     CircuitStateError, MeasurementError, box_drift_ppm, check_alive, check_hold, pick_trim,
     read_table, trim_ladder)
@@ -90,8 +91,8 @@ def offset_main():
     # The offset is read at the end of a held power-up at the middle code.
     code = 7
     control = [".control", HOLD] + held_point("offset_point", str(code)) + [".endc"]
-    folder = run_ngspice(circuit(code) + "\n" + "\n".join(control), "offset_point")
-    (label, start, end, drop, vos), = echoed(folder, "offset_point", "offset_point", 1, 5)
+    folder, run = run_powerup(circuit(code), control, "offset_point")
+    (label, start, end, drop, vos), = echoed(folder, run, "offset_point", 1, 5)
     check_hold(start, end)
     check_alive(drop, start, code)
     print(f"vos_mv = {vos * 1000:.5f}")

@@ -24,6 +24,9 @@ DRIFT_TEMPS = tuple(-20 + 12.5 * step for step in range(11))
 POWERUP_RAMP = "50u"
 HOLD_FROM = "180u"
 HOLD = "tran 0.5u 200u uic"
+# Finer steps for a power-up that stopped with "timestep too small": with the limited start-up
+# pull, a few mismatch samples met it in an npn13G2 just after the ramp (design notes).
+RETRY_HOLDS = ("tran 0.1u 200u uic", "tran 0.2u 200u uic")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted", re.I | re.M)
 
 
@@ -85,6 +88,22 @@ def circuit(code, cload="5p", powerup=True):
     ])
 
 
+def run_powerup(deck, control, name):
+    # Run a deck of held power-ups, and run it again on finer steps if the transient stopped.
+    holds = (HOLD, *RETRY_HOLDS)
+    for attempt, hold in enumerate(holds):
+        lines = [hold if line == HOLD else line for line in control]
+        run = name if attempt == 0 else f"{name}_retry{attempt}"
+        try:
+            return run_ngspice(deck + "\n" + "\n".join(lines), run), run
+        except MeasurementError:
+            log = pathlib.Path(setting("DIR")) / f"{run}.log"
+            stopped = log.exists() and "timestep too small" in log.read_text().lower()
+            if not stopped or attempt == len(holds) - 1:
+                raise
+            report(f"{name}: the transient stopped, so it runs again with {holds[attempt + 1]}")
+
+
 def run_ngspice(deck, name, timeout=1200):
     folder = pathlib.Path(setting("DIR"))
     path = folder / f"{name}.sp"
@@ -134,11 +153,11 @@ def tap_voltages():
     control += [f"let tap_{index} = {tap}[last]" for index, tap in enumerate(taps)]
     control += [f"echo tap_point {index} $&tap_{index}" for index in range(TRIM_CODES)]
     control += [".endc"]
-    folder = run_ngspice(circuit(0, cload="0.1p") + "\n" + "\n".join(control), "tap_point")
-    (label, start, end, drop, _), = echoed(folder, "tap_point", "tap_hold", 1, 5)
+    folder, run = run_powerup(circuit(0, cload="0.1p"), control, "tap_point")
+    (label, start, end, drop, _), = echoed(folder, run, "tap_hold", 1, 5)
     check_hold(start, end)
     check_alive(drop, start, 0)
-    points = echoed(folder, "tap_point", "tap_point", TRIM_CODES, 2)
+    points = echoed(folder, run, "tap_point", TRIM_CODES, 2)
     if [int(code) for code, _ in points] != list(range(TRIM_CODES)):
         raise MeasurementError(f"taps are labelled {[code for code, _ in points]}")
     return [vref * 1000 for _, vref in points]
@@ -155,8 +174,8 @@ def trimmed_curve():
     for temp in DRIFT_TEMPS:
         control += ["reset", f"option temp={temp:g}", HOLD] + held_point("drift_point", f"{temp:g}")
     control.append(".endc")
-    folder = run_ngspice(circuit(code, cload="0.1p") + "\n" + "\n".join(control), "drift_points")
-    points = echoed(folder, "drift_points", "drift_point", len(DRIFT_TEMPS), 5)
+    folder, run = run_powerup(circuit(code, cload="0.1p"), control, "drift_points")
+    points = echoed(folder, run, "drift_point", len(DRIFT_TEMPS), 5)
     temps = []
     vrefs = []
     for temp, start, end, drop, _ in points:

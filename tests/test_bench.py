@@ -112,3 +112,43 @@ def test_powerup_deck_starts_from_zero_without_guess(tmp_path, monkeypatch):
     steady = common.circuit(7, powerup=False)
     assert f'{common.ROOT}/cells/kokarev.spice"' in steady
     assert "dc {vdd}" in steady
+
+
+def test_run_powerup_retries_a_stopped_transient_on_finer_steps(tmp_path, monkeypatch):
+    print("a stopped transient runs again with each finer hold; other failures do not")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+
+    def fake(deck, name):
+        calls.append((name, deck.splitlines()[-1]))
+        if len(calls) < 3:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 6e-05\n")
+            raise MeasurementError(f"{name}: ngspice exited 1")
+        return f"folder of {name}"
+
+    monkeypatch.setattr(common, "run_ngspice", fake)
+    folder, run = common.run_powerup("* deck", [".control", common.HOLD], "drift_points")
+    assert (folder, run) == ("folder of drift_points_retry2", "drift_points_retry2")
+    assert calls == [("drift_points", common.HOLD),
+                     ("drift_points_retry1", common.RETRY_HOLDS[0]),
+                     ("drift_points_retry2", common.RETRY_HOLDS[1])]
+
+    def broken(deck, name):
+        (tmp_path / f"{name}.log").write_text("Error: no such vector\n")
+        raise MeasurementError(f"{name}: ngspice exited 1")
+
+    monkeypatch.setattr(common, "run_ngspice", broken)
+    with pytest.raises(MeasurementError, match="exited 1"):
+        common.run_powerup("* deck", [".control", common.HOLD], "offset_point")
+
+
+def test_run_powerup_gives_up_after_the_last_hold(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def stopped(deck, name):
+        (tmp_path / f"{name}.log").write_text("Timestep too small\n")
+        raise MeasurementError(f"{name}: ngspice reported 'timestep too small'")
+
+    monkeypatch.setattr(common, "run_ngspice", stopped)
+    with pytest.raises(MeasurementError, match="retry2"):
+        common.run_powerup("* deck", [".control", common.HOLD], "tap_point")
