@@ -87,9 +87,10 @@ scratch run). When the change was made, the loop bench gave 70 to 72 degrees of 
 tt with the unity gain near 84 kHz (scratch run, schematic). In the CI run of 2026-12-25 at
 commit 9985684 (extracted core, after the amplifier's folding sources and NMOS mirror were
 enlarged) the dip moves Vref by 0.18 to 0.19 % and the margin is 64.6 to 66.1 degrees at
-tt and at least 60.5 degrees at every corner. A capacitor from gp to vb still closes a
-positive loop around the amplifier's + input, and the planted fault cc_on_vb keeps that
-case.
+tt and at least 60.5 degrees at every corner; those margins came from the transient op
+and read high (design notes), and Cc was later enlarged to 8.4 pF (section "Larger Cc").
+A capacitor from gp to vb still closes a positive loop around the amplifier's + input, and
+the planted fault cc_on_vb keeps that case.
 
 Larger Cc
 ---------
