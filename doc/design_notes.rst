@@ -201,7 +201,11 @@ slow passives. fast_hot_low is ff at 1.14 V and 105 C with fast passives.
 slow_mos_fast_passives is ss at 1.14 V and -20 C with res, cap and hbt at bcs, and
 fast_mos_slow_passives is ff at 1.32 V and 105 C with res, cap and hbt at wcs. The trim
 figures are at 27 C, and the start-up figure is the worst of -20 and 105 C with 0.1 and 5
-pF. Every row was met, so no case was added.
+pF. Every row was met, so no case was added. This table belongs to the design before the
+larger Cc, the filter on vtop and the limited start-up pull, and make crossings was not run
+again after them; the loop over the whole range is covered by make range (section "Phase
+margin over the whole range"), and its margins in this table came from the transient op and
+read high (section "Small-signal figures after the transient op").
 
 =========================  =========  ============  =================  =================
 Figure                     slow_cold  fast_hot_low  ss, fast passives  ff, slow passives
