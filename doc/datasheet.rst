@@ -76,10 +76,12 @@ Electrical characteristics
 
 Typical figures are at the tt corner (1.2 V, 27 C). Minimum and maximum are over the tt,
 slow_cold (ss models, wcs passives, 1.14 V, -20 C) and fast_hot (ff models, bcs passives,
-1.32 V, 105 C) corners, at 27 C where a row names it. Every figure comes from the CI run
-(``make check``) of commit abc66b5 on a clean clone, made by ``signoff run
-signoff/kokarev.toml``, whose benches simulate the extracted core with the other blocks as
-schematics, unless the Source column says otherwise.
+1.32 V, 105 C) corners, at 27 C where a row names it, and a row that names other
+conditions holds them. Every figure comes from the CI run (``make check``) of commit bf5e44b
+on a clean clone, made by ``signoff run signoff/kokarev.toml``, whose benches simulate the
+extracted core (with selft=0 on its npn13G2, as in the schematic) with the other blocks as
+schematics, unless the Source column says otherwise. The loop bench's margins come from
+ngspice's transient operating point and read 2 to 4 degrees high (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -94,39 +96,32 @@ schematics, unless the Source column says otherwise.
      - Source
    * - Trimmed Vref
      - 27 C, each corner's code
-     - 597.77
-     - 597.77
+     - 597.72
+     - 597.72
      - 601.30
      - mV
-     - trim bench
-   * - Trim code chosen
-     - 27 C
-     - 7
-     - 7
-     - 8
-     -
      - trim bench
    * - Drift, box method
      - -20 to 105 C, code of 27 C
      - 8.57
      - 8.57
-     - 17.39
+     - 17.40
      - ppm/C
      - drift bench
    * - Drift across 30 mismatch samples
      - tt, each sample's code
-     - 6.37
-     - 23.6 (mean)
-     - 56.64
+     - 7.07
+     - 23.0 (mean)
+     - 49.33
      - ppm/C
      - drift bench, mismatch run
    * - Amplifier input offset, sigma
      - tt, 30 samples
      -
-     - 0.65
+     - 0.75
      -
      - mV
-     - offset bench, same CI run (signoff/kokarev_core.toml)
+     - offset bench
    * - Rejection of the rail
      - 100 Hz
      - 49.5
@@ -134,20 +129,48 @@ schematics, unless the Source column says otherwise.
      - 57.2
      - dB
      - psrr bench
+   * - Lowest rejection of the rail
+     - 1 Hz to 1 MHz, 0.1 and 5 pF
+     - 36.8
+     -
+     - 43.3
+     - dB
+     - psrr bench
    * - Loop phase margin
-     - 0.1 pF and 5 pF
-     - 60.5
-     - 64.6
-     - 72.3
+     - three corners, 0.1 and 5 pF
+     - 68.5
+     - 71.9
+     - 77.1
      - deg
-     - loop bench
+     - loop bench (reads 2 to 4 deg high, design notes)
+   * - Loop phase margin
+     - fast_hot MOS and passives at -20 C, 1.14 and 1.32 V; tt at -20 C
+     - 65.0
+     -
+     - 65.5
+     - deg
+     - loop bench; about 63.2 deg at fast_hot MOS and passives with 50 µs final steps of the transient op (design notes)
    * - Settling to 1 %
      - after a 10 µs ramp, -20 and 105 C, 0.1 and 5 pF
-     - 10.3
+     - 35.5
      -
-     - 33.3
+     - 109.6
      - µs
      - startup bench
+   * - Overshoot of Vref at start-up
+     - same, and en tied to the rail, and after a dip to 0.2 V
+     - 0.00
+     -
+     - 0.00
+     - %
+     - startup, tied and dip benches
+   * - Settling to 1 %, en tied to the rail
+     - 10 µs ramp, -20 and 105 C, 5 pF
+     - 68.7
+     -
+     - 116.2
+     - µs
+     - tied bench
    * - Supply current
      - enabled
      -
@@ -158,35 +181,56 @@ schematics, unless the Source column says otherwise.
    * - Supply current
      - en low
      - 0.37
-     - 2.84
-     - 67.2
+     - 2.83
+     - 66.5
      - nA
      - powerdown bench
    * - Largest excursion in a 100 mV supply dip
      - 1 µs edges
-     - 0.179
-     - 0.185
-     - 0.194
+     - 0.095
+     - 0.104
+     - 0.115
      - %
      - linestep bench
    * - Output noise
      - 1 kHz
-     - 1.33
-     - 1.35
-     - 1.38
+     - 1.32
+     - 1.34
+     - 1.39
      - µV/√Hz
      - noise bench (.noise)
    * - Output resistance
-     - DC, code 7
-     -
-     - 1.35
-     -
+     - DC, code 7, 5 pF
+     - 1.23
+     - 1.36
+     - 1.51
      - MΩ
-     - model bench's trim string (Rout 1.433 MΩ, tap 7 at 0.939 of it)
+     - drive bench
+   * - Average load for a 1 % shift
+     - code 7, 5 pF
+     - 3.97
+     - 4.39
+     - 4.85
+     - nA
+     - drive bench
+   * - Shift under a sampled 10 fF load
+     - 1 MHz, reset to ground, 5 pF
+     - -1.37
+     -
+     - -2.08
+     - %
+     - sampled bench
+   * - Shift under a sampled 100 fF load
+     - 1 MHz, reset to ground, 5 pF
+     - -10.1
+     -
+     - -14.4
+     - %
+     - sampled bench
    * - Model against transistors
      - largest gap, -20 to 105 C
-     - 0.022
-     - 0.118
+     - 0.021
+     - 0.117
      - 0.185
      - mV
      - model bench (model and transistors)
@@ -198,6 +242,7 @@ schematics, unless the Source column says otherwise.
      - µm²
      - drawn core (GDS)
 
+
 Temperature
 -----------
 
@@ -208,7 +253,7 @@ Temperature
 The curve is a shallow arch at tt and fast_hot, and rises over most of the range at
 slow_cold, whose drift is the largest (17.4 ppm/C). Mismatch tilts the curve of each part
 by its own PTAT error, and Q1's area mismatch gives the largest share of it (design
-notes): the worst of 30 samples gives 56.6 ppm/C, within the specification's 60 ppm/C. A
+notes): the worst of 30 samples gives 49.3 ppm/C, within the specification's 60 ppm/C. A
 trim at 27 C removes the offset of each part, not its tilt.
 
 Trim
@@ -219,7 +264,7 @@ Item      Value
 ========= ======================================================
 Code      0 to 15, straight binary on trim3 (MSB) to trim0 (LSB)
 Vref      (0.94 + 0.008 · code) / 1.06 of the string's top voltage
-Step      0.800 to 0.818 % (smallest and largest over the corners)
+Step      0.796 to 0.822 % (smallest and largest over the corners)
 Range     -6.04 % at code 0 and +6.04 % at code 15, from the middle
 ========= ======================================================
 
@@ -280,7 +325,7 @@ with 0.1 pF dips there and then rises again.
 Line step
 ---------
 
-A 100 mV dip of the rail with 1 µs edges moves Vref by 0.179 to 0.194 % over the corners
+A 100 mV dip of the rail with 1 µs edges moves Vref by 0.095 to 0.115 % over the corners
 (linestep bench), the most at fast_hot.
 
 Noise
@@ -290,7 +335,7 @@ Noise
 
    Output noise density against frequency (noise bench, .noise).
 
-The output noise at 1 kHz is 1.33 to 1.38 µV/√Hz over the corners, so the stretch goal of
+The output noise at 1 kHz is 1.32 to 1.39 µV/√Hz over the corners, so the stretch goal of
 1 µV/√Hz is missed. The largest contributors at tt are listed below, from the per-device
 noise of a scratch run of the noise bench's deck on the schematic (1.350 µV/√Hz in all,
 and within 1 % of it on the extracted core):
@@ -343,7 +388,7 @@ margin is 68.5 to 77.1 degrees, and at the cold end, the worst place, the projec
 rows hold fast MOS and passives at -20 C (65.2 to 65.5 degrees) and tt at -20 C (65.0
 degrees). A sweep over tt, ss and ff MOS with both passive extremes, -20 to 105 C, 1.14 to
 1.32 V and both loads (make range, design notes) gave at least 64.0 degrees, and about 63.2
-degrees at fast MOS and passives at -20 C when read with the exact linearisation. The
+degrees at fast MOS and passives at -20 C when read with 50 µs final steps of the transient op. The
 bench's margins come from ngspice's transient operating point, which reads the diode
 array's impedance low, so most of them read 2 to 4 degrees high (design notes).
 
@@ -351,8 +396,8 @@ Power-down
 ----------
 
 With en low the amplifier's tail and the bias network are off, gp is held at vdd and the
-start-up draws nothing. The supply current is then 0.37 nA at slow_cold, 2.84 nA at tt and
-67.2 nA at fast_hot, all leakage. Vref falls towards ground through Rout, but leakage into
+start-up draws nothing. The supply current is then 0.37 nA at slow_cold, 2.83 nA at tt and
+66.5 nA at fast_hot, all leakage. Vref falls towards ground through Rout, but leakage into
 the string holds it at 5 to 13 mV at tt and up to 46 mV at fast_hot and 105 C (the start-up
 records before enable). Raising en starts the reference as above.
 
@@ -379,13 +424,13 @@ file of each run is model_parameters.json in its folder.
 
    Trimmed Vref of the transistors and of the model at each corner (model bench).
 
-The table gives the model bench's figures in the CI run of commit abc66b5.
+The table gives the model bench's figures in the CI run of commit bf5e44b.
 
 ======================= ======== ========= ========
 Figure (model bench)    tt       slow_cold fast_hot
 ======================= ======== ========= ========
-Gap to transistors, mV  0.118    0.022     0.185
-Model drift, ppm/C      8.05     17.54     13.35
+Gap to transistors, mV  0.117    0.021     0.185
+Model drift, ppm/C      8.06     17.50     13.36
 Offset, mV at 27 C      -0.078   -0.040    -0.186
 Offset gain             4.25     4.25      4.29
 Noise estimate, µV/√Hz  1.39     1.47      1.32
