@@ -70,40 +70,58 @@ off and Vref falls to ground through Rout.
 
 ## Results
 
-The table below comes from spec/table.md of the CI run of 2026-12-25 on a clean clone
-(`make check` at commit abc66b5: `signoff run signoff/kokarev.toml`, and its last row from
-`signoff run signoff/kokarev_core.toml`), with a Netlist column added that says what each
-row simulated. Both configurations ended SIGNOFF PASS, and the three planted circuit faults
-and the layout fault were caught. Every bench of signoff/kokarev.toml includes the extracted core (kokarev_core
-with the amplifier and the npn13G2 array, wire capacitance extracted) and the other blocks
-as schematics. signoff's table says "met on the schematic" for those rows, since not every
-block of the reference is drawn; the words "on the schematic" are left out here. The two
-stretch rows that are missed gate nothing, and signoff/pending lists them with what else is
-open.
+The table below comes from spec/table.md of the CI run on a clean clone with an empty HOME
+(`.ci/run`, that is `make check`, at commit bf5e44b: `signoff run signoff/kokarev.toml`,
+and its last row from `signoff run signoff/kokarev_core.toml`), with a Netlist column added
+that says what each row simulated. Both configurations ended SIGNOFF PASS, the three planted
+circuit faults and the layout fault were caught, 216 tests passed and none was skipped, in
+20 minutes on 8 cores. Every bench of signoff/kokarev.toml includes the extracted core
+(kokarev_core with the amplifier and the npn13G2 array, wire capacitance extracted, with
+selft=0 added to its npn13G2 as in the schematic, `make extract`) and the other blocks as
+schematics; signoff/kokarev_core.toml simulates Magic's extraction as it is. signoff's table
+says "met on the schematic" for those rows, since not every block of the reference is drawn;
+the words "on the schematic" are left out here. The loop bench's margins come from ngspice's
+transient operating point and read 2 to 4 degrees high (design notes). The two stretch rows
+that are missed gate nothing, and signoff/pending lists them with what else is open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Trimmed reference at the typical corner | at least 594, at most 606 | 597.77 | mV | tt | 597.77 | 597.77 | extracted core, other blocks as schematics | met |
-| Trimmed reference at 27 C, each corner's process and supply | at least 594, at most 606 | 597.77 | mV | tt temp=27 | 597.77 | 601.3 | extracted core, other blocks as schematics | met |
-| Box-method drift from -20 to 105 C with the corner's own 27 C trim code | at most 60 | 17.387 | ppm/C | slow_cold temp=27 | 8.5653 | 17.387 | extracted core, other blocks as schematics | met |
-| Amplifier input offset before trim, sigma of a fixed-seed mismatch run | at most 2 | 0.64977 | mV | tt, sigma of 30 samples | 0.64977 | 0.64977 | extracted core, other blocks as schematics | met |
-| Rejection of the rail at 100 Hz | at least 40 | 49.469 | dB | fast_hot | 49.469 | 57.167 | extracted core, other blocks as schematics | met |
-| Core loop phase margin with Vref loaded by 0.1 pF and by 5 pF | at least 55 | 60.533 | deg | slow_cold cload=0.1p | 60.533 | 72.304 | extracted core, other blocks as schematics | met |
-| Vref within 1% of its final value after enable, following a 10 us supply ramp | at most 200 | 33.272 | us | tt cload=5p temp=-20 | 10.304 | 33.272 | extracted core, other blocks as schematics | met |
-| Supply current, enabled | at most 6 | 2.7249 | uA | tt | 2.7249 | 2.7249 | extracted core, other blocks as schematics | met |
-| Largest gap between the model and the transistors on trimmed Vref, -20 to 105 C | at most 2 | 0.1846 | mV | fast_hot temp=27 | 0.0224 | 0.1846 | extracted core, other blocks as schematics, against the model built from block benches of the same netlist | met |
-| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 40 | 56.644 | ppm/C | tt temp=27 sample 4 | 6.3704 | 56.644 | extracted core, other blocks as schematics | missed (stretch) |
-| Output spot noise at 1 kHz, from .noise | at most 1 | 1.3809 | uV/rtHz | fast_hot | 1.3326 | 1.3809 | extracted core, other blocks as schematics | missed (stretch) |
+| Trimmed reference at the typical corner | at least 594, at most 606 | 597.72 | mV | tt | 597.72 | 597.72 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Trimmed reference at 27 C, each corner's process and supply | at least 594, at most 606 | 597.72 | mV | tt temp=27 | 597.72 | 601.3 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Box-method drift from -20 to 105 C with the corner's own 27 C trim code | at most 60 | 17.4 | ppm/C | slow_cold temp=27 | 8.5652 | 17.4 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Amplifier input offset before trim, sigma of a fixed-seed mismatch run | at most 2 | 0.75065 | mV | tt, sigma of 30 samples | 0.75065 | 0.75065 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Rejection of the rail at 100 Hz | at least 40 | 49.463 | dB | fast_hot | 49.463 | 57.211 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Core loop phase margin with Vref loaded by 0.1 pF and by 5 pF | at least 55 | 68.46 | deg | slow_cold cload=0.1p | 68.46 | 77.058 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Vref within 1% of its final value after enable, following a 10 us supply ramp | at most 200 | 109.58 | us | slow_cold cload=5p temp=105 | 35.53 | 109.58 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Supply current, enabled | at most 6 | 2.7249 | uA | tt | 2.7249 | 2.7249 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Largest gap between the model and the transistors on trimmed Vref, -20 to 105 C | at most 2 | 0.1847 | mV | fast_hot temp=27 | 0.0209 | 0.1847 | extracted core with selft=0 on its npn13G2, other blocks as schematics, against the model built from block benches of the same netlist | met |
+| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 40 | 49.331 | ppm/C | tt temp=27 sample 17 | 7.0676 | 49.331 | extracted core with selft=0 on its npn13G2, other blocks as schematics | missed (stretch) |
+| Output spot noise at 1 kHz, from .noise | at most 1 | 1.3946 | uV/rtHz | fast_hot | 1.3217 | 1.3946 | extracted core with selft=0 on its npn13G2, other blocks as schematics | missed (stretch) |
 | Drawn core area, reported only | no limit | 31157 | um2 | the bounding box of kokarev_core | 31157 | 31157 | drawn core (GDS) | measured (stretch) |
-| Shift of code 0 from the middle of the ladder | at least -6.5, at most -5.5 | -6.0422 | % | tt temp=27 | -6.0422 | -6.0344 | extracted core, other blocks as schematics | met |
-| Shift of code 15 from the middle of the ladder | at least 5.5, at most 6.5 | 6.0418 | % | tt temp=27 | 6.0311 | 6.0418 | extracted core, other blocks as schematics | met |
-| Smallest signed step between neighbouring codes; a swapped bit makes it negative | at least 0.6 | 0.8 | % | fast_hot temp=27 | 0.8 | 0.8052 | extracted core, other blocks as schematics | met |
-| Largest step between neighbouring codes | at most 1 | 0.8176 | % | fast_hot temp=27 | 0.8057 | 0.8176 | extracted core, other blocks as schematics | met |
-| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 60 | 56.644 | ppm/C | tt temp=27 sample 4 | 6.3704 | 56.644 | extracted core, other blocks as schematics | met |
-| Largest excursion of Vref during a 100 mV supply dip with 1 us edges | at most 2 | 0.19362 | % | fast_hot | 0.17896 | 0.19362 | extracted core, other blocks as schematics | met |
-| Supply current with the enable low | at most 100 | 67.239 | nA | fast_hot | 0.36653 | 67.239 | extracted core, other blocks as schematics | met |
+| Shift of code 0 from the middle of the ladder | at least -6.5, at most -5.5 | -6.0385 | % | tt temp=27 | -6.0385 | -6.0318 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Shift of code 15 from the middle of the ladder | at least 5.5, at most 6.5 | 6.0367 | % | tt temp=27 | 6.0285 | 6.0367 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Smallest signed step between neighbouring codes; a swapped bit makes it negative | at least 0.6 | 0.7959 | % | fast_hot temp=27 | 0.7959 | 0.7973 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Largest step between neighbouring codes | at most 1 | 0.8222 | % | fast_hot temp=27 | 0.8162 | 0.8222 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 60 | 49.331 | ppm/C | tt temp=27 sample 17 | 7.0676 | 49.331 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Core loop phase margin with fast MOS and passives at -20 C, at both supply ends and both loads | at least 55 | 65.165 | deg | fast_hot cload=5p temp=-20 vdd=1.32 | 65.165 | 65.47 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Core loop phase margin at the typical corner and -20 C, both loads | at least 55 | 64.977 | deg | tt cload=5p temp=-20 | 64.977 | 65.039 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Peak of Vref after enable over its settled value, less one, after a 10 us supply ramp | at most 5 | 0 | % | tt cload=0.1p temp=-20 | 0 | 0 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Peak of Vref over its settled value, less one, with en tied to the supply during a 10 us ramp | at most 5 | 0 | % | tt cload=0.1p temp=-20 | 0 | 0 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Vref within 1 % of its final value after the start of a 10 us supply ramp, en tied to the supply | at most 200 | 116.25 | us | slow_cold cload=5p temp=105 | 68.658 | 116.25 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Peak of Vref over its settled value, less one, after the rail dips to 0.2 V for 20 us | at most 5 | 0 | % | tt cload=0.1p temp=-20 | 0 | 0 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Vref within 1 % of its final value after the rail dips to 0.2 V for 20 us | at most 200 | 101.23 | us | slow_cold cload=5p temp=105 | 71.51 | 101.23 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Lowest rejection of the rail from 1 Hz to 1 MHz | at least 30 | 36.757 | dB | fast_hot cload=0.1p | 36.757 | 43.348 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Largest excursion of Vref during a 100 mV supply dip with 1 us edges | at most 2 | 0.11486 | % | fast_hot | 0.094937 | 0.11486 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Supply current with the enable low | at most 100 | 66.492 | nA | fast_hot | 0.36652 | 66.492 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
 | dVbe of the npn13G2 array at 105 C with 200 nA of PTAT current a side, reported only | no limit | 107.37 | mV | tt | 107.36 | 107.39 | schematic of the array alone (block bench) | measured (stretch) |
-| Amplifier input offset before trim, sigma of a fixed-seed mismatch run on the extracted core | at most 2 | 0.64977 | mV | tt, sigma of 30 samples | 0.64977 | 0.64977 | extracted core, other blocks as schematics (signoff/kokarev_core.toml) | met |
+| Shift of Vref under a cap_cmim that samples it at 1 MHz and is reset to ground between samples, reported only | no limit | -1.7156 | % | tt cload=5p csample=10f | -14.405 | -1.3692 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
+| DC output resistance at vref, from the shift under a 5 nA load, reported only | no limit | 1.3604 | MOhm | tt cload=5p | 1.2265 | 1.511 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
+| Average load current on vref that shifts it by 1 %, reported only | no limit | 4.3941 | nA | tt cload=5p | 3.9713 | 4.8538 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
+| Immediate step of vref when 60 fC are drawn from it in 1 ns, reported only | no limit | 371.9 | mV | tt cload=0.1p | 11.871 | 378.63 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
+| Time for vref to return within 0.1 % after 60 fC are drawn from it in 1 ns, reported only | no limit | 19.767 | us | tt cload=0.1p | 16.902 | 33.782 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
+| Overshoot of the amplifier's output current after a 1 nA step into gp, the closed loop's step, reported only | no limit | 0.00065 | % | tt cload=0.1p | 0.0004 | 1.5421 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
+| Amplifier input offset before trim, sigma of a fixed-seed mismatch run on the extracted core | at most 2 | 0.75065 | mV | tt, sigma of 30 samples | 0.75065 | 0.75065 | Magic's extraction of the core, other blocks as schematics (signoff/kokarev_core.toml) | met |
+
 
 ## Sign-off and commands
 
