@@ -579,7 +579,8 @@ and the string into Vref, which carried -32 dB there.
 
 A cap_cmim of about 4 pF from vtop to vss now filters it outside the loop, with a pole near
 30 kHz against Rout. The lowest rejection from 1 Hz to 1 MHz is 36.6 dB at fast_hot with
-0.1 pF and 37.0 dB at tt (scratch runs of the psrr bench, extracted core).
+0.1 pF and 37.0 dB at tt (scratch runs of the psrr bench, extracted core), and 36.8 to 43.3 dB
+over the corners with both loads in the CI run of commit bf5e44b.
 
 Transient op after the slower start-up
 --------------------------------------

@@ -376,7 +376,7 @@ named in the README unless a cell names another run.
      - Near the unity gain neither the loop nor Cc holds the mirrors' source-gate voltage,
        and MPo turns the ripple into current in the string (design notes). The filter on
        vtop, a pole near 30 kHz outside the loop, and the larger Cc raise the lowest
-       rejection from 1 Hz to 1 MHz to at least 36.6 dB over the corners with both loads.
+       rejection from 1 Hz to 1 MHz to at least 36.8 dB over the corners with both loads.
      - row psrr_band (at least 30 dB), psrr bench's rejection plot with both loads
    * - G4
      - Vref is a tap of a 1.35 MOhm string: a 100 fF capacitor that samples it at 1 MHz and
