@@ -448,10 +448,11 @@ affected. The transient op's supply ramp also leaves a DC current source short o
 (a diode fed with 1 uA sat at 0.56 V), so no bench feeds the reference from a DC current
 source through it.
 
-Two ways round it were tried first. Ending the transient op on 50 us steps with the supplies
-ramped over 1 ms read 56.8 degrees at tt, -20 C and 1.14 V, against 56.7 from Newton at
-1.2 V, but it stalled for many minutes at other points (tt, 27 C, 1.14 V with fast
-passives), and a 10 us ramp on 10 to 50 us steps stopped with "timestep too small". A
+Two ways round it were tried first. Ending the transient op on 50 us steps read 56.8
+degrees at tt, -20 C and 1.14 V, against 56.7 from Newton at 1.2 V, but with the 10 us ramp
+it stopped with "timestep too small" at tt with 0.1 pF, and with the supplies ramped over
+100 us or 1 ms it ran for many minutes without a result at other points (tt with fast
+passives at 27 C and 1.14 V, ss at -20 C). A
 Newton solve of a copy of the deck that guesses every node at its held value (written by
 the deck through ngspice's shell and source commands) finished in 13 s and gave 56.70
 degrees there, but at tt and 27 C it converged on a false state: va 40 mV below vb with
@@ -466,7 +467,7 @@ The loop, psrr and noise decks therefore keep the configuration's transient op o
 steps, which finishes at every point of the range sweep, and their margins read high. The
 bias is 3.7 degrees at tt, -20 C and 1.14 V (60.4 against 56.7 from Newton, code of commit
 83a8c3d) and about 2.8 degrees at ss with slow passives at -20 C and 1.2 V (69.1 on 0.5 us
-steps, 67.8 on 2 us, 66.9 on 5 us, code of commit 5f757cf). Where this document or the
+steps, 67.8 on 2 us, 66.9 on 5 us, code of commit 89d21c2). Where this document or the
 datasheet gives a margin without naming its operating point, it comes from the 0.5 us
 transient op and carries that bias. The margin at the range's worst points was also read
 with long final steps, where they finished (section "Phase margin over the whole range").
