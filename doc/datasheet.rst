@@ -368,7 +368,7 @@ bias, so the core's current rises with gp and the comparator releases it before 
 reaches its working value. The same holds with en tied to the rail during a 10 µs ramp
 (settled in at most 116 µs) and after the rail dips to 0.2 V for 20 µs (settled in at most
 101 µs after the dip). Runs outside CI found no overshoot with en tied high during ramps of
-1 µs and 1 ms or with en pulsed low for 1 to 30 µs (design notes).
+1 µs and 1 ms or with en pulsed low for 1 to 30 µs (design notes and design review).
 
 A shallower dip is the exception: if the rail falls to about 0.7 V for 20 µs while en is
 high, the core does not restart, the amplifier drives the mirrors harder while the rail is
