@@ -17,7 +17,7 @@ xmpbias4 ib4 gp vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * Cc goes to vdd, not across MPa, so that gp follows a fast supply step and the mirrors keep
 * their source-gate voltage. Never to vb, where it would close a positive loop around the
 * amplifier's + input.
-xcc gp vdd cap_cmim w=75u l=75u ; about 8.4 pF, the largest single cap_cmim (rule MIM.g); dominant pole at the amplifier output
+xcc gp vdd cap_cmim w=75u l=75u ; about 8.4 pF, the largest single cap_cmim (rule MIM.g); dominant pole at the amplifier output, unity gain near 95 kHz cold and fast, where 5.4 pF left 54.5 deg
 
 * error amplifier, + input on vb
 xamp vdd vss vb va amp_out vbn vcn vcp vbp en kokarev_amp

@@ -58,7 +58,7 @@ xmnorn2 pull enb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68
 * follow and the amplifier, once the core biases it, outruns the pull.
 xmpd1 gp pull pd vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; switch next to gp, off by 0.6 V after release
 xmpd2 pd pull limit vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stacked with xmpd1
-xmlimit1 limit nref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one of four bias units
+xmlimit1 limit nref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one of four units equal to xmnref, 240 to 300 nA in all over the range; eight let the Rb drop overshoot by 36 %
 xmlimit2 limit nref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; two of four
 xmlimit3 limit nref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; three of four
 xmlimit4 limit nref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; four of four

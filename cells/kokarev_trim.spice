@@ -12,7 +12,7 @@
 
 * filter on the top of the string
 * Outside the loop, it shunts what reaches MPo's drain from the rail above the loop's
-* unity gain, and with Rout it sets a pole near 30 kHz.
+* unity gain, and with Rout it sets a pole near 30 kHz (about 4 pF, 52 x 52 um).
 xfilter vtop vss cap_cmim w=52u l=52u
 
 * base of the string

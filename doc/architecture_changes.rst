@@ -96,8 +96,9 @@ Larger Cc
 ---------
 
 Over the whole operating range the loop with Cc of 5.4 pF kept 54.4 degrees of phase margin
-at its worst point, fast MOS with fast passives at -20 C and 1.14 V with 5 pF (loop bench,
-extracted core), against 55 degrees in the specification. With Cc to vdd there is no pole
+at its worst point, fast MOS with fast passives at -20 C and 1.14 V with 5 pF (signoff sim
+of the loop bench on the code of commit 7a00e49, extracted core), against 55 degrees in the
+specification. With Cc to vdd there is no pole
 splitting, so the margin rests on the ratio of the loop's unity gain to the poles at va
 and vb, which the array's junctions and the rppd resistors' own capacitance set, and on the
 amplifier's mirror pole. Cold and fast, the pair's gm rises while those poles stay put.
@@ -113,7 +114,7 @@ Filter on the output string
 Near the loop's unity gain the loop no longer holds the mirrors' current, while Cc does
 not yet hold gp fully to the rail, so rail ripple reaches MPo's current and the tapped
 string turns it into Vref. With 0.1 pF on Vref the rejection fell to 22 dB between 160
-and 200 kHz (tt).
+and 200 kHz (tt, CI run of commit 83a8c3d).
 
 kokarev_trim now holds a cap_cmim of 52 x 52 um (about 4 pF) from vtop to vss. With Rout it
 forms a pole near 30 kHz outside the loop, which filters that current and also the noise of
@@ -127,13 +128,14 @@ Start-up pull limited by its own bias
 -------------------------------------
 
 The first start-up pulled gp down with two long NMOS devices in series, about 3 uA at tt
-and 105 C, until the Rb drop passed its threshold. gp then fell by 0.2 to 0.35 V per us, far faster
+and 105 C (scratch start-up record, schematic), until the Rb drop passed its threshold. gp then fell by 0.2 to 0.35 V per us, far faster
 than the core's nodes could follow, and by the time the comparator released gp the mirrors
 carried up to four times their current. Vref rose to 1.11 to 1.85 times its settled value
-before the amplifier slewed Cc back.
+before the amplifier slewed Cc back (startup records of the CI run of commit 83a8c3d).
 
 Below the two switches, four copies of the start-up's own bias unit now limit the pull to
-240 to 300 nA over the range, so gp falls by 17 to 34 mV per us. The core's current then tracks gp, the
+240 to 300 nA over the range, so gp falls by 17 to 34 mV per us (scratch runs of the review
+and of the startup bench, extracted core). The core's current then tracks gp, the
 comparator releases while the current is still near or below its working value, and the
 amplifier, which the core biases as soon as it runs, brings gp the rest of the way. The
 switches and the stack node held at vdd after release are unchanged, so the leakage onto

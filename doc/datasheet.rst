@@ -287,7 +287,8 @@ Output drive
 
 Vref is the voltage of a tap on Rout, and MPo feeds the top of the string as a current
 source, so the DC output resistance is the string below the tap: 1.23 to 1.51 MΩ over the
-corners at code 7 (drive bench). A DC or average load current I moves Vref by I times that
+corners at code 7 (drive bench, CI run of commit bf5e44b, as every figure of this section).
+A DC or average load current I moves Vref by I times that
 resistance, so a shift of 1 % allows 3.97 to 4.85 nA. A 4 pF capacitor from vtop to vss inside the
 reference filters the top of the string.
 
@@ -315,7 +316,7 @@ Rejection
 
    Rejection of the rail against frequency with 0.1 pF and 5 pF (psrr bench).
 
-Rejection is at least 49.5 dB at 100 Hz over the corners, and at least 36.8 dB at
+In the CI run of commit bf5e44b, rejection is at least 49.5 dB at 100 Hz over the corners, and at least 36.8 dB at
 every frequency from 1 Hz to 1 MHz with either load. Cc runs from gp to vdd, so the
 mirrors' gates follow a fast supply step and the current holds. Near the loop's unity gain,
 around 100 to 300 kHz, the loop no longer holds the current and Cc does not yet hold gp
@@ -326,7 +327,7 @@ Line step
 ---------
 
 A 100 mV dip of the rail with 1 µs edges moves Vref by 0.095 to 0.115 % over the corners
-(linestep bench), the most at fast_hot.
+(linestep bench, CI run of commit bf5e44b), the most at fast_hot.
 
 Noise
 -----
@@ -335,7 +336,7 @@ Noise
 
    Output noise density against frequency (noise bench, .noise).
 
-The output noise at 1 kHz is 1.32 to 1.39 µV/√Hz over the corners, so the stretch goal of
+The output noise at 1 kHz is 1.32 to 1.39 µV/√Hz over the corners (CI run of commit bf5e44b), so the stretch goal of
 1 µV/√Hz is missed. The largest contributors at tt are listed below, from the per-device
 noise of a scratch run of the noise bench's deck on the schematic (1.350 µV/√Hz in all,
 and within 1 % of it on the extracted core):
@@ -361,7 +362,7 @@ Start-up
 
    Vref after enable at each corner, -20 and 105 C, 0.1 and 5 pF (startup bench).
 
-After the supply has ramped for 10 µs and en rises, Vref settles within 1 % in 35.5 to
+In the CI run of commit bf5e44b, after the supply has ramped for 10 µs and en rises, Vref settles within 1 % in 35.5 to
 110 µs over the corners, temperatures and loads, and it never passes its settled value
 (overshoot 0 %). The start-up pulls gp down with about 240 to 300 nA, limited by its own
 bias, so the core's current rises with gp and the comparator releases it before the current
@@ -373,7 +374,7 @@ reaches its working value. The same holds with en tied to the rail during a 10 �
 A shallower dip is the exception: if the rail falls to about 0.7 V for 20 µs while en is
 high, the core does not restart, the amplifier drives the mirrors harder while the rail is
 low, and Vref returns up to 6 to 7 % high for a few µs with 0.1 pF (3.5 % with 5 pF), at
--20 C. If your supply can dip like that, hold en low until it has recovered.
+-20 C (scratch runs of the design review, item K2). If your supply can dip like that, hold en low until it has recovered.
 
 Loop stability
 --------------
@@ -383,7 +384,8 @@ Loop stability
    Loop gain and phase with 0.1 pF and 5 pF (loop bench, Tian probe between amp_out and gp).
 
 The dominant pole is set by Cc (about 8.4 pF from gp to vdd). The load on Vref sits outside
-the loop, behind the string, so the margin barely moves with it. At the three corners the
+the loop, behind the string, so the margin barely moves with it. In the CI run of commit
+bf5e44b, at the three corners the
 margin is 68.5 to 77.1 degrees, and at the cold end, the worst place, the project
 rows hold fast MOS and passives at -20 C (65.2 to 65.5 degrees) and tt at -20 C (65.0
 degrees). A sweep over tt, ss and ff MOS with both passive extremes, -20 to 105 C, 1.14 to
@@ -396,7 +398,7 @@ Power-down
 ----------
 
 With en low the amplifier's tail and the bias network are off, gp is held at vdd and the
-start-up draws nothing. The supply current is then 0.37 nA at slow_cold, 2.83 nA at tt and
+start-up draws nothing. The supply current is then (CI run of commit bf5e44b) 0.37 nA at slow_cold, 2.83 nA at tt and
 66.5 nA at fast_hot, all leakage. Vref falls towards ground through Rout, but leakage into
 the string holds it at 5 to 13 mV at tt and up to 46 mV at fast_hot and 105 C (the start-up
 records before enable). Raising en starts the reference as above.

@@ -615,6 +615,19 @@ step is therefore a check of the loop bench's curve, not a second margin against
 degree limit. The loop bench at tt with 0.1 pF failed in that run on the long-step transient
 op that the decks then used, which they no longer do.
 
+Output benches after the filter
+-------------------------------
+
+The first cut of the sampled bench clocked its load for 60 us and compared the mean of the
+last ten periods with the ten before. With the 4 pF filter on vtop the output settles with
+about 12 us per time constant under 5 pF, and at tt with 100 fF the two windows still
+differed by 0.14 %, so the bench refused to print (signoff sim of the sampled bench at tt).
+It now clocks for 140 periods and reads 150 to 160 us, where the windows agree within
+0.0001 %, and gives -12.26 % as before the filter. The drive bench read its DC loads 40 to
+50 us after each step, which left about 3 % of the step unsettled and gave 1.325 MOhm at tt;
+each load now holds for 100 us and the bench gives 1.360 MOhm (signoff sim of the drive
+bench at tt).
+
 Power-ups that stopped in mismatch samples
 ------------------------------------------
 

@@ -455,7 +455,9 @@ pull limited by its own bias) with concrete runs over the range.
      - Comment corrected.
      - none needed
 
-The reviewer also found sound the margin's rise at the worst point (63.2 to 63.3 degrees
+The reviewer's figures come from signoff sims and scratch decks on the code of commit
+5f757cf (extracted core, self-heating on). The reviewer also found sound the margin's rise
+at the worst point (63.2 to 63.3 degrees
 at ff with fast passives, -20 C, 1.14 V), start-up after the 10 us ramp at the corners and
 range corners (35.5 to 109.6 us, no overshoot), the pull current and its spread (242 to
 302 nA, 17 to 29 mV per us), en tied to the supply with fast and slow ramps, en pulsed low

@@ -14,7 +14,9 @@ BASE = "w=1u l=4940u b=0"
 STEP = "w=1u l=42.1u b=0"
 TAPS = 16
 
-# filter capacitor from vtop to vss, about 4 pF
+# filter capacitor from vtop to vss, about 4 pF: a pole near 30 kHz against Rout keeps the
+# rejection at 36 dB or more up to 1 MHz with 0.1 pF, and adds about 5 us a time constant
+# to the settling after enable
 FILTER = "w=52u l=52u"
 BITS = 4
 
@@ -82,7 +84,7 @@ def trim():
     yield ""
     yield "* filter on the top of the string"
     yield "* Outside the loop, it shunts what reaches MPo's drain from the rail above the loop's"
-    yield "* unity gain, and with Rout it sets a pole near 30 kHz."
+    yield "* unity gain, and with Rout it sets a pole near 30 kHz (about 4 pF, 52 x 52 um)."
     yield f"xfilter vtop vss cap_cmim {FILTER}"
     yield ""
     yield "* base of the string"
