@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := $(SIGNOFF) sim signoff/kokarev.toml
 
-.PHONY: all cells layout extract picture rules crossings range demo check signoff test plots clean
+.PHONY: FORCE all cells layout extract picture rules crossings range demo check signoff test plots clean
 
 all: demo
 
@@ -13,19 +13,27 @@ all: demo
 cells:
 	$(PYTHON) scripts/write_regular_cells.py cells
 
-# draw the core with Magic into build/layout; an error or any other message from Magic fails
+BLOCKS := kokarev_core kokarev_resistors kokarev_trim kokarev_bias kokarev_startup
+DRAWN := $(foreach block,$(BLOCKS),$(if $(wildcard layout/$(block).tcl),$(block)))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# draw every block that has a script with Magic into build/layout
+layout: $(foreach block,$(DRAWN),build/layout/$(block).gds)
+
+# draw one block; an error or any other message from Magic fails
 # The two warnings left out come from reading the kit's own GDS library.
-layout:
+build/layout/%.gds: layout/%.tcl FORCE
 	@mkdir -p build/layout
-	@rm -f build/layout/kokarev_core.gds
-	@echo "drawing kokarev_core with Magic"
-	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	  layout/kokarev_core.tcl < /dev/null > build/layout/magic.log 2> build/layout/magic.err \
-	  || { cat build/layout/magic.err; exit 1; }
-	@if grep -v -e 'units rescaled by factor of 5 / 1' -e 'Input off lambda grid by 1/5' build/layout/magic.err; then \
-	  echo "Magic reported the lines above; see build/layout/magic.log"; exit 1; fi
-	@test -s build/layout/kokarev_core.gds
-	@grep -E '^(array|core|wrote)' build/layout/magic.log
+	@rm -f $@
+	@echo "drawing $* with Magic"
+	@$(MAGIC) $< < /dev/null > build/layout/$*.log 2> build/layout/$*.err \
+	  || { cat build/layout/$*.err; exit 1; }
+	@if grep -v -e 'units rescaled by factor of 5 / 1' -e 'Input off lambda grid by 1/5' build/layout/$*.err; then \
+	  echo "Magic reported the lines above; see build/layout/$*.log"; exit 1; fi
+	@test -s $@
+	@grep -E '^(array|block|core|wrote)' build/layout/$*.log
+
+FORCE:
 
 # extract the drawn core (by the drawn core's configuration, which takes Magic's netlist as it
 # is), then give its npn13G2 the schematic's selft=0 for the benches of the whole reference
