@@ -1,8 +1,9 @@
 * Kokarev trim ladder
 * Written by scripts/write_regular_cells.py; edit the script, not this file.
 * Rout is one rppd string from vtop to vss, tapped 16 times near its top.
-* The base below tap 0 is one rppd device (w=1u l=4940u b=0), 0.94 of the nominal Rout.
-* Each of the 15 steps above tap 0 is one short bar (w=1u l=42.1u b=0, about 10.9 kOhm, 0.8 % of the nominal Rout).
+* The base below tap 0 is 48 equal bars in series (w=0.5u l=51.8u b=0 each, 1.269 MOhm in all),
+* 0.94 of the nominal Rout.
+* Each of the 15 steps above tap 0 is one short bar (w=0.5u l=21.16u b=0, about 10.9 kOhm, 0.8 % of the nominal Rout).
 * Tap 15 is vtop, so the output branch sees the whole string whatever the code.
 * A binary tree of NMOS switches joins the selected tap to vref. trim0 picks between
 * neighbouring taps and trim3 between the halves. No DC current flows in the tree, so its
@@ -16,24 +17,76 @@
 xfilter vtop vss cap_cmim w=52u l=52u
 
 * base of the string
-xbase tap_00 vss vss rppd w=1u l=4940u b=0
+* w=0.5u, the kit's least, needs a quarter of the bar area of w=1u for the same resistance;
+* 48 bars of 51.8u, as long as the filter above them is high, give 1.26935 MOhm at tt
+* with their heads, 0.01 % above the one w=1u l=4940u bar that set Vref.
+xbase_00 tap_00 base_01 vss rppd w=0.5u l=51.8u b=0
+xbase_01 base_01 base_02 vss rppd w=0.5u l=51.8u b=0
+xbase_02 base_02 base_03 vss rppd w=0.5u l=51.8u b=0
+xbase_03 base_03 base_04 vss rppd w=0.5u l=51.8u b=0
+xbase_04 base_04 base_05 vss rppd w=0.5u l=51.8u b=0
+xbase_05 base_05 base_06 vss rppd w=0.5u l=51.8u b=0
+xbase_06 base_06 base_07 vss rppd w=0.5u l=51.8u b=0
+xbase_07 base_07 base_08 vss rppd w=0.5u l=51.8u b=0
+xbase_08 base_08 base_09 vss rppd w=0.5u l=51.8u b=0
+xbase_09 base_09 base_10 vss rppd w=0.5u l=51.8u b=0
+xbase_10 base_10 base_11 vss rppd w=0.5u l=51.8u b=0
+xbase_11 base_11 base_12 vss rppd w=0.5u l=51.8u b=0
+xbase_12 base_12 base_13 vss rppd w=0.5u l=51.8u b=0
+xbase_13 base_13 base_14 vss rppd w=0.5u l=51.8u b=0
+xbase_14 base_14 base_15 vss rppd w=0.5u l=51.8u b=0
+xbase_15 base_15 base_16 vss rppd w=0.5u l=51.8u b=0
+xbase_16 base_16 base_17 vss rppd w=0.5u l=51.8u b=0
+xbase_17 base_17 base_18 vss rppd w=0.5u l=51.8u b=0
+xbase_18 base_18 base_19 vss rppd w=0.5u l=51.8u b=0
+xbase_19 base_19 base_20 vss rppd w=0.5u l=51.8u b=0
+xbase_20 base_20 base_21 vss rppd w=0.5u l=51.8u b=0
+xbase_21 base_21 base_22 vss rppd w=0.5u l=51.8u b=0
+xbase_22 base_22 base_23 vss rppd w=0.5u l=51.8u b=0
+xbase_23 base_23 base_24 vss rppd w=0.5u l=51.8u b=0
+xbase_24 base_24 base_25 vss rppd w=0.5u l=51.8u b=0
+xbase_25 base_25 base_26 vss rppd w=0.5u l=51.8u b=0
+xbase_26 base_26 base_27 vss rppd w=0.5u l=51.8u b=0
+xbase_27 base_27 base_28 vss rppd w=0.5u l=51.8u b=0
+xbase_28 base_28 base_29 vss rppd w=0.5u l=51.8u b=0
+xbase_29 base_29 base_30 vss rppd w=0.5u l=51.8u b=0
+xbase_30 base_30 base_31 vss rppd w=0.5u l=51.8u b=0
+xbase_31 base_31 base_32 vss rppd w=0.5u l=51.8u b=0
+xbase_32 base_32 base_33 vss rppd w=0.5u l=51.8u b=0
+xbase_33 base_33 base_34 vss rppd w=0.5u l=51.8u b=0
+xbase_34 base_34 base_35 vss rppd w=0.5u l=51.8u b=0
+xbase_35 base_35 base_36 vss rppd w=0.5u l=51.8u b=0
+xbase_36 base_36 base_37 vss rppd w=0.5u l=51.8u b=0
+xbase_37 base_37 base_38 vss rppd w=0.5u l=51.8u b=0
+xbase_38 base_38 base_39 vss rppd w=0.5u l=51.8u b=0
+xbase_39 base_39 base_40 vss rppd w=0.5u l=51.8u b=0
+xbase_40 base_40 base_41 vss rppd w=0.5u l=51.8u b=0
+xbase_41 base_41 base_42 vss rppd w=0.5u l=51.8u b=0
+xbase_42 base_42 base_43 vss rppd w=0.5u l=51.8u b=0
+xbase_43 base_43 base_44 vss rppd w=0.5u l=51.8u b=0
+xbase_44 base_44 base_45 vss rppd w=0.5u l=51.8u b=0
+xbase_45 base_45 base_46 vss rppd w=0.5u l=51.8u b=0
+xbase_46 base_46 base_47 vss rppd w=0.5u l=51.8u b=0
+xbase_47 base_47 vss vss rppd w=0.5u l=51.8u b=0
 
 * steps, one LSB each
-xstep_00 tap_01 tap_00 vss rppd w=1u l=42.1u b=0
-xstep_01 tap_02 tap_01 vss rppd w=1u l=42.1u b=0
-xstep_02 tap_03 tap_02 vss rppd w=1u l=42.1u b=0
-xstep_03 tap_04 tap_03 vss rppd w=1u l=42.1u b=0
-xstep_04 tap_05 tap_04 vss rppd w=1u l=42.1u b=0
-xstep_05 tap_06 tap_05 vss rppd w=1u l=42.1u b=0
-xstep_06 tap_07 tap_06 vss rppd w=1u l=42.1u b=0
-xstep_07 tap_08 tap_07 vss rppd w=1u l=42.1u b=0
-xstep_08 tap_09 tap_08 vss rppd w=1u l=42.1u b=0
-xstep_09 tap_10 tap_09 vss rppd w=1u l=42.1u b=0
-xstep_10 tap_11 tap_10 vss rppd w=1u l=42.1u b=0
-xstep_11 tap_12 tap_11 vss rppd w=1u l=42.1u b=0
-xstep_12 tap_13 tap_12 vss rppd w=1u l=42.1u b=0
-xstep_13 tap_14 tap_13 vss rppd w=1u l=42.1u b=0
-xstep_14 vtop tap_14 vss rppd w=1u l=42.1u b=0
+* w=0.5u l=21.16u gives 10.885 kOhm at tt with its heads, 0.01 % below the w=1u l=42.1u
+* bar that set the steps; the heads are 1.3 % of it.
+xstep_00 tap_01 tap_00 vss rppd w=0.5u l=21.16u b=0
+xstep_01 tap_02 tap_01 vss rppd w=0.5u l=21.16u b=0
+xstep_02 tap_03 tap_02 vss rppd w=0.5u l=21.16u b=0
+xstep_03 tap_04 tap_03 vss rppd w=0.5u l=21.16u b=0
+xstep_04 tap_05 tap_04 vss rppd w=0.5u l=21.16u b=0
+xstep_05 tap_06 tap_05 vss rppd w=0.5u l=21.16u b=0
+xstep_06 tap_07 tap_06 vss rppd w=0.5u l=21.16u b=0
+xstep_07 tap_08 tap_07 vss rppd w=0.5u l=21.16u b=0
+xstep_08 tap_09 tap_08 vss rppd w=0.5u l=21.16u b=0
+xstep_09 tap_10 tap_09 vss rppd w=0.5u l=21.16u b=0
+xstep_10 tap_11 tap_10 vss rppd w=0.5u l=21.16u b=0
+xstep_11 tap_12 tap_11 vss rppd w=0.5u l=21.16u b=0
+xstep_12 tap_13 tap_12 vss rppd w=0.5u l=21.16u b=0
+xstep_13 tap_14 tap_13 vss rppd w=0.5u l=21.16u b=0
+xstep_14 vtop tap_14 vss rppd w=0.5u l=21.16u b=0
 
 * bit inverters, long L to keep their leakage low
 xinvp0 trim0b trim0 vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

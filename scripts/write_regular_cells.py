@@ -9,9 +9,15 @@ DEVICES_PER_SIDE = 3
 CENTRE = SITES // 2
 RING = 3
 
-# trim string: one long base below tap 0, 15 short steps above it
-BASE = "w=1u l=4940u b=0"
-STEP = "w=1u l=42.1u b=0"
+# trim string: a base of equal units below tap 0, 15 short steps above it
+# Each keeps the resistance of the w=1u bars it replaces (base w=1u l=4940u, step w=1u
+# l=42.1u) within 0.01 % at tt with both heads, 1.26924 MOhm and 10.886 kOhm, so Vref and the
+# steps stay put. At the kit's least width of 0.5u a bar needs a quarter of the area for the
+# same resistance. The base is 48 bars of 51.8u, as long as the filter capacitor above them is
+# high; netgen joins them into one device for LVS.
+BASE_UNITS = 48
+BASE = "w=0.5u l=51.8u b=0"
+STEP = "w=0.5u l=21.16u b=0"
 TAPS = 16
 
 # filter capacitor from vtop to vss, about 4 pF: a pole near 30 kHz against Rout keeps the
@@ -73,7 +79,8 @@ def trim():
     yield "* Kokarev trim ladder"
     yield "* Written by scripts/write_regular_cells.py; edit the script, not this file."
     yield "* Rout is one rppd string from vtop to vss, tapped 16 times near its top."
-    yield f"* The base below tap 0 is one rppd device ({BASE}), 0.94 of the nominal Rout."
+    yield f"* The base below tap 0 is {BASE_UNITS} equal bars in series ({BASE} each, 1.269 MOhm in all),"
+    yield "* 0.94 of the nominal Rout."
     yield f"* Each of the 15 steps above tap 0 is one short bar ({STEP}, about 10.9 kOhm, 0.8 % of the nominal Rout)."
     yield "* Tap 15 is vtop, so the output branch sees the whole string whatever the code."
     yield "* A binary tree of NMOS switches joins the selected tap to vref. trim0 picks between"
@@ -88,9 +95,16 @@ def trim():
     yield f"xfilter vtop vss cap_cmim {FILTER}"
     yield ""
     yield "* base of the string"
-    yield f"xbase tap_00 vss vss rppd {BASE}"
+    yield "* w=0.5u, the kit's least, needs a quarter of the bar area of w=1u for the same resistance;"
+    yield f"* {BASE_UNITS} bars of 51.8u, as long as the filter above them is high, give 1.26935 MOhm at tt"
+    yield "* with their heads, 0.01 % above the one w=1u l=4940u bar that set Vref."
+    nodes = ["tap_00"] + [f"base_{index:02d}" for index in range(1, BASE_UNITS)] + ["vss"]
+    for index in range(BASE_UNITS):
+        yield f"xbase_{index:02d} {nodes[index]} {nodes[index + 1]} vss rppd {BASE}"
     yield ""
     yield "* steps, one LSB each"
+    yield "* w=0.5u l=21.16u gives 10.885 kOhm at tt with its heads, 0.01 % below the w=1u l=42.1u"
+    yield "* bar that set the steps; the heads are 1.3 % of it."
     taps = [f"tap_{index:02d}" for index in range(TAPS - 1)] + ["vtop"]
     for index in range(TAPS - 1):
         yield f"xstep_{index:02d} {taps[index + 1]} {taps[index]} vss rppd {STEP}"
