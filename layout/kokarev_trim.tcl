@@ -19,7 +19,7 @@ set cap_side 52
 # space the bars and the tree
 # The step pitch is half the pitch of the first switch row, so each tap line runs straight
 # down its gap to a switch. The base bars keep the generator's own spacing.
-set base_pitch 0.98
+set base_pitch 0.9
 set step_pitch 1.15
 set row_pitch 3.4
 
