@@ -17,9 +17,9 @@
 xfilter vtop vss cap_cmim w=52u l=52u
 
 * base of the string
-* w=0.5u, the kit's least, needs a quarter of the bar area of w=1u for the same resistance;
-* 48 bars of 51.8u, as long as the filter above them is high, give 1.26935 MOhm at tt
-* with their heads, 0.01 % above the one w=1u l=4940u bar that set Vref.
+* w=0.5u, the kit's least, takes a quarter of the area of w=1u for the same resistance.
+* 48 bars of l=51.8u, as tall as the filter drawn over them, give 1.26935 MOhm at tt
+* with their heads, 0.01 % above the one w=1u l=4940u bar that set Vref before.
 xbase_00 tap_00 base_01 vss rppd w=0.5u l=51.8u b=0
 xbase_01 base_01 base_02 vss rppd w=0.5u l=51.8u b=0
 xbase_02 base_02 base_03 vss rppd w=0.5u l=51.8u b=0
@@ -71,7 +71,7 @@ xbase_47 base_47 vss vss rppd w=0.5u l=51.8u b=0
 
 * steps, one LSB each
 * w=0.5u l=21.16u gives 10.885 kOhm at tt with its heads, 0.01 % below the w=1u l=42.1u
-* bar that set the steps; the heads are 1.3 % of it.
+* bar that set the steps before.
 xstep_00 tap_01 tap_00 vss rppd w=0.5u l=21.16u b=0
 xstep_01 tap_02 tap_01 vss rppd w=0.5u l=21.16u b=0
 xstep_02 tap_03 tap_02 vss rppd w=0.5u l=21.16u b=0

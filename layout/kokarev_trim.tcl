@@ -17,8 +17,9 @@ set step_count 15
 set cap_side 52
 
 # space the bars and the tree
+# The base bars stand 0.4 um apart, the kit's least space from a resistor to unrelated poly.
 # The step pitch is half the pitch of the first switch row, so each tap line runs straight
-# down its gap to a switch. The base bars keep the generator's own spacing.
+# up its gap to a switch.
 set base_pitch 0.9
 set step_pitch 1.15
 set row_pitch 3.4
@@ -59,8 +60,8 @@ proc gate_line {name j side y} {
 proc spare_contact {name j side} {
     set x [gate_x $name $j]
     set y [bar_y $name $side]
-    set outer [expr {$j == 0 ? -0.35 : 0.35}]
-    rect m1 [expr {$x + $outer}] [expr {$y - 0.08}] [expr {$x - $outer / abs($outer) * 0.23}] [expr {$y + 0.08}]
+    set sign [expr {$j == 0 ? -1 : 1}]
+    rect m1 [expr {$x + $sign * 0.35}] [expr {$y - 0.08}] [expr {$x - $sign * 0.23}] [expr {$y + 0.08}]
 }
 
 # run a source or drain column on Metal2 to y, where Via1 lands it on Metal1
@@ -137,6 +138,11 @@ proc draw {} {
         hwire m2 $y $step_x($step_count) $dummy_line
     }
     vwire m2 $dummy_line $rail_y $step_top 0.3
+
+    # shield the tops of the steps from trim0b, which runs above them
+    set shield_y [expr {$step_top + 0.56}]
+    hwire m1 $shield_y $spine_x $step_x($step_count) 0.3
+    via 1 $spine_x $shield_y
 
     # place the switch rows above the steps, each pair of switches sharing its drain
     # In row r, pair p picks between two nodes of the row below: its left finger, on trimRb,
@@ -303,9 +309,9 @@ proc draw {} {
     set island [expr {$right - 1.8}]
     set cap_x [expr {$island - 0.6 - $plate}]
     place $cap $cap_x [expr {0.4 + $plate}]
-    foreach x {55 60 65} {
-        via 3 $x $vss_y 0.4
-        via 4 $x $vss_y 0.4
+    foreach offset {6 12 18} {
+        via 3 [expr {$spine_x + $offset}] $vss_y 0.4
+        via 4 [expr {$spine_x + $offset}] $vss_y 0.4
     }
     set top_via [expr {$island + 1.1}]
     via 3 [expr {$island + 0.3}] $vtop_y 0.4

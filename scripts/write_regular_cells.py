@@ -9,12 +9,8 @@ DEVICES_PER_SIDE = 3
 CENTRE = SITES // 2
 RING = 3
 
-# trim string: a base of equal units below tap 0, 15 short steps above it
-# Each keeps the resistance of the w=1u bars it replaces (base w=1u l=4940u, step w=1u
-# l=42.1u) within 0.01 % at tt with both heads, 1.26924 MOhm and 10.886 kOhm, so Vref and the
-# steps stay put. At the kit's least width of 0.5u a bar needs a quarter of the area for the
-# same resistance. The base is 48 bars of 51.8u, as long as the filter capacitor above them is
-# high; netgen joins them into one device for LVS.
+# trim string: a base of equal bars below tap 0, 15 short steps above it
+# The netlist gives the reason for each size. netgen joins the base bars into one device.
 BASE_UNITS = 48
 BASE = "w=0.5u l=51.8u b=0"
 STEP = "w=0.5u l=21.16u b=0"
@@ -95,16 +91,16 @@ def trim():
     yield f"xfilter vtop vss cap_cmim {FILTER}"
     yield ""
     yield "* base of the string"
-    yield "* w=0.5u, the kit's least, needs a quarter of the bar area of w=1u for the same resistance;"
-    yield f"* {BASE_UNITS} bars of 51.8u, as long as the filter above them is high, give 1.26935 MOhm at tt"
-    yield "* with their heads, 0.01 % above the one w=1u l=4940u bar that set Vref."
+    yield "* w=0.5u, the kit's least, takes a quarter of the area of w=1u for the same resistance."
+    yield f"* {BASE_UNITS} bars of l=51.8u, as tall as the filter drawn over them, give 1.26935 MOhm at tt"
+    yield "* with their heads, 0.01 % above the one w=1u l=4940u bar that set Vref before."
     nodes = ["tap_00"] + [f"base_{index:02d}" for index in range(1, BASE_UNITS)] + ["vss"]
     for index in range(BASE_UNITS):
         yield f"xbase_{index:02d} {nodes[index]} {nodes[index + 1]} vss rppd {BASE}"
     yield ""
     yield "* steps, one LSB each"
     yield "* w=0.5u l=21.16u gives 10.885 kOhm at tt with its heads, 0.01 % below the w=1u l=42.1u"
-    yield "* bar that set the steps; the heads are 1.3 % of it."
+    yield "* bar that set the steps before."
     taps = [f"tap_{index:02d}" for index in range(TAPS - 1)] + ["vtop"]
     for index in range(TAPS - 1):
         yield f"xstep_{index:02d} {taps[index + 1]} {taps[index]} vss rppd {STEP}"
