@@ -13,10 +13,10 @@ cload vref vss 5p
 * step the code from 0 to 15 through 1 kOhm drivers, 400 us a code after a first 400 us
 * The tree runs near threshold with its sources at 0.6 V, and 5 pF on vref settles slowly
 * through it when cold.
-vtrim0 trim0_drive 0 pulse(0 {vdd} 800u 0.1u 0.1u 399.9u 800u)
-vtrim1 trim1_drive 0 pulse(0 {vdd} 1200u 0.1u 0.1u 799.9u 1600u)
-vtrim2 trim2_drive 0 pulse(0 {vdd} 2000u 0.1u 0.1u 1599.9u 3200u)
-vtrim3 trim3_drive 0 pulse(0 {vdd} 3600u 0.1u 0.1u 3199.9u 6400u)
+vtrim0 trim0_drive 0 pulse(0 {vdd} 800u 1u 1u 399u 800u)
+vtrim1 trim1_drive 0 pulse(0 {vdd} 1200u 1u 1u 799u 1600u)
+vtrim2 trim2_drive 0 pulse(0 {vdd} 2000u 1u 1u 1599u 3200u)
+vtrim3 trim3_drive 0 pulse(0 {vdd} 3600u 1u 1u 3199u 6400u)
 rtrim0 trim0_drive trim0 1k
 rtrim1 trim1_drive trim1 1k
 rtrim2 trim2_drive trim2 1k
