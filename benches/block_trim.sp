@@ -1,5 +1,6 @@
 * Kokarev trim ladder alone, every code
 .include cells/kokarev_trim.spice
+.include benches/pins.spice
 
 * hold vtop at 0.64 V with a plain source
 * No DC current leaves the string into the tree, so the taps are fixed fractions of vtop
@@ -10,13 +11,8 @@ vground vss 0 0
 vstring vtop 0 0.64
 cload vref vss 5p
 
-* step the code from 0 to 15 through 1 kOhm drivers, 400 us a code after a first 400 us
-* The tree runs near threshold with its sources at 0.6 V, and 5 pF on vref settles slowly
-* through it when cold.
-vtrim0 trim0_drive 0 pulse(0 {vdd} 800u 1u 1u 399u 800u)
-vtrim1 trim1_drive 0 pulse(0 {vdd} 1200u 1u 1u 799u 1600u)
-vtrim2 trim2_drive 0 pulse(0 {vdd} 2000u 1u 1u 1599u 3200u)
-vtrim3 trim3_drive 0 pulse(0 {vdd} 3600u 1u 1u 3199u 6400u)
+* drive the code on the pins through 1 kOhm
+.param code=0
 rtrim0 trim0_drive trim0 1k
 rtrim1 trim1_drive trim1 1k
 rtrim2 trim2_drive trim2 1k
@@ -25,24 +21,26 @@ rtrim3 trim3_drive trim3 1k
 xdut vdd vss vtop vref trim3 trim2 trim1 trim0 kokarev_trim
 
 .control
-* start from 0 V, so no operating point is solved across the floating nodes of the tree
-tran 1u 6800u uic
-let window = 400e-6
-let first = 400e-6
+* power up at each code in turn from 0 V and read vref after 400 us
+* No operating point is solved across the floating nodes of the tree. A code stepped within
+* one transient stalled with "timestep too small" on vref while the tree turned over, at
+* some corners and not others. The tree runs near threshold with its sources at 0.6 V, and
+* 5 pF on vref settles slowly through it when cold.
 let ladder = vector(16)
-let code = 0
 let faults = 0
+let code = 0
 while code < 16
-  let late = first + (code + 1)*window - 1e-6
-  let early = late - window/4
-  meas tran vref_late find v(vref) at=$&late
-  meas tran vref_early find v(vref) at=$&early
-  meas tran tap_low find v(xdut.tap_00) at=$&late
-  meas tran tap_high find v(vtop) at=$&late
-  meas tran supply find v(vdd) at=$&late
-  meas tran pin0 find v(trim0) at=$&late
-  meas tran pin3 find v(trim3) at=$&late
-  meas tran pin3b find v(xdut.trim3b) at=$&late
+  alterparam code = $&code
+  reset
+  tran 1u 400u 0 1u uic
+  meas tran vref_late find v(vref) at=399u
+  meas tran vref_early find v(vref) at=300u
+  meas tran tap_low find v(xdut.tap_00) at=399u
+  meas tran tap_high find v(vtop) at=399u
+  meas tran supply find v(vdd) at=399u
+  meas tran pin0 find v(trim0) at=399u
+  meas tran pin3 find v(trim3) at=399u
+  meas tran pin3b find v(xdut.trim3b) at=399u
   let ladder[code] = vref_late
   echo code $&code vref $&vref_late
 
