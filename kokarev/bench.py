@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from kokarev.common import (
-    HOLD, TRIM_CODES, circuit, echoed, held_point, report, run_ngspice, run_powerup, setting,
+    HOLD, TRIM_CODES, circuit, echoed, held_point, node, report, run_ngspice, run_powerup, setting,
     trimmed_curve)
 from kokarev.measure import (
     CircuitStateError, MeasurementError, box_drift_ppm, check_alive, check_hold, pick_trim,
@@ -51,7 +51,7 @@ def trim_main():
         ".control",
         "set wr_singlescale",
         f"tran 0.1u {stop:.9g}",
-        "wrdata trim_sequence.txt v(vref) v(xdut.xopen.vb) v(xdut.xopen.vq2)",
+        f"wrdata trim_sequence.txt v(vref) v({node('vb')}) v({node('vq2')})",
         ".endc",
     ]
     folder = run_ngspice("\n".join(deck), "trim_sequence")

@@ -41,17 +41,36 @@ def report(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def missing_leaves(netlist):
-    # A configuration that judges one drawn block hands over that block alone, so the
-    # other leaves of the reference come from their schematics.
+def defined_cells(netlist):
     try:
         text = pathlib.Path(netlist).read_text().lower()
     except OSError as error:
         raise MeasurementError(f"{netlist}: cannot read ({error.strerror})") from None
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M))
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M))
+
+
+def is_macro(netlist):
+    # The drawn macro is extracted flat as the integrator's cell itself.
+    return "kokarev" in defined_cells(netlist)
+
+
+def missing_leaves(netlist):
+    # A configuration that judges one drawn block hands over that block alone, so the
+    # other leaves of the reference come from their schematics.
+    defined = defined_cells(netlist)
+    if "kokarev" in defined:
+        return []
     if not defined & set(LEAVES):
         raise MeasurementError(f"{netlist} defines none of the reference's blocks")
     return [name for name in LEAVES if name not in defined]
+
+
+def node(net):
+    # Probe a net of kokarev_open in the device under test. The macro's extraction is flat,
+    # and signoff names its nets as the schematic's path with _ for the level's dot.
+    if is_macro(setting("NETLIST")):
+        return "xdut.xopen_" + net.replace(".", "_")
+    return "xdut.xopen." + net
 
 
 def unguessed_cell():
@@ -72,13 +91,16 @@ def circuit(code, cload="5p", powerup=True):
     # cell carries no guess.
     netlist = setting("NETLIST")
     leaves = [f'.include "{ROOT}/cells/{name}.spice"' for name in missing_leaves(netlist)]
-    cell = unguessed_cell() if powerup else ROOT / "cells" / "kokarev.spice"
+    if is_macro(netlist):
+        cell = []
+    else:
+        cell = [f'.include "{unguessed_cell() if powerup else ROOT / "cells" / "kokarev.spice"}"']
     return "\n".join([
         "* Kokarev command bench",
         f'.include "{setting("HEADER")}"',
         f'.include "{netlist}"',
         *leaves,
-        f'.include "{cell}"',
+        *cell,
         f'.include "{ROOT}/benches/harness.spice"',
         f'.include "{ROOT}/benches/pins.spice"',
         f".param code={code} cload={cload}",
@@ -138,8 +160,8 @@ def held_point(tag, label):
         "let last = length(v(vref)) - 1",
         f"meas tran vref_start find v(vref) at={HOLD_FROM}",
         "let vref_end = v(vref)[last]",
-        "let drop_end = v(xdut.xopen.vb)[last] - v(xdut.xopen.vq2)[last]",
-        "let vos_end = v(xdut.xopen.vb)[last] - v(xdut.xopen.va)[last]",
+        f"let drop_end = v({node('vb')})[last] - v({node('vq2')})[last]",
+        f"let vos_end = v({node('vb')})[last] - v({node('va')})[last]",
         f"echo {tag} {label} $&vref_start $&vref_end $&drop_end $&vos_end",
     ]
 
@@ -147,8 +169,8 @@ def held_point(tag, label):
 def tap_voltages():
     # Read all 16 taps at the end of one held power-up. No DC current flows in the select
     # tree, so each tap is the Vref of its code; the trim bench drives the pins code by code.
-    taps = [f"v(xdut.xopen.xtrim.tap_{index:02d})" for index in range(TRIM_CODES - 1)]
-    taps.append("v(xdut.xopen.vtop)")
+    taps = [f"v({node(f'xtrim.tap_{index:02d}')})" for index in range(TRIM_CODES - 1)]
+    taps.append(f"v({node('vtop')})")
     control = [".control", HOLD] + held_point("tap_hold", "0")
     control += [f"let tap_{index} = {tap}[last]" for index, tap in enumerate(taps)]
     control += [f"echo tap_point {index} $&tap_{index}" for index in range(TRIM_CODES)]
