@@ -1,0 +1,6 @@
+* two blocks joined by net a, with a wire load
+.subckt kokarev_open vdd vss a
+xone vdd vss a kokarev_one
+xtwo a vss kokarev_two
+xwire_a a vss cparasitic c=30f ; estimate
+.ends kokarev_open

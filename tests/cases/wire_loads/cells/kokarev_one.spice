@@ -1,0 +1,2 @@
+.subckt kokarev_one vdd vss out
+.ends kokarev_one

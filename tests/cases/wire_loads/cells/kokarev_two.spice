@@ -1,0 +1,2 @@
+.subckt kokarev_two in vss
+.ends kokarev_two
