@@ -18,7 +18,7 @@ def block(path, labels, name="kokarev_test"):
     cell = layout.create_cell(name)
     cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 40, 20))
     for text, layer, x, y in labels:
-        cell.shapes(layout.layer(*layer)).insert(db.Text(text, db.DTrans(db.DVector(x, y))))
+        cell.shapes(layout.layer(*layer)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
     layout.write(str(path))
     return path
 
