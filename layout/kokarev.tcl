@@ -47,13 +47,46 @@ proc run_to_column {net x_from y width} {
     global column_x
     set x [dict get $column_x $net]
     hwire m2 $y $x_from $x $width
-    stack_up $x $y [expr {max($width, 0.3)}]
+    stack_up $x $y [expr {max($width, 0.4)}]
     column_reach $net $y
 }
 
 proc column_reach {net y} {
     global column_span
     dict lappend column_span $net $y
+}
+
+# open the plane round each via stack
+# Holes closer than a sliver of the plane are joined into one, since the sliver would be
+# narrower than Metal3's least width.
+proc plane_holes {stacks} {
+    global clearance
+    set holes {}
+    foreach point $stacks {
+        lassign $point x y pad
+        set half [expr {$pad / 2.0 + $clearance}]
+        lappend holes [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }
+    set joined 1
+    while {$joined} {
+        set joined 0
+        set count [llength $holes]
+        for {set i 0} {$i < $count && !$joined} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count && !$joined} {incr j} {
+                lassign [lindex $holes $i] ax1 ay1 ax2 ay2
+                lassign [lindex $holes $j] bx1 by1 bx2 by2
+                set gap_x [expr {max($ax1, $bx1) - min($ax2, $bx2)}]
+                set gap_y [expr {max($ay1, $by1) - min($ay2, $by2)}]
+                if {$gap_x < 0.6 && $gap_y < 0.6} {
+                    set union [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                        [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+                    set holes [lreplace [lreplace $holes $j $j] $i $i $union]
+                    set joined 1
+                }
+            }
+        }
+    }
+    return $holes
 }
 
 # draw the macro
@@ -168,10 +201,8 @@ proc draw {} {
     # lay the vss plane on Metal3, open round each via stack, then draw the stacks
     set plane_bottom 1.0
     rect m3 $plane_left $plane_bottom $plane_right [expr {$macro_top - 1.0}]
-    foreach point $stacks {
-        lassign $point x y pad
-        set half [expr {$pad / 2.0 + $clearance}]
-        box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    foreach hole [plane_holes $stacks] {
+        box values {*}[lmap value $hole {um $value}]
         erase m3
     }
     foreach point $stacks {
