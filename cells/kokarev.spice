@@ -8,14 +8,8 @@ xtrim vdd vss vtop vref trim3 trim2 trim1 trim0 kokarev_trim
 xbias vdd vss ib3 ib4 en enb vbn vcn vcp vbp kokarev_bias
 xstartup vdd vss en enb vb vq2 gp kokarev_startup
 
-* wire loads between blocks
-xwire_va va vss cparasitic c=30f ; core to Rsa
-xwire_vb vb vss cparasitic c=30f ; core to Rb, Rsb and the start-up sense
-xwire_vq2 vq2 vss cparasitic c=30f ; Rb to the array and the start-up sense
-xwire_vtop vtop vss cparasitic c=40f ; MPo to the trim string
-xwire_vref vref vss cparasitic c=20f ; trim tap to the pin
-xwire_gp gp vss cparasitic c=30f ; core to the start-up
-xwire_bias vbn vss cparasitic c=20f ; bias network to the amplifier tail
+* wire loads between blocks, estimated in cells/kokarev_wires.spice
+xwires va vb vq2 vtop vref gp vbn vss kokarev_wires
 
 * operating-point guess
 * Each net of this level and of the schematic blocks gets a guess near its working state

@@ -48,32 +48,46 @@ def subcircuit_ports(text):
     return ports
 
 
-def top_level(cells_text, leaf_texts):
-    # The instances and wire loads of kokarev_open, with each leaf's ports.
-    body = re.search(r"^\.subckt\s+kokarev_open\b.*?$(.*?)^\.ends", cells_text, re.I | re.M | re.S)
+def subcircuit_body(text, name):
+    body = re.search(rf"^\.subckt\s+{name}\b.*?$(.*?)^\.ends", text, re.I | re.M | re.S)
     if not body:
-        raise WireError("no kokarev_open in the top-level cell file")
+        raise WireError(f"no subcircuit {name}")
+    return [line.split(";")[0].split() for line in body.group(1).splitlines()]
+
+
+def top_level(cells_text, leaf_texts, wires_text):
+    # The blocks of kokarev_open with each leaf's ports, and its estimated wire loads.
     ports = {}
     for text in leaf_texts:
         ports.update(subcircuit_ports(text))
+    wire_ports = subcircuit_ports(wires_text).get("kokarev_wires")
+    if wire_ports is None:
+        raise WireError("no subcircuit kokarev_wires")
+    loads = {}
+    for words in subcircuit_body(wires_text, "kokarev_wires"):
+        if not words or "cparasitic" not in (word.lower() for word in words):
+            continue
+        value = next(word.split("=")[1] for word in words if word.lower().startswith("c="))
+        loads[words[1].lower()] = loads.get(words[1].lower(), 0.0) + float(value[:-1]) * UNITS[value[-1].lower()]
     blocks = {}
     estimates = {}
-    for line in body.group(1).splitlines():
-        words = line.split(";")[0].split()
+    for words in subcircuit_body(cells_text, "kokarev_open"):
         if not words or not words[0].lower().startswith("x"):
             continue
         cell = words[-1].lower()
-        if "cparasitic" in (word.lower() for word in words):
-            value = next(word.split("=")[1] for word in words if word.lower().startswith("c="))
-            net = words[1].lower()
-            estimates[net] = estimates.get(net, 0.0) + float(value[:-1]) * UNITS[value[-1].lower()]
+        nets = [word.lower() for word in words[1:-1]]
+        if cell == "kokarev_wires":
+            for port, net in zip(wire_ports, nets):
+                if port in loads:
+                    estimates[net] = estimates.get(net, 0.0) + loads[port]
             continue
         if cell not in ports:
             raise WireError(f"instance {words[0]} of {cell}, whose ports are unknown")
-        nets = [word.lower() for word in words[1:-1]]
         if len(nets) != len(ports[cell]):
             raise WireError(f"instance {words[0]} has {len(nets)} nets for {len(ports[cell])} ports of {cell}")
         blocks[cell] = dict(zip(ports[cell], nets))
+    if not estimates:
+        raise WireError("kokarev_open has no estimated wire loads")
     return blocks, estimates
 
 
@@ -102,8 +116,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         folder = pathlib.Path(arguments.cells)
-        blocks, estimates = top_level(read_text(folder / "kokarev.spice"),
-                                      [read_text(path) for path in sorted(folder.glob("kokarev_*.spice"))])
+        leaves = [path for path in sorted(folder.glob("kokarev_*.spice")) if not path.stem.startswith("kokarev_wires")]
+        blocks, estimates = top_level(read_text(folder / "kokarev.spice"), [read_text(path) for path in leaves],
+                                      read_text(folder / "kokarev_wires.spice"))
         print(f"reading {arguments.macro}")
         macro = net_capacitance(arguments.macro)
         block_totals = {}

@@ -2,5 +2,5 @@
 .subckt kokarev_open vdd vss a
 xone vdd vss a kokarev_one
 xtwo a vss kokarev_two
-xwire_a a vss cparasitic c=30f ; estimate
+xwires a vss kokarev_wires
 .ends kokarev_open
