@@ -61,7 +61,7 @@ views: macro
 
 # extract the macro and give its npn13G2 selft=0, as for the core
 extract-macro: macro
-	$(SIGNOFF) extract signoff/kokarev_macro.toml kokarev
+	$(SIGNOFF) extract signoff/kokarev_macro.toml -D cooled= kokarev
 	$(PYTHON) scripts/cool_extraction.py build/extracted/kokarev.spice \
 	  build/extracted/kokarev_cool.spice --devices 441
 
