@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := $(SIGNOFF) sim signoff/kokarev.toml
 
-.PHONY: FORCE all cells layout extract macro views extract-macro picture rules crossings range demo check signoff test plots clean
+.PHONY: FORCE all cells layout extract macro views extract-macro wires picture rules crossings range demo check signoff test plots clean
 
 all: demo
 
@@ -65,13 +65,20 @@ extract-macro: macro
 	$(PYTHON) scripts/cool_extraction.py build/extracted/kokarev.spice \
 	  build/extracted/kokarev_cool.spice --devices 441
 
-# redraw the committed picture of the core
-picture: layout
+# redraw the committed pictures of the core and the macro
+picture: macro
 	$(PYTHON) layout/plot_layout.py build/layout/kokarev_core.gds doc/kokarev_core_layout.png
+	$(PYTHON) layout/plot_layout.py build/layout/kokarev.gds doc/kokarev_layout.png
 
-# the project's own check of LU.b and the wide-metal spacing on the drawn core
-rules: layout
-	$(PYTHON) scripts/check_layout_rules.py build/layout/kokarev_core.gds --cell kokarev_core
+# the project's own check of LU.b and the wide-metal spacing on the drawn macro, every block in it
+rules: macro
+	$(PYTHON) scripts/check_layout_rules.py build/layout/kokarev.gds --cell kokarev
+
+# the wiring between the blocks, extracted on the macro, against the schematic's wire loads
+wires: extract extract-macro
+	$(SIGNOFF) extract signoff/kokarev_blocks.toml
+	$(PYTHON) scripts/wire_loads.py build/extracted/kokarev.spice \
+	  $(foreach block,$(BLOCKS),--block $(block)=build/extracted/$(block).spice) | tee build/wires.md
 
 # each block's bench at the crossings of the specification's ranges, outside CI
 crossings: extract
@@ -98,7 +105,7 @@ demo: extract
 # what CI runs: the drawn core, sign-off of every configuration, the rule check, then the tests
 check: signoff rules test
 
-signoff: extract
+signoff: extract extract-macro
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -1,4 +1,4 @@
-# Kokarev core layout picture
+# Kokarev layout picture
 
 import struct
 import sys
@@ -17,6 +17,7 @@ LAYERS = [
     ("NWell", 31, 0, 0xd8e8ff, 0),
     ("Activ", 1, 0, 0x4caf50, 0),
     ("GatPoly", 5, 0, 0xd32f2f, 0),
+    ("PolyRes", 128, 0, 0xe57373, 0),
     ("Metal1", 8, 0, 0x1e63c8, 9),
     ("Metal2", 10, 0, 0x9c27b0, 5),
     ("Metal3", 30, 0, 0xff9800, 6),
@@ -34,7 +35,7 @@ def add_text(path, key, text):
     path.write_bytes(data[:end] + chunk + data[end:])
 
 
-# draw every level of the core
+# draw every level of the cell
 print(f"reading {GDS}")
 view = lay.LayoutView()
 view.load_layout(str(GDS), False)
@@ -58,5 +59,5 @@ box = view.active_cellview().cell.dbbox()
 height = round(WIDTH * box.height() / box.width())
 PNG.parent.mkdir(parents=True, exist_ok=True)
 view.save_image_with_options(str(PNG), WIDTH, height, 0, 0, 0, db.DBox(), False)
-add_text(PNG, "Comment", f"Drawn by layout/plot_layout.py from {GDS}, which layout/kokarev_core.tcl writes")
+add_text(PNG, "Comment", f"Drawn by layout/plot_layout.py from {GDS}, which layout/{GDS.stem}.tcl writes")
 print(f"wrote {PNG}, {WIDTH} x {height} pixels, {PNG.stat().st_size // 1024} kB")
