@@ -85,9 +85,11 @@ proc gate_beside {name j channel net dx} {
 proc port_from_track {channel net x y} {
     global stubs
     set track [track_y $channel $net]
-    vwire m2 $x $track $y 0.2
-    via 2 $x $track
-    via 2 $x $y
+    if {abs($y - $track) > 0.01} {
+        vwire m2 $x $track $y 0.2
+        via 2 $x $track
+        via 2 $x $y
+    }
     reach $channel $net $x
     lappend stubs [list $net $x $y 0.5]
 }
@@ -170,11 +172,11 @@ proc draw {} {
         leak nmos unit 5 1
     }]
     set c12_base [expr {$y1 + $sense_half + 1.0}]
-    # The nets of row 1 alone take the lowest tracks and those of rows 2 to 4 alone the
-    # highest, so that the Metal2 from below and from above meet only on the shared nets.
-    set c12_top [channel c12 $c12_base {vb vq2 tail dsb sense hyst nref gp pull hold en enb}]
-    # limit and pd take the tracks of tail and dsb, which end left of them
-    channel c12_right $c12_base {- - limit pd}
+    # The nets of row 1 alone take the lowest tracks and those of rows 2 to 4 alone mostly
+    # the highest, so that the Metal2 from below and from above meets only on shared nets.
+    # Each net on c12_right takes the track of one on c12 that ends left of it.
+    set c12_top [channel c12 $c12_base {vb vq2 tail dsb hyst sense enb hold pull en}]
+    channel c12_right $c12_base {- - limit gp pd - - nref}
 
     # place row 2: hysteresis switch, NOR pull-downs and enable inverter, hold-node pull-down,
     # the limited pull-down and the bias diode with its four limit copies
@@ -237,7 +239,7 @@ proc draw {} {
     foreach k {2 3 4} {
         inner_column leak $k
     }
-    gate_to leak 4 c12 nref
+    gate_to leak 4 c12_right nref
 
     # wire row 2
     column_to mhyst 0 c12 sense
@@ -253,7 +255,7 @@ proc draw {} {
     column_to mholdlow 0 c12 hold
     column_to_strip mholdlow 1 $ptap_mid
     gate_to mholdlow 0 c12 en
-    column_to mpd 0 c12 gp
+    column_to mpd 0 c12_right gp
     column_to mpd 1 c12_right pd
     column_to mpd 2 c12_right limit
     gate_to mpd 0 c12 pull
@@ -262,8 +264,8 @@ proc draw {} {
     }
     column_to mbias 1 c12_right limit
     column_to mbias 3 c12_right limit
-    column_to mbias 5 c12 nref
-    gate_to mbias 4 c12 nref
+    column_to mbias 5 c12_right nref
+    gate_to mbias 4 c12_right nref
 
     # wire row 3 down across row 2
     dummy_to_strip dummy3 $ntap
@@ -281,27 +283,28 @@ proc draw {} {
     gate_to mlogp 2 c12 enb
     column_to_strip mhold 0 $ntap
     column_to mhold 1 c12 hold
-    column_to mhold 2 c12 gp
+    column_to mhold 2 c12_right gp
     gate_to mhold 0 c12 en
     column_to mpdhigh 0 c12_right pd
     column_to_strip mpdhigh 1 $ntap
     gate_to mpdhigh 0 c12 pull
 
-    # wire row 4 down across rows 3 and 2, nref at its left end
-    column_to mref 0 c12 nref
-    column_to_strip mref 1 $ntap
+    # wire row 4 down across rows 3 and 2, nref at its right end beyond them
+    column_to_strip mref 0 $ntap
+    column_to mref 1 c12_right nref
     gate_at mref [expr {[gate_x mbias 1] + 2.0}] c12 enb
 
     # bring the ports to the right edge beyond row 2
     # A stub in the channel's band starts right of the tracks beside it: vb rises left of
-    # gp, and every signal port left of the vss riser.
+    # gp, and gp and enb left of the vss riser. nref runs to the right end under no stub.
     set x [expr {[column_x mbias 5] + 0.8}]
-    foreach {net y} {vq2 0.25 vb 2.25 gp 4.25 en 9.75 enb 12.25} {
-        port_from_track c12 $net $x $y
+    foreach {net y} {vq2 0.25 vb 2.25 gp 4.25 enb 12.0} {
+        port_from_track [expr {$net eq "gp" ? "c12_right" : "c12"}] $net $x $y
         set x [expr {$x + 0.6}]
     }
     port_from_strips vss [expr {$x + 0.2}] [list $ptap_low $ptap_mid] 7.0
-    port_from_strips vdd [column_x mref 1] [list $ntap] $ntap
+    port_from_track c12 en [expr {$x + 1.0}] [track_y c12 en]
+    port_from_strips vdd [expr {[column_x mref 1] - 0.8}] [list $ntap] $ntap
 
     draw_tracks
     draw_stubs
