@@ -25,8 +25,8 @@ xmtail tail nref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.6
 
 * sense pair, Rb drop against a PTAT threshold
 * The vq2 side is twice as wide and the leak below takes a quarter of the tail, so in weak
-* inversion the output flips when vb - vq2 reaches n Vt ln 3.3, about 44 mV at 27 C and
-* 37 mV at -20 C, where the Rb drop is 70 mV.
+* inversion the output flips when vb - vq2 reaches about n Vt ln 3.3. The extracted block
+* bench releases at 41 mV at 27 C and 33 to 37 mV at -20 C, where the Rb drop is 70 mV.
 xmsb dsb vb tail vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, about 1.4 mV offset sigma
 xmsq1 sense vq2 tail vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one of two units on the vq2 side
 xmsq2 sense vq2 tail vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two of two
