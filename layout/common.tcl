@@ -147,10 +147,17 @@ proc reach {channel net x} {
 }
 
 # widen a column's Metal1, which is below the minimum area on a narrow finger
+# A finger under 0.3 um widens outwards instead, away from its gate.
 proc column_metal {name k} {
     set x [column_x $name $k]
+    set y [device $name y]
+    if {[device $name w] < 0.3} {
+        set outward [expr {$k == 0 ? -1 : 1}]
+        rect m1 [expr {$x - $outward * 0.15}] [expr {$y - 0.105}] [expr {$x + $outward * 0.35}] [expr {$y + 0.105}]
+        return
+    }
     set half [expr {[device $name w] / 2.0 - 0.07}]
-    rect m1 [expr {$x - 0.25}] [expr {[device $name y] - $half}] [expr {$x + 0.25}] [expr {[device $name y] + $half}]
+    rect m1 [expr {$x - 0.25}] [expr {$y - $half}] [expr {$x + 0.25}] [expr {$y + $half}]
 }
 
 # run a source or drain column to a track on Metal2

@@ -31,19 +31,6 @@ proc narrow_mos {name type key x y} {
     set devices($name) [dict create x $x y $y w $finger_width l $l nf 1]
 }
 
-# widen a narrow device's contact Metal1 outwards, away from its gate, to the minimum area
-rename column_metal wide_column_metal
-proc column_metal {name k} {
-    if {[device $name w] >= 0.3} {
-        wide_column_metal $name $k
-        return
-    }
-    set x [column_x $name $k]
-    set outward [expr {$k == 0 ? -1 : 1}]
-    set y [device $name y]
-    rect m1 [expr {$x - $outward * 0.15}] [expr {$y - 0.105}] [expr {$x + $outward * 0.35}] [expr {$y + 0.105}]
-}
-
 # give an inner column of a stack enough Metal2 for the minimum area
 proc inner_column {name k} {
     column_metal $name $k
