@@ -84,7 +84,7 @@ proc draw {} {
     # place the base bars, unit 0 on the right next to the steps
     # The string enters unit 0 at its bottom from tap_00 and leaves the last unit at its bottom to vss.
     set base_y 27.09
-    set base_left 0.75
+    set base_left 0.25
     set base_top [head_y $base_y $base_length 1]
     set base_bottom [head_y $base_y $base_length -1]
     for {set unit 0} {$unit < $base_count} {incr unit} {
@@ -97,7 +97,7 @@ proc draw {} {
     }
 
     # lay the vss rail along the bottom and the vss spine up the left of the steps
-    set rail_y 0.3
+    set rail_y 0.2
     set spine_x [expr {$base_x(0) + 0.65}]
     hwire m2 $rail_y $base_left [expr {$spine_x + ($step_count + 2) * $step_pitch}] 0.4
     set last [expr {$base_count - 1}]
