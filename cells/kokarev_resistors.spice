@@ -1,21 +1,21 @@
 * Kokarev core resistors
 
-* Rb, Rsa and Rsb are strings of one unit bar, rppd w=0.5u l=100.68u (51.3 kOhm with its two
-* heads), drawn in layout/kokarev_resistors.tcl and listed here as drawn, so that a schematic
-* run sees the same heads and the same mismatch draws as the extraction.
-* - Width: the kit's least, 0.5u. At a fixed resistance the bar area goes with w squared, so
-*   the three resistors take about 5,000 um2 of poly against 20,000 um2 at w=1u.
-* - Matching: the kit's rppd mismatch scales with area, about 0.3 % sigma a unit, 0.045 % for
-*   Rs and 0.11 % for Rb at this width (twice that at w=1u). Its share of the Vref slope sigma
-*   stays near 1 uV/K against 17 uV/K from the rest of the core (design notes).
-* - Noise: every resistor's thermal noise is set by its value alone, and the flicker noise of
-*   the smaller bars (kfn) stays far below the mirrors' at 1 kHz (noise bench, design notes).
-* - Counts: Rs/Rb is 46/8 = 5.7500 against 5.7511 before the split (-0.019 %), the closest
-*   ratio of small counts. Each string holds its value within 0.02 % at tt (1596u and 9180u
-*   bars at w=1u: 410.11 kOhm and 2.3586 MOhm).
-* - Length: 100.68u splits that residual between Rb (+0.006 %) and Rs (-0.013 %).
-* - 100 units of about 100 um lie across a cell 106 um wide. The layout adds four dummy bars
-*   on vss, which LVS drops as shorted.
+* Rb, Rsa and Rsb are strings of one unit bar, rppd w=0.5u l=100.68u b=0, listed as drawn
+* (layout/kokarev_resistors.tcl), so that a schematic run has the heads and the mismatch
+* draws of the extraction.
+* - Width 0.5u, the kit's least: at a fixed value the bar area goes with w squared, so the
+*   strings take 5,000 um2 of poly against 20,000 um2 at w=1u.
+* - Matching: the kit's rppd mismatch scales with area, 0.30 % sigma for one unit, and 30
+*   seeds of the extracted block give 0.05 % for Rsa/Rsb and 0.12 % for Rs/Rb. The drift of
+*   30 mismatch samples at tt spreads as with one w=1u device each (12.4 against 12.1 ppm/C
+*   sigma, design notes).
+* - Noise: thermal noise is set by the value alone, and the bars' flicker noise at the output
+*   is 0.008 uV/rtHz at 1 kHz against 1.35 uV/rtHz in all (design notes).
+* - Counts: Rs/Rb = 46/8 = 5.7500 against 5.7511 before (-0.019 %), the closest ratio of
+*   small counts; the drift at tt reads 7.20 ppm/C against 8.57 before.
+* - Length 100.68u: Rb 410.13 kOhm and Rs 2.3583 MOhm at tt with every head, +0.005 % and
+*   -0.013 % from the single w=1u devices before (l=1596u and 9180u).
+* The layout adds two dummy bars on vss at each end, which LVS drops as shorted.
 .subckt kokarev_resistors va vb vq2 vss
 * Rb: 412 kOhm, 200 nA of PTAT current in Q1 and Q2 at 27 C
 xrb_01 vb rb_1 vss rppd w=0.5u l=100.68u b=0 ; Rb unit 1 of 8

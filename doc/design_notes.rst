@@ -44,9 +44,9 @@ Hundreds of rppd bars stall the operating point
 
 Rb, Rsa, Rsb and the trim base were first strings of unit bars, 345 rppd devices in all.
 Once the kit's resistor mismatch was drawn, the operating point failed in every sample and
-fell back to a transient. Each of these resistors is now one rppd device, which also lets
-its length be set freely. Matching of Rb to Rs in layout is a question for the drawn
-resistors and is not settled by this choice.
+fell back to a transient. Each of these resistors was then made one rppd device. The drawn
+Rb, Rsa and Rsb are strings of unit bars again, and "Unit bars in the mismatch runs" gives
+the cause of the stall and the fix that stands.
 
 Default gmin hides the working state
 ------------------------------------
@@ -641,3 +641,89 @@ run's history. Giving the extracted devices their self-heating back did not help
 samples stopped). The drift, tap and offset benches now run a power-up deck that stopped
 again on 0.1 us steps, and then on 0.2 us steps, before they give up
 (kokarev/common.py, run_powerup), and the log of every attempt stays in the run's folder.
+
+
+The notes from here on belong to the drawn resistors.
+
+Drawn resistors
+---------------
+
+Rb, Rsa and Rsb are drawn as one stack of 104 rppd bars, each w=0.5u l=100.68u and lying
+along x (layout/kokarev_resistors.tcl). From the bottom come two dummy bars on vss, the 100
+units and two more dummies. The units are mirrored about the middle of the stack, Rsa and
+Rsb alternate in ABBA groups, and the eight units of Rb lie every 12 or 13 bars, so the
+three resistors share one centroid. The bars are 0.18 um apart (the GatPoly space), and
+every string is joined in series on Metal1 and Metal2 in channels at both ends of the
+bars. The cell is 106.07 x 74.59 um.
+
+Magic writes the bars without EXTBlock (111/0), while its GDS input makes an rppd only
+under EXTBlock and the kit's rule Rppd.d asks for it 0.18 um beyond the bars' poly. The
+script therefore adds one EXTBlock box over the bars to the GDS that Magic has written,
+with KLayout's Python module ($PYTHON_EXE).
+
+The schematic lists the same units. Each unit carries two heads (140 Ohm), so one device of
+the same total length would read 0.24 % low for Rb, and a schematic run also gets the same
+mismatch draws as the extraction. The counts 8 and 46 give Rs/Rb = 5.7500 against 5.7511
+with one device each, and l=100.68u splits that residual between the two values. In the
+table, the resistances come from the block bench (extracted, at the working voltages) and
+from a scratch run of the former devices, and the other figures from signoff sim at tt
+with the former schematic and with the extracted resistors.
+
+==========================================  ==================  ==============
+Figure at tt                                One w=1u device     Drawn units
+==========================================  ==================  ==============
+Rb (kOhm)                                   410.11              410.13
+Rs (MOhm)                                   2.3586              2.3583
+Rs/Rb                                       5.7511              5.7500
+Trimmed Vref (mV), code                     597.72, 7           597.74, 7
+Supply current (uA)                         2.7249              2.7250
+Settling, worst of four (us)                86.26               87.31
+Drift (ppm/C)                               8.57                7.20
+Offset sigma, 30 samples (mV)               0.751               0.749
+Drift of 30 samples, worst (ppm/C)          49.33               48.13
+Drift of 30 samples, sigma (ppm/C)          12.12               12.36
+Noise at 1 kHz (uV/rtHz)                    1.3441              1.2283
+==========================================  ==================  ==============
+
+The block bench (benches/block_resistors.sp) drives the extracted resistors alone at the
+working voltages and gives Rs/Rb = 5.7500 and Rsa/Rsb within 2e-9 % of one at tt,
+slow_cold and fast_hot. In 30 mismatch seeds of the same deck (scratch runs, tt) Rsa/Rsb had a sigma of
+0.048 %, Rb 0.11 % and Rs/Rb 0.12 %. Between the two drift runs of 30 samples the drift of
+each sample moved by 2.9 ppm/C sigma (worst sample 17 in both), which suggests a share of
+the drawn units near 2.7 ppm/C sigma against 12.4 ppm/C in all. Samples above the stretch
+row's 40 ppm/C went from 3 to 4. Both runs retried 7 samples on finer steps.
+
+Unit bars in the mismatch runs
+------------------------------
+
+With the drawn resistors every bench simulates 120 rppd devices (the 104 bars and the trim
+string's 16), each with its own mismatch draw. No run stalled: the 30 samples of the offset
+bench and of the drift bench at tt all finished, in about 6 s and 80 s a sample.
+
+Scratch runs on the present circuit at tt show where the stall came from. A Newton
+operating point from the cell's guess failed with one device per resistor as well as with
+the 100 units, with and without mismatch: dynamic gmin, true gmin and source stepping all
+failed, and ngspice's default transient op of 10 us that followed left the core dead, with
+Vref at 1.4 to 1.7 mV. The first benches solved such a Newton point for every code and
+sample, so the fall-back that the first note saw in every sample belongs to the Newton
+solve and not to the number of bars. The bars' thermal nodes take no part: r3_cmc ties each
+one to ambient through 0.7 mW/K, and with sw_et=0 it stays at 0 K. The fix that stands
+is the operating-point method. The offset and drift benches read a power-up from 0 V with
+uic and solve no operating point, and the plain decks take theirs from the 300 us transient
+op (see "False operating points" and "Transient op stalled in a mismatch sample"). A
+power-up of offset sample 1 took 3.8 s with the 100 units against 3.3 s with one device
+each (scratch runs).
+
+Noise figure and the transient op's last step
+---------------------------------------------
+
+The noise bench at tt read 1.3441 uV/rtHz with one device per resistor, 1.2283 with the
+extracted units and 1.3433 with the units as schematic. The extraction adds 1.5 pF of wire
+capacitance in all, at most 21 fF on a net other than vss, which cannot move the noise at
+1 kHz by 9 %. The per-device summary shows the change in the transfer of MPb's noise (0.84
+against 0.72 uV/rtHz), and the spectrum fell by the same share at 100 Hz, 1 kHz and 10 kHz. Scratch
+copies of both decks with the transient op ending on 5 us steps gave 1.2746 and 1.3524
+uV/rtHz, and on 50 us steps 1.3524 and 1.3520. The bench's figure therefore moves by
+several percent with the last step of the transient op, the bias of "Small-signal figures
+after the transient op", and the resistors leave the noise unchanged. The bars' flicker
+noise is 0.008 uV/rtHz at 1 kHz (0.005 with one w=1u device each) and their heads' 0.017.

@@ -134,8 +134,8 @@ proc draw {} {
     stub $strip_low $east(a) 2.0
 
     # tie the substrate below and above the bars, joined by the outer west column
-    tie_strip ptap $strip_low 0 [expr {$east(b) + 0.3}]
-    tie_strip ptap $strip_high 0 [expr {$east(b) + 0.3}]
+    tie_strip ptap $strip_low 0.03 [expr {$east(b) + 0.3}]
+    tie_strip ptap $strip_high 0.03 [expr {$east(b) + 0.3}]
     vwire m2 $west(d) $strip_low $strip_high 0.2
     via 1 $west(d) $strip_low
     via 1 $west(d) $strip_high
