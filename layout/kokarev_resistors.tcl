@@ -156,37 +156,20 @@ proc draw {} {
     select top cell
     puts "block: [select bbox]"
 
-    # return the EXTBlock box: the bars' poly and 0.18 um more (Rppd.d)
+    # add the EXTBlock that Magic leaves out of the rppd bars: the bars' poly and 0.18 um more (Rppd.d)
+    # Reading the GDS back, Magic and the kit's LVS find an rppd only under EXTBlock.
     set reach [expr {$poly_reach + 0.18}]
-    set box {}
-    foreach value [list [expr {$centre - $reach}] [expr {$bar_bottom - $unit_w / 2.0 - 0.18}] \
-            [expr {$centre + $reach}] [expr {$bar_top + $unit_w / 2.0 + 0.18}]] {
-        lappend box [string trimright [um $value] um]
-    }
-    return $box
-}
-
-# add EXTBlock (111/0) to the GDS, since Magic writes rppd without it
-proc add_extblock {path box} {
-    set code {
-import sys
-import klayout.db as db
-path = sys.argv[1]
-layout = db.Layout()
-layout.read(path)
-layout.top_cell().shapes(layout.layer(111, 0)).insert(db.DBox(*(float(value) for value in sys.argv[2:6])))
-layout.write(path)
-}
-    exec $::env(PYTHON_EXE) -c $code $path {*}$box
-    puts "added EXTBlock [join $box { }] to $path"
+    units microns
+    property MASKHINTS_EXTBLOCK [list [expr {$centre - $reach}] [expr {$bar_bottom - $unit_w / 2.0 - 0.18}] \
+        [expr {$centre + $reach}] [expr {$bar_top + $unit_w / 2.0 + 0.18}]]
+    units internal
 }
 
 set port_order {va vb vq2 vss}
 
 if {[catch {
-    set extblock [draw]
+    draw
     write_gds build/layout/kokarev_resistors.gds
-    add_extblock build/layout/kokarev_resistors.gds $extblock
 }]} {
     puts stderr "layout error: $::errorInfo"
     exit 1
