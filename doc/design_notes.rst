@@ -727,3 +727,49 @@ uV/rtHz, and on 50 us steps 1.3524 and 1.3520. The bench's figure therefore move
 several percent with the last step of the transient op, the bias of "Small-signal figures
 after the transient op", and the resistors leave the noise unchanged. The bars' flicker
 noise is 0.008 uV/rtHz at 1 kHz (0.005 with one w=1u device each) and their heads' 0.017.
+
+Estimated wire loads refused in the macro's comparison
+------------------------------------------------------
+
+The first macro run put the whole reference (cells/kokarev.spice) against the drawn macro,
+and signoff's LVS refused the schematic because kokarev_open carried the seven estimated
+wire loads as cparasitic elements, which cannot be drawn. The loads now sit in a cell of
+their own, kokarev_wires (cells/kokarev_wires.spice), which signoff/kokarev.toml and
+signoff/kokarev_core.toml include for their benches. The macro's configuration gives the
+same cell with no elements (cells/kokarev_wires_drawn.spice), since its extraction carries
+the real wiring.
+
+Macro extraction needs its own netlist
+--------------------------------------
+
+The macro's configuration simulates the extraction with selft=0 on each npn13G2, as the
+core's does, through its `extracted` key. `signoff extract` refused to extract while that
+file did not yet exist, so the key takes the file from a variable that `make
+extract-macro` sets empty while it extracts, before scripts/cool_extraction.py writes the
+copy.
+
+Wiring between the blocks
+-------------------------
+
+Until the macro was drawn, the wiring between the blocks was seven estimated loads of 20
+to 40 fF. `make wires` extracts the macro and the five blocks alone and puts the
+difference on each net beside the estimate (scripts/wire_loads.py). On the macro of commit
+f642f3c it read:
+
+=====  ===============  ===================  ====================  ========
+Net    Macro (fF)       Inside blocks (fF)   Between blocks (fF)   Estimate
+=====  ===============  ===================  ====================  ========
+gp     216.2            165.1                51.0                  30
+va     502.0            493.5                8.4                   30
+vb     96.5             65.9                 30.6                  30
+vbn    109.6            71.2                 38.4                  20
+vq2    444.9            422.8                22.1                  30
+vref   16.7             3.0                  13.7                  20
+vtop   76.0             38.8                 37.2                  40
+=====  ===============  ===================  ====================  ========
+
+The routes over the vss plane of the channel make gp, vb and vbn heavier than estimated.
+The loads of cells/kokarev_wires.spice now cover the drawn wiring (gp 60 fF, vb 35 fF, vbn
+40 fF), so the benches of the whole reference see at least the real load. Against the 8.4
+pF of Cc on gp and the diode impedance on vbn the change is far below anything a row can
+show.
