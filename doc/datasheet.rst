@@ -463,11 +463,54 @@ Limits of the kit's models
 - ngspice's noise analysis returns no node values, so the noise bench cannot read back the
   operating point of its analysis. It checks the held state before it.
 
+Layout and abstract
+-------------------
+
+.. figure:: kokarev_layout.png
+   :width: 80 %
+
+   Drawn macro (made by layout/plot_layout.py from the GDS that layout/kokarev.tcl draws).
+
+The macro ``kokarev`` is 284.0 x 208.5 µm in its abstract, views/kokarev.lef (a LEF of
+class BLOCK written by Magic from the GDS that ``make macro`` builds, and held equal to the
+one just built by signoff/kokarev_macro.toml). Place it as a hard macro and keep your own
+wiring off it. The abstract obstructs each layer from GatPoly to TopMetal1 over the part of
+the macro where that layer is drawn. The pins are on the bottom edge, on Metal4, as below (x is the pin's centre in the
+abstract's frame, origin at the lower-left corner).
+
+======== ======== ========== =========
+Pin      x (µm)   Width (µm) Layer
+======== ======== ========== =========
+trim0    110.32   0.3        Metal4
+trim1    111.12   0.3        Metal4
+trim2    111.92   0.3        Metal4
+trim3    112.72   0.3        Metal4
+en       113.52   0.3        Metal4
+vss      115.97   2.0        Metal4
+vref     117.62   0.3        Metal4
+vdd      128.07   2.0        Metal4
+======== ======== ========== =========
+
+The pins lie within 20 µm of each other so that one short bus reaches them. Route vref to
+its load as a shielded line, away from the trim and enable lines, because it is a 1.35 MΩ
+node (section "Output drive"). vdd and vss carry about 3 µA, so their 2 µm pins need no
+wider strap. The macro ties its own substrate, and every N+ area of it lies within 20 µm of
+a tie (LU.b, checked by scripts/check_layout_rules.py on the whole macro).
+
+Inside, the core takes the right side and the resistors, start-up, bias network and trim
+ladder stand in a column on the left. Each net between them has its own Metal4 column in
+the channel between the two, and every run into the channel is Metal2 under a vss plane of
+Metal3, which shields it from the columns that it crosses. The trim and enable columns keep
+to the block side of the channel, with the vss column between them and vref, gp, va and vb.
+
 Simulating the IP at the top level
 ----------------------------------
 
-Include cells/kokarev.spice and the leaf cells, or the extracted core in place of
-cells/kokarev_core.spice, cells/kokarev_amp.spice and cells/kokarev_npn_array.spice, and
+To simulate the drawn macro, run ``make extract-macro`` and include
+build/extracted/kokarev_cool.spice, the flat extraction of ``kokarev`` with selft=0 on its
+npn13G2. To simulate the schematic, include cells/kokarev.spice, cells/kokarev_wires.spice
+and the leaf cells, or the extracted core in place of cells/kokarev_core.spice,
+cells/kokarev_amp.spice and cells/kokarev_npn_array.spice, and
 instantiate ``kokarev``. The cell carries a .nodeset for each of its nodes, which ngspice
 applies to every instance. Use these options:
 

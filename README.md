@@ -9,9 +9,10 @@ amplifier, whose pair runs in weak inversion at long L and whose tail and cascod
 copies of the core current, forces the two diode nodes equal.
 
 Every block is a hand-written SPICE subcircuit with sg13_lv devices, the kit's rppd, npn13G2
-and cap_cmim. The core (amplifier, npn13G2 array, PMOS mirrors and Cc) is drawn by a Magic
-script (layout/kokarev_core.tcl), and every bench simulates its extracted netlist with the
-other blocks as schematics.
+and cap_cmim, and every block is drawn by a short Magic script under layout/. A top-level
+script places the five blocks and wires them into one macro, `kokarev`, with a LEF abstract
+for the integrator (views/kokarev.lef). Every bench of the whole reference simulates the
+extracted blocks, and the macro is extracted and trimmed as a whole as well.
 
 If you integrate Kokarev, start with the datasheet, [doc/datasheet.rst](doc/datasheet.rst):
 ports, operating conditions, characteristics over the corners, trim, start-up, noise, the
@@ -20,12 +21,6 @@ model and how to simulate the IP at the top level.
 A Python model (kokarev/model.py) predicts Vref against temperature and trim code from the
 figures of block benches that the model bench runs on the same netlist at each corner, and
 CI holds it within 2 mV of the transistors.
-
-![Drawn core](doc/kokarev_core_layout.png)
-
-The drawn core is 152.3 x 204.5 um (31,157 um2, core_area in the CI run). The 21 x 21 npn13G2 array fills the lower
-part, with Q1 at its centre and a ring of dummies around it, and Cc lies over the left of
-the amplifier. The picture is made by layout/plot_layout.py.
 
 ## Block diagram
 
@@ -59,14 +54,39 @@ off and Vref falls to ground through Rout.
 
 | File | Cell | Contents |
 |---|---|---|
-| cells/kokarev_core.spice | kokarev_core | PMOS mirrors, bias copies, Cc from gp to vdd, amplifier and diode array (drawn) |
+| cells/kokarev_core.spice | kokarev_core | PMOS mirrors, bias copies, Cc from gp to vdd, amplifier and diode array |
 | cells/kokarev_amp.spice | kokarev_amp | NMOS-input folded cascode with enable-gated tail |
 | cells/kokarev_npn_array.spice | kokarev_npn_array | 5x5 sites of 3x3 npn13G2, Q1 at the centre site, in a ring of dummies 3 devices wide, 21x21 in all: 207 dummies on qa to balance Q2's substrate leakage and 9 on vss (written by scripts/write_regular_cells.py) |
-| cells/kokarev_resistors.spice | kokarev_resistors | Rb, Rsa and Rsb in rppd |
+| cells/kokarev_resistors.spice | kokarev_resistors | Rb, Rsa and Rsb as 8, 46 and 46 rppd unit bars, listed as drawn |
 | cells/kokarev_trim.spice | kokarev_trim | tapped Rout string and NMOS tap-select tree (written by scripts/write_regular_cells.py) |
 | cells/kokarev_bias.spice | kokarev_bias | cascode and source biases from core copies |
 | cells/kokarev_startup.spice | kokarev_startup | enable inverter, Rb-drop comparator with own bias, limited gp pull-down |
 | cells/kokarev.spice | kokarev_open, kokarev | the whole reference, with the loop open and closed, and its operating-point guess |
+| cells/kokarev_wires.spice | kokarev_wires | the wire loads between the blocks, for the benches of the whole reference |
+| cells/kokarev_wires_drawn.spice | kokarev_wires | the same cell with no loads, for the drawn macro, whose extraction carries the real wiring |
+
+## Layout
+
+![Drawn macro](doc/kokarev_layout.png)
+
+The macro is 283.8 x 208.5 um, 59,179 um2 (macro_area of signoff/kokarev_macro.toml in the
+CI run named under Results). The core (152.3 x 204.5 um) takes the right, with its 21 x 21
+npn13G2 array below the amplifier and Cc. The other blocks stand in a column on the left,
+from the bottom: the trim ladder with its 4 pF filter, the bias network, the start-up and
+the resistors. Between the column and the core runs a channel about 21 um wide, in which
+every net has its own Metal4 column, and every run into the channel is Metal2 under a vss
+plane of Metal3, which shields the runs from the columns that cross them. The trim and
+enable columns keep to the block side, and the vss column separates them from vref, gp, va
+and vb. The pins are on the bottom edge, on Metal4. The picture is made by
+layout/plot_layout.py.
+
+| Block | Script | Size (um) | Contents |
+|---|---|---|---|
+| kokarev_core | layout/kokarev_core.tcl | 152.3 x 204.5 | mirrors MPa, MPb, MPo interdigitated over two rows, the amplifier, Cc, the npn13G2 array |
+| kokarev_resistors | layout/kokarev_resistors.tcl | 106.1 x 74.6 | 100 rppd unit bars (w=0.5u l=100.68u), Rsa and Rsb in ABBA groups with Rb's 8 units among them, two dummies at each end |
+| kokarev_trim | layout/kokarev_trim.tcl | TRIMSIZE | base bars and 15 step bars between dummies, the select tree, the bit inverters, the filter cap_cmim over them |
+| kokarev_bias | layout/kokarev_bias.tcl | 85.9 x 21.5 | replicas in the amplifier's finger sizes, mirrors between dummies |
+| kokarev_startup | layout/kokarev_startup.tcl | 101.9 x 18.3 | interdigitated sense pair and load pair between dummies, the limited pull-down |
 
 ## Results
 
@@ -125,36 +145,51 @@ that are missed gate nothing, and signoff/pending lists them with what else is o
 
 ## Sign-off and commands
 
-The project needs `signoff`, the sign-off command installed on the build machine. It runs
-every bench of signoff/kokarev.toml at the typical, slow and fast corners and holds each
-figure to the specification, and signoff/kokarev_core.toml checks the drawn core (DRC, LVS,
-extraction and the offset row on the extracted core). Its last line is its verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, the one list of what is not met yet.
+The project needs `signoff`, the sign-off command installed on the build machine. Its last
+line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in signoff/pending, the one list of what is not met yet. The project
+has four configurations:
+
+| Configuration | Kind | What it signs off |
+|---|---|---|
+| signoff/kokarev.toml | models | every row of the specification and the project's own rows, at the typical, slow and fast corners, on the whole reference with every block extracted |
+| signoff/kokarev_core.toml | analog | the drawn core: DRC, LVS, extraction and the offset row on the extracted core |
+| signoff/kokarev_blocks.toml | analog | the resistors, trim ladder, bias network and start-up: DRC, LVS, extraction and one row on each extracted block alone |
+| signoff/kokarev_macro.toml | analog | the whole macro: DRC, LVS, extraction, the LEF abstract against the layout, the trimmed Vref of the extracted macro at tt and its area |
 
 | Command | What it does |
 |---|---|
 | `make demo` | runs the whole reference at the typical corner and prints Vref, the trim code, the settling time and the supply current |
-| `make check` | runs what CI runs: draws the core, `signoff run` on each configuration in signoff/, the own layout rule check, then the tests |
+| `make check` | runs what CI runs: draws every block and the macro, `signoff run` on each configuration in signoff/, the own layout rule check, then the tests |
 | `make test` | runs the tests alone |
 | `make plots` | redraws the datasheet's plots in doc/ from the run that `make check` leaves in build/signoff/kokarev |
 
-`make layout` draws the core into build/layout/kokarev_core.gds with Magic, and `make
-extract` extracts it and writes the copy with selft=0 on each npn13G2 that the benches of
-the whole reference simulate (design notes, "Self-heating of the extracted array").
-`make rules` checks LU.b and the wide-metal spacing on it with
-scripts/check_layout_rules.py, the project's own measurement of those two rules of the
-kit. `make crossings` runs each block's bench at the crossings of the specification's
-ranges (outside CI, results in build/crossings), and `make range` runs the loop bench over
-every MOS corner with both extremes of the passives, at both temperature ends and 27 C, three
-supplies and both loads (outside CI, results in build/range). `make cells` rewrites the two generated
-netlists from their script. CI (.ci/run) installs what it uses, runs `make check` and
-prints signoff/pending.
+`make layout` draws every block into build/layout with Magic (one script each under
+layout/, sharing layout/common.tcl), and `make extract` extracts the core and writes the copy
+with selft=0 on each npn13G2 that the benches of the whole reference simulate (design notes,
+"Self-heating of the extracted array"); signoff extracts the other blocks itself. `make
+macro` reads the blocks' pins (scripts/read_pins.py), draws the macro with
+layout/kokarev.tcl into build/layout/kokarev.gds and writes its LEF abstract, `make views`
+copies that abstract to views/kokarev.lef, and `make extract-macro` extracts the macro with
+selft=0 on its npn13G2. `make rules` checks LU.b and the wide-metal spacing on the whole
+macro with scripts/check_layout_rules.py, the project's own measurement of those two rules
+of the kit, and `make wires` puts the wiring between the blocks that the macro's extraction
+shows beside the schematic's wire loads (scripts/wire_loads.py). `make picture` redraws the
+pictures of the core and the macro. `make crossings` runs each block's bench at the
+crossings of the specification's ranges (outside CI, results in build/crossings), and `make
+range` runs the loop bench over every MOS corner with both extremes of the passives, at both
+temperature ends and 27 C, three supplies and both loads (outside CI, results in
+build/range). `make cells` rewrites the two generated netlists from their script. CI
+(.ci/run) installs what it uses, runs `make check` and prints signoff/pending.
 
 ## Simulating Kokarev at the top level
 
-Include cells/kokarev.spice and the leaf cells (or the extracted core in place of
-cells/kokarev_core.spice, kokarev_amp and kokarev_npn_array) and instantiate `kokarev`.
+To simulate the drawn macro, run `make extract-macro` and include
+build/extracted/kokarev_cool.spice, Magic's flat extraction of `kokarev` with selft=0 on
+its npn13G2 (the trim bench of signoff/kokarev_macro.toml does this). To simulate the
+schematic, include cells/kokarev.spice, cells/kokarev_wires.spice and the leaf cells (or
+the extracted core in place of cells/kokarev_core.spice, kokarev_amp and kokarev_npn_array)
+and instantiate `kokarev`.
 The cell carries a .nodeset for each of its nodes, which ngspice applies to every instance.
 Use these options:
 
