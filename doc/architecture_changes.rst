@@ -187,3 +187,25 @@ table).
   resistor mismatch was drawn.
 - The start-up comparator runs from its own bias, a narrow long PMOS of about 57 nA, so
   it senses every false state without core current.
+
+The drawn macro
+---------------
+
+Drawing the resistors, the trim ladder, the bias network and the start-up kept every
+device and value of the circuit. These are choices of the drawn blocks, and they had no
+review of their own:
+
+- Rb, Rsa and Rsb are strings of equal rppd unit bars again, 8, 46 and 46 units of
+  w=0.5u l=100.68u, listed in the schematic as drawn. The narrowest bar cuts the area of
+  poly to a quarter of the w=1u devices, the units share one centroid, and each unit's
+  mismatch reaches the mismatch runs. The stall that once made them single devices came
+  from the Newton solve of the operating point, which the benches no longer use (design
+  notes, "Unit bars in the mismatch runs").
+- The base of the trim string is drawn as bars of about the same length as the resistor
+  units, so that the heads, whose temperature coefficient is far from the body's, are the
+  same share of Rout as of Rs and Rb, and the ratio that sets Vref keeps no tempco from them.
+- The wire loads between the blocks moved from kokarev_open into a cell of their own,
+  kokarev_wires, so that the drawn macro is compared with a schematic without them. They
+  now cover the wiring that the macro's extraction shows.
+- The macro puts the blocks in a column beside the core and wires them through a channel
+  of Metal4 columns over a vss plane of Metal3, with the pins on the bottom edge.
