@@ -1,7 +1,7 @@
 * Kokarev trim ladder
 * Written by scripts/write_regular_cells.py; edit the script, not this file.
 * Rout is one rppd string from vtop to vss, tapped 16 times near its top.
-* The base below tap 0 is 48 equal bars in series (w=0.5u l=51.8u b=0 each, 1.269 MOhm in all),
+* The base below tap 0 is 25 equal bars in series (w=0.5u l=99.71u b=0 each, 1.269 MOhm in all),
 * 0.94 of the nominal Rout.
 * Each of the 15 steps above tap 0 is one short bar (w=0.5u l=21.16u b=0, about 10.9 kOhm, 0.8 % of the nominal Rout).
 * Tap 15 is vtop, so the output branch sees the whole string whatever the code.
@@ -18,56 +18,37 @@ xfilter vtop vss cap_cmim w=52u l=52u
 
 * base of the string
 * w=0.5u, the kit's least, takes a quarter of the area of w=1u for the same resistance.
-* 48 bars of l=51.8u, as tall as the filter drawn over them, give 1.26935 MOhm at tt
-* with their heads, 0.01 % above the one w=1u l=4940u bar that set Vref before.
-xbase_00 tap_00 base_01 vss rppd w=0.5u l=51.8u b=0
-xbase_01 base_01 base_02 vss rppd w=0.5u l=51.8u b=0
-xbase_02 base_02 base_03 vss rppd w=0.5u l=51.8u b=0
-xbase_03 base_03 base_04 vss rppd w=0.5u l=51.8u b=0
-xbase_04 base_04 base_05 vss rppd w=0.5u l=51.8u b=0
-xbase_05 base_05 base_06 vss rppd w=0.5u l=51.8u b=0
-xbase_06 base_06 base_07 vss rppd w=0.5u l=51.8u b=0
-xbase_07 base_07 base_08 vss rppd w=0.5u l=51.8u b=0
-xbase_08 base_08 base_09 vss rppd w=0.5u l=51.8u b=0
-xbase_09 base_09 base_10 vss rppd w=0.5u l=51.8u b=0
-xbase_10 base_10 base_11 vss rppd w=0.5u l=51.8u b=0
-xbase_11 base_11 base_12 vss rppd w=0.5u l=51.8u b=0
-xbase_12 base_12 base_13 vss rppd w=0.5u l=51.8u b=0
-xbase_13 base_13 base_14 vss rppd w=0.5u l=51.8u b=0
-xbase_14 base_14 base_15 vss rppd w=0.5u l=51.8u b=0
-xbase_15 base_15 base_16 vss rppd w=0.5u l=51.8u b=0
-xbase_16 base_16 base_17 vss rppd w=0.5u l=51.8u b=0
-xbase_17 base_17 base_18 vss rppd w=0.5u l=51.8u b=0
-xbase_18 base_18 base_19 vss rppd w=0.5u l=51.8u b=0
-xbase_19 base_19 base_20 vss rppd w=0.5u l=51.8u b=0
-xbase_20 base_20 base_21 vss rppd w=0.5u l=51.8u b=0
-xbase_21 base_21 base_22 vss rppd w=0.5u l=51.8u b=0
-xbase_22 base_22 base_23 vss rppd w=0.5u l=51.8u b=0
-xbase_23 base_23 base_24 vss rppd w=0.5u l=51.8u b=0
-xbase_24 base_24 base_25 vss rppd w=0.5u l=51.8u b=0
-xbase_25 base_25 base_26 vss rppd w=0.5u l=51.8u b=0
-xbase_26 base_26 base_27 vss rppd w=0.5u l=51.8u b=0
-xbase_27 base_27 base_28 vss rppd w=0.5u l=51.8u b=0
-xbase_28 base_28 base_29 vss rppd w=0.5u l=51.8u b=0
-xbase_29 base_29 base_30 vss rppd w=0.5u l=51.8u b=0
-xbase_30 base_30 base_31 vss rppd w=0.5u l=51.8u b=0
-xbase_31 base_31 base_32 vss rppd w=0.5u l=51.8u b=0
-xbase_32 base_32 base_33 vss rppd w=0.5u l=51.8u b=0
-xbase_33 base_33 base_34 vss rppd w=0.5u l=51.8u b=0
-xbase_34 base_34 base_35 vss rppd w=0.5u l=51.8u b=0
-xbase_35 base_35 base_36 vss rppd w=0.5u l=51.8u b=0
-xbase_36 base_36 base_37 vss rppd w=0.5u l=51.8u b=0
-xbase_37 base_37 base_38 vss rppd w=0.5u l=51.8u b=0
-xbase_38 base_38 base_39 vss rppd w=0.5u l=51.8u b=0
-xbase_39 base_39 base_40 vss rppd w=0.5u l=51.8u b=0
-xbase_40 base_40 base_41 vss rppd w=0.5u l=51.8u b=0
-xbase_41 base_41 base_42 vss rppd w=0.5u l=51.8u b=0
-xbase_42 base_42 base_43 vss rppd w=0.5u l=51.8u b=0
-xbase_43 base_43 base_44 vss rppd w=0.5u l=51.8u b=0
-xbase_44 base_44 base_45 vss rppd w=0.5u l=51.8u b=0
-xbase_45 base_45 base_46 vss rppd w=0.5u l=51.8u b=0
-xbase_46 base_46 base_47 vss rppd w=0.5u l=51.8u b=0
-xbase_47 base_47 vss vss rppd w=0.5u l=51.8u b=0
+* The bars are nearly as long as the w=0.5u l=100.68u units of Rb and Rs, because the rppd
+* heads drift at -950 ppm/K against +170 ppm/K for the body, so Rout/Rs and Rout/Rb hold
+* over temperature only when every string has the same head fraction: 0.276 % here
+* against 0.274 % in the units (0.53 % with the 48 bars of l=51.8u drawn before).
+* 25 bars of l=99.71u give 1.26935 MOhm at tt with their heads, 0.01 % above the
+* one w=1u l=4940u bar that set Vref before.
+xbase_00 tap_00 base_01 vss rppd w=0.5u l=99.71u b=0
+xbase_01 base_01 base_02 vss rppd w=0.5u l=99.71u b=0
+xbase_02 base_02 base_03 vss rppd w=0.5u l=99.71u b=0
+xbase_03 base_03 base_04 vss rppd w=0.5u l=99.71u b=0
+xbase_04 base_04 base_05 vss rppd w=0.5u l=99.71u b=0
+xbase_05 base_05 base_06 vss rppd w=0.5u l=99.71u b=0
+xbase_06 base_06 base_07 vss rppd w=0.5u l=99.71u b=0
+xbase_07 base_07 base_08 vss rppd w=0.5u l=99.71u b=0
+xbase_08 base_08 base_09 vss rppd w=0.5u l=99.71u b=0
+xbase_09 base_09 base_10 vss rppd w=0.5u l=99.71u b=0
+xbase_10 base_10 base_11 vss rppd w=0.5u l=99.71u b=0
+xbase_11 base_11 base_12 vss rppd w=0.5u l=99.71u b=0
+xbase_12 base_12 base_13 vss rppd w=0.5u l=99.71u b=0
+xbase_13 base_13 base_14 vss rppd w=0.5u l=99.71u b=0
+xbase_14 base_14 base_15 vss rppd w=0.5u l=99.71u b=0
+xbase_15 base_15 base_16 vss rppd w=0.5u l=99.71u b=0
+xbase_16 base_16 base_17 vss rppd w=0.5u l=99.71u b=0
+xbase_17 base_17 base_18 vss rppd w=0.5u l=99.71u b=0
+xbase_18 base_18 base_19 vss rppd w=0.5u l=99.71u b=0
+xbase_19 base_19 base_20 vss rppd w=0.5u l=99.71u b=0
+xbase_20 base_20 base_21 vss rppd w=0.5u l=99.71u b=0
+xbase_21 base_21 base_22 vss rppd w=0.5u l=99.71u b=0
+xbase_22 base_22 base_23 vss rppd w=0.5u l=99.71u b=0
+xbase_23 base_23 base_24 vss rppd w=0.5u l=99.71u b=0
+xbase_24 base_24 vss vss rppd w=0.5u l=99.71u b=0
 
 * steps, one LSB each
 * w=0.5u l=21.16u gives 10.885 kOhm at tt with its heads, 0.01 % below the w=1u l=42.1u

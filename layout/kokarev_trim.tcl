@@ -8,21 +8,21 @@ array set size {
     inverter {w 0.5 l 1   fingers 1}
 }
 set bar_width 0.5
-set base_length 51.8
-set base_count 48
+set base_length 99.71
+set base_count 25
 set step_length 21.16
 set step_count 15
 
 # set the filter capacitor xfilter, one square cap_cmim (um)
 set cap_side 52
 
-# space the bars and the tree
-# The base bars stand 0.4 um apart, the kit's least space from a resistor to unrelated poly.
-# The step pitch is half the pitch of the first switch row, so each tap line runs straight
-# up its gap to a switch.
-set base_pitch 0.9
+# space the bars, the tap channel and the tree
+# The base bars lie 0.18 um apart, the kit's least GatPoly space, as the bars of the drawn
+# resistors do. The tree keeps its first row at twice the step pitch.
+set base_pitch 0.68
 set step_pitch 1.15
 set row_pitch 3.4
+set track_pitch 0.6
 
 source layout/common.tcl
 
@@ -50,6 +50,12 @@ proc bar {length x y} {
     place [generate rppd w $bar_width l $length nx 1 m 1 bar 0 guard 0 vias 0 doports 0] $x $y
 }
 
+# place a generated bar lying along x, centred on x y
+proc lying_bar {cell x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell 90 child 0 0
+}
+
 # join a gate finger's contact on one side to a horizontal Metal1 line
 proc gate_line {name j side y} {
     set x [gate_x $name $j]
@@ -75,40 +81,56 @@ proc column_down {name k y} {
 # draw the trim ladder
 proc draw {} {
     global size bar_width base_length base_count step_length step_count cap_side
-    global base_pitch step_pitch row_pitch
+    global base_pitch step_pitch row_pitch track_pitch
 
     load kokarev_trim -silent
     # The kit's resistor generator needs a box, and says so on stderr without one.
     box values 0 0 0 0
 
-    # place the base bars, unit 0 on the right next to the steps
-    # The string enters unit 0 at its bottom from tap_00 and leaves the last unit at its bottom to vss.
-    set base_y 27.09
-    set base_left 0.25
-    set base_top [head_y $base_y $base_length 1]
-    set base_bottom [head_y $base_y $base_length -1]
-    for {set unit 0} {$unit < $base_count} {incr unit} {
-        set base_x($unit) [expr {$base_left + ($base_count - 1 - $unit) * $base_pitch}]
-        bar $base_length $base_x($unit) $base_y
+    # place the base bars along x, unit 0 at the top next to the steps, a dummy on each end
+    # The string enters unit 0 at its west head from tap_00, turns at alternate ends and leaves
+    # the last unit at its east head to vss.
+    set rail_y 0.2
+    set spine_x 0.2
+    set slots [expr {$base_count + 2}]
+    set head_west [expr {$spine_x + 0.65}]
+    set base_x [expr {$head_west + $base_length / 2.0 + 0.28}]
+    set head_east [expr {$base_x + $base_length / 2.0 + 0.28}]
+    set east_x [expr {$head_east + 0.6}]
+    set right [expr {$east_x + 0.5}]
+    set lying [generate rppd w $bar_width l $base_length nx 1 m 1 bar 0 guard 0 vias 0 doports 0]
+    for {set slot 0} {$slot < $slots} {incr slot} {
+        set slot_y($slot) [expr {0.85 + $slot * $base_pitch}]
+        lying_bar $lying $base_x $slot_y($slot)
     }
     for {set unit 0} {$unit < $base_count - 1} {incr unit} {
-        set y [expr {$unit % 2 == 0 ? $base_top : $base_bottom}]
-        rect m1 [expr {$base_x($unit) + 0.23}] [expr {$y - 0.145}] [expr {$base_x([expr {$unit + 1}]) - 0.23}] [expr {$y + 0.145}]
+        set x [expr {$unit % 2 == 0 ? $head_east : $head_west}]
+        set upper [expr {$base_count - $unit}]
+        rect m1 [expr {$x - 0.145}] $slot_y([expr {$upper - 1}]) [expr {$x + 0.145}] $slot_y($upper)
     }
 
-    # lay the vss rail along the bottom and the vss spine up the left of the steps
-    set rail_y 0.2
-    set spine_x [expr {$base_x(0) + 0.65}]
-    hwire m2 $rail_y $base_left [expr {$spine_x + ($step_count + 2) * $step_pitch}] 0.4
-    set last [expr {$base_count - 1}]
-    via 1 $base_x($last) $base_bottom
-    vwire m2 $base_x($last) $rail_y $base_bottom
+    # lay the vss rail along the bottom, the spine up the west end and a column up the east end
+    set top_slot [expr {$slots - 1}]
+    hwire m2 $rail_y $spine_x $east_x 0.4
+    vwire m2 $east_x $rail_y $slot_y($top_slot) 0.3
+    via 1 $head_east $slot_y(1)
+    hwire m2 $slot_y(1) $head_east $east_x
+
+    # tie both heads of each base dummy to vss
+    foreach slot [list 0 $top_slot] {
+        via 1 $head_west $slot_y($slot)
+        hwire m2 $slot_y($slot) $spine_x $head_west
+        via 1 $head_east $slot_y($slot)
+        hwire m2 $slot_y($slot) $head_east $east_x
+    }
 
     # place the steps with a dummy at each end, every bar the same way up
     # Bar k runs from tap k at its bottom to tap k + 1 at its top. Its bottom joins the tap
     # line in the gap on its left and its top the line in the gap on its right, so every
     # step sees the same lines around it.
-    set step_y 12.0
+    # The steps start 1 um above the base, which keeps the two EXTBlock boxes 0.31 um apart or
+    # more (EXTB.b).
+    set step_y [expr {$slot_y($top_slot) + 1.0 + $step_length / 2.0 + 0.43}]
     set step_top [head_y $step_y $step_length 1]
     set step_bottom [head_y $step_y $step_length -1]
     for {set k -1} {$k <= $step_count} {incr k} {
@@ -121,15 +143,14 @@ proc draw {} {
     }
     lappend taps vtop
     for {set k 0} {$k < $step_count} {incr k} {
-        set left [expr {$step_x($k) - $step_pitch / 2.0}]
-        set right [expr {$step_x($k) + $step_pitch / 2.0}]
         via 1 $step_x($k) $step_bottom
-        hwire m2 $step_bottom $left $step_x($k)
+        hwire m2 $step_bottom [expr {$step_x($k) - $step_pitch / 2.0}] $step_x($k)
         via 1 $step_x($k) $step_top
-        hwire m2 $step_top $step_x($k) $right
+        hwire m2 $step_top $step_x($k) [expr {$step_x($k) + $step_pitch / 2.0}]
     }
 
     # tie both dummies to vss, the left one to the spine and the right one to a line of its own
+    # The right line also joins the tree's tie strips to vss.
     set dummy_line [expr {$step_x($step_count) + $step_pitch / 2.0}]
     foreach y [list $step_bottom $step_top] {
         via 1 $step_x(-1) $y
@@ -137,24 +158,22 @@ proc draw {} {
         via 1 $step_x($step_count) $y
         hwire m2 $y $step_x($step_count) $dummy_line
     }
-    vwire m2 $dummy_line $rail_y $step_top 0.3
 
-    # shield the tops of the steps from trim0b, which runs above them
-    set shield_y [expr {$step_top + 0.56}]
-    hwire m1 $shield_y $spine_x $step_x($step_count) 0.3
-    via 1 $spine_x $shield_y
+    # open the tap channel beside the steps, one Metal3 track a tap from tap_00 up
+    for {set tap 0} {$tap <= $step_count} {incr tap} {
+        set track_y($tap) [expr {$step_bottom + 0.6 + $tap * $track_pitch}]
+    }
 
-    # place the switch rows above the steps, each pair of switches sharing its drain
+    # place the switch rows right of the steps, above the channel, each pair sharing its drain
     # In row r, pair p picks between two nodes of the row below: its left finger, on trimRb,
     # passes the lower and its right finger, on trimR, the upper. Each row is centred on
     # the pairs it reads, so every link is a short Metal2 jog.
-    set jog_y [expr {[head_y $step_y $step_length 1] + 0.58}]
-    set row_y(0) [expr {$jog_y + 1.6}]
+    set row_y(0) [expr {$track_y($step_count) + 2.4}]
     for {set row 1} {$row < 4} {incr row} {
         set row_y($row) [expr {$row_y(0) + $row * $row_pitch}]
     }
     for {set pair 0} {$pair < 8} {incr pair} {
-        set pair_x(0,$pair) $step_x([expr {2 * $pair}])
+        set pair_x(0,$pair) [expr {$dummy_line + 2.0 + 2 * $pair * $step_pitch}]
     }
     for {set row 1} {$row < 4} {incr row} {
         set below [expr {$row - 1}]
@@ -168,27 +187,36 @@ proc draw {} {
         }
     }
 
-    # run each tap line up its gap, then jog to its switch in the first row
+    # run each tap line along its gap to its track, and the track to its switch in the first row
+    # Tap 0 comes up from the base's top unit, and vtop goes on past the tree to its riser.
+    set riser_x [expr {$pair_x(0,7) + 2.475}]
     for {set tap 0} {$tap <= $step_count} {incr tap} {
         set pair [expr {$tap / 2}]
         set column [expr {$tap % 2 == 0 ? 0 : 2}]
         set gap_x [expr {$step_x($tap) - $step_pitch / 2.0}]
-        set bottom [expr {$tap == 0 ? $base_bottom : $step_bottom}]
+        set y $track_y($tap)
+        set bottom [expr {$tap == $step_count ? $y : $step_bottom}]
+        set top [expr {$tap == 0 ? $y : $step_top}]
+        if {$tap == 0} {
+            set bottom $slot_y($base_count)
+            via 1 $head_west $bottom
+            hwire m2 $bottom $head_west $gap_x
+        }
         set x [column_x s0.$pair $column]
-        vwire m2 $gap_x $bottom $jog_y 0.2
-        hwire m2 $jog_y $gap_x $x 0.2
-        vwire m2 $x $jog_y $row_y(0) 0.2
+        vwire m2 $gap_x $bottom $top 0.2
+        via 2 $gap_x $y
+        hwire m3 $y $gap_x [expr {$tap == $step_count ? $riser_x : $x}]
+        via 2 $x $y
+        vwire m2 $x $y $row_y(0) 0.2
         if {$tap < $step_count} {
-            net_label [lindex $taps $tap] m2 $gap_x [expr {$step_y - 2.0}]
+            net_label [lindex $taps $tap] m2 $gap_x [expr {($bottom + $top) / 2.0}]
         }
     }
 
-    # join the base to tap_00 on Metal3, under the spine and the left dummy
-    set gap_x [expr {$step_x(0) - $step_pitch / 2.0}]
-    via 1 $base_x(0) $base_bottom 0.4
-    via 2 $base_x(0) $base_bottom 0.4
-    via 2 $gap_x $base_bottom
-    hwire m3 $base_bottom $base_x(0) $gap_x
+    # shield the tap channel from trim0b, which runs above it
+    set shield_y [expr {$row_y(0) - 1.75}]
+    hwire m1 $shield_y $dummy_line [expr {[column_x s0.7 2] + 0.5}] 0.3
+    via 1 $dummy_line $shield_y
 
     # link each row's drains to the sources of the row above, across the tie strip between
     for {set row 1} {$row < 4} {incr row} {
@@ -209,13 +237,12 @@ proc draw {} {
     }
 
     # place the bit inverters at the right end of their rows, the PMOS in one n-well
-    set riser_x [expr {$dummy_line + 0.75}]
     set nmos_x [expr {$riser_x + 1.3}]
     set stack_x [expr {$nmos_x + 1.3}]
     set well_left [expr {$nmos_x + 1.5}]
     set pmos_x [expr {$well_left + 1.2}]
     set ntap_x [expr {$pmos_x + 1.48}]
-    set right [expr {$ntap_x + 0.52}]
+    set well_right [expr {$ntap_x + 0.52}]
     for {set row 0} {$row < 4} {incr row} {
         mos invn$row nmos inverter $nmos_x $row_y($row) 1
         mos invp$row pmos inverter $pmos_x $row_y($row) 1
@@ -249,18 +276,21 @@ proc draw {} {
         hwire m1 $row_y($row) [column_x invp$row 1] $ntap_x 0.3
     }
 
-    # tie the substrate between and above the rows, joined to the spine
+    # tie the substrate between and above the rows, joined to the line right of the steps
+    # The strips start clear of the line, which keeps their diffusion more than 0.4 um from the
+    # right step dummy (Sal.c + Sal.d).
     for {set row 0} {$row < 4} {incr row} {
         set y [expr {$row_y($row) + $row_pitch / 2.0}]
-        tie_strip ptap $y [expr {$spine_x + 0.1}] [expr {$well_left - 0.5}]
-        via 1 $spine_x $y
+        tie_strip ptap $y [expr {$dummy_line + 0.35}] [expr {$well_left - 0.5}]
+        hwire m1 $y $dummy_line [expr {$dummy_line + 0.35}] 0.36
+        via 1 $dummy_line $y
     }
 
     # cover the PMOS with one n-well, tied on the right from the vdd port up
     set vdd_y [expr {$row_y(0) - 1.7}]
     set well_bottom [expr {$vdd_y - 0.7}]
     set well_top [expr {$row_y(3) + 1.2}]
-    rect nwell $well_left $well_bottom $right $well_top
+    rect nwell $well_left $well_bottom $well_right $well_top
     rect nsd [expr {$ntap_x - 0.18}] [expr {$vdd_y - 0.3}] [expr {$ntap_x + 0.18}] [expr {$row_y(3) + 0.3}]
     rect m1 [expr {$ntap_x - 0.18}] [expr {$vdd_y - 0.3}] [expr {$ntap_x + 0.18}] [expr {$row_y(3) + 0.3}]
     rect nsc [expr {$ntap_x - 0.08}] [expr {$vdd_y - 0.2}] [expr {$ntap_x + 0.08}] [expr {$row_y(3) + 0.2}]
@@ -274,13 +304,9 @@ proc draw {} {
     vwire m2 $x $row_y(3) $vref_y 0.2
     via 2 $x $vref_y
 
-    # run vtop from its tap line up the right of the tree to its port
-    set tap_x [expr {$step_x($step_count) - $step_pitch / 2.0}]
-    set jog [expr {$step_top - 0.8}]
-    via 2 $tap_x $jog
-    via 2 $riser_x $jog
-    hwire m3 $jog $tap_x $riser_x
-    vwire m2 $riser_x $jog $vtop_y 0.3
+    # run vtop from its track up the right of the tree to its port
+    via 2 $riser_x $track_y($step_count)
+    vwire m2 $riser_x $track_y($step_count) $vtop_y 0.3
     via 2 $riser_x $vtop_y
 
     # bring the trim pins and vdd in on Metal3
@@ -294,14 +320,17 @@ proc draw {} {
     via 2 $ntap_x $vdd_y 0.4
     stub vdd [expr {$ntap_x - 0.2}] $vdd_y 2.0 $right
 
-    # run the spine up to the vss port, between the analog and digital pins
+    # run the spine and the line right of the steps up to the vss port, between the analog and
+    # digital pins
     vwire m2 $spine_x $rail_y $vss_y 0.3
     via 2 $spine_x $vss_y
+    vwire m2 $dummy_line $rail_y $vss_y 0.3
+    via 2 $dummy_line $vss_y
     stub vss [expr {$spine_x - 0.15}] $vss_y 2.0 $right
     stub vref [expr {[column_x s3.0 1] - 0.15}] $vref_y 0.5 $right
     stub vtop [expr {$riser_x - 0.15}] $vtop_y 0.5 $right
 
-    # place the filter over the string and the tree, vss on its Metal5 plate
+    # place the filter over the east of the base, vss on its Metal5 plate
     # The top plate comes out on TopMetal1 to a Metal5 island right of the plate, and down
     # to the vtop pin.
     set cap [generate cap_cmim w $cap_side l $cap_side wmax 75 lmax 75 doports 0]
@@ -309,9 +338,9 @@ proc draw {} {
     set island [expr {$right - 1.8}]
     set cap_x [expr {$island - 0.6 - $plate}]
     place $cap $cap_x [expr {0.4 + $plate}]
-    foreach offset {6 12 18} {
-        via 3 [expr {$spine_x + $offset}] $vss_y 0.4
-        via 4 [expr {$spine_x + $offset}] $vss_y 0.4
+    foreach offset {-12 0 12} {
+        via 3 [expr {$cap_x + $offset}] $vss_y 0.4
+        via 4 [expr {$cap_x + $offset}] $vss_y 0.4
     }
     set top_via [expr {$island + 1.1}]
     via 3 [expr {$island + 0.3}] $vtop_y 0.4
@@ -322,9 +351,10 @@ proc draw {} {
 
     # add the EXTBlock that Magic leaves out of the rppd bars, over each group of bars
     # Reading the GDS back, Magic and the kit's LVS find an rppd only under EXTBlock.
-    set blocks {}
+    set reach [expr {$base_length / 2.0 + 0.61}]
+    set blocks [list [expr {$base_x - $reach}] [expr {$slot_y(0) - 0.43}] \
+        [expr {$base_x + $reach}] [expr {$slot_y($top_slot) + 0.43}]]
     foreach {x1 x2 y1 y2} [list \
-            $base_x($last) $base_x(0) [expr {$base_bottom - 0.19}] [expr {$base_top + 0.19}] \
             $step_x(-1) $step_x($step_count) [expr {$step_bottom - 0.19}] [expr {$step_top + 0.19}]] {
         lappend blocks [expr {$x1 - 0.43}] [expr {$y1 - 0.18}] [expr {$x2 + 0.43}] [expr {$y2 + 0.18}]
     }

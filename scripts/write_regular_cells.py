@@ -11,8 +11,8 @@ RING = 3
 
 # trim string: a base of equal bars below tap 0, 15 short steps above it
 # The netlist gives the reason for each size. netgen joins the base bars into one device.
-BASE_UNITS = 48
-BASE = "w=0.5u l=51.8u b=0"
+BASE_UNITS = 25
+BASE = "w=0.5u l=99.71u b=0"
 STEP = "w=0.5u l=21.16u b=0"
 TAPS = 16
 
@@ -92,8 +92,12 @@ def trim():
     yield ""
     yield "* base of the string"
     yield "* w=0.5u, the kit's least, takes a quarter of the area of w=1u for the same resistance."
-    yield f"* {BASE_UNITS} bars of l=51.8u, as tall as the filter drawn over them, give 1.26935 MOhm at tt"
-    yield "* with their heads, 0.01 % above the one w=1u l=4940u bar that set Vref before."
+    yield "* The bars are nearly as long as the w=0.5u l=100.68u units of Rb and Rs, because the rppd"
+    yield "* heads drift at -950 ppm/K against +170 ppm/K for the body, so Rout/Rs and Rout/Rb hold"
+    yield "* over temperature only when every string has the same head fraction: 0.276 % here"
+    yield "* against 0.274 % in the units (0.53 % with the 48 bars of l=51.8u drawn before)."
+    yield f"* {BASE_UNITS} bars of l=99.71u give 1.26935 MOhm at tt with their heads, 0.01 % above the"
+    yield "* one w=1u l=4940u bar that set Vref before."
     nodes = ["tap_00"] + [f"base_{index:02d}" for index in range(1, BASE_UNITS)] + ["vss"]
     for index in range(BASE_UNITS):
         yield f"xbase_{index:02d} {nodes[index]} {nodes[index + 1]} vss rppd {BASE}"
