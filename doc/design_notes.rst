@@ -754,7 +754,7 @@ Wiring between the blocks
 Until the macro was drawn, the wiring between the blocks was seven estimated loads of 20
 to 40 fF. `make wires` extracts the macro and the five blocks alone and puts the
 difference on each net beside the estimate (scripts/wire_loads.py). On the macro of commit
-f642f3c it read:
+1e4dfcf it read:
 
 =====  ===============  ===================  ====================  ========
 Net    Macro (fF)       Inside blocks (fF)   Between blocks (fF)   Estimate
@@ -764,8 +764,8 @@ va     502.0            493.5                8.4                   30
 vb     96.5             65.9                 30.6                  30
 vbn    109.6            71.2                 38.4                  20
 vq2    444.9            422.8                22.1                  30
-vref   16.7             3.0                  13.7                  20
-vtop   76.0             38.8                 37.2                  40
+vref   20.3             8.0                  12.3                  20
+vtop   79.9             46.3                 33.6                  40
 =====  ===============  ===================  ====================  ========
 
 The routes over the vss plane of the channel make gp, vb and vbn heavier than estimated.

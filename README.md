@@ -84,7 +84,7 @@ layout/plot_layout.py.
 |---|---|---|---|
 | kokarev_core | layout/kokarev_core.tcl | 152.3 x 204.5 | mirrors MPa, MPb, MPo interdigitated over two rows, the amplifier, Cc, the npn13G2 array |
 | kokarev_resistors | layout/kokarev_resistors.tcl | 106.1 x 74.6 | 100 rppd unit bars (w=0.5u l=100.68u), Rsa and Rsb in ABBA groups with Rb's 8 units among them, two dummies at each end |
-| kokarev_trim | layout/kokarev_trim.tcl | TRIMSIZE | base bars and 15 step bars between dummies, the select tree, the bit inverters, the filter cap_cmim over them |
+| kokarev_trim | layout/kokarev_trim.tcl | 102.2 x 53.6 | 25 base bars of the resistor units' length and 15 step bars, each group between dummies, the select tree, the bit inverters, the filter cap_cmim |
 | kokarev_bias | layout/kokarev_bias.tcl | 85.9 x 21.5 | replicas in the amplifier's finger sizes, mirrors between dummies |
 | kokarev_startup | layout/kokarev_startup.tcl | 101.9 x 18.3 | interdigitated sense pair and load pair between dummies, the limited pull-down |
 
