@@ -25,9 +25,8 @@ input offset Vos reaches Vref with a gain of 4.25 at tt (model bench, in the CI 
 under the electrical characteristics). With that run's resistors, the string below the tap
 over Rb gives 3.3 of it and over Rs 0.57, and the rest comes from the change in the Q1 to
 Q2 current ratio that the offset makes. A start-up circuit senses the Rb drop and pulls
-gp down until the core runs. The core (amplifier, npn13G2 array, PMOS mirrors and Cc) is
-drawn and extracted. The resistors, trim string, bias network and start-up are schematic
-blocks.
+gp down until the core runs. Every block is drawn and extracted, and the five blocks form
+one macro (section "Layout and abstract").
 
 .. figure:: kokarev_core_layout.png
    :width: 60 %
