@@ -773,3 +773,15 @@ The loads of cells/kokarev_wires.spice now cover the drawn wiring (gp 60 fF, vb 
 40 fF), so the benches of the whole reference see at least the real load. Against the 8.4
 pF of Cc on gp and the diode impedance on vbn the change is far below anything a row can
 show.
+
+Phase margin after the narrow resistors
+---------------------------------------
+
+In the CI run of commit 2e2b237, with every block extracted, the loop bench read 75.3 to
+81.4 degrees at the three corners and 72.5 to 74.5 degrees at the cold rows, against 68.5
+to 77.1 and 65.0 to 65.5 degrees in the CI run of commit bf5e44b with w=1u resistors. The
+kit's rppd carries an area and a perimeter capacitance (ca and cp of its card), so Rsa and
+Rsb at w=1u put about 1.3 pF each on va and vb, and the units at w=0.5u about 0.4 pF, spread
+along the string. The poles at va and vb move up with it, and the loop gains phase. The
+resistors' share of the schematic's own capacitance is the whole of this: the same deck
+with every block as schematic reads 78.6 degrees at tt with 5 pF (scratch run).
