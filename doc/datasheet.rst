@@ -76,15 +76,23 @@ Electrical characteristics
 Typical figures are at the tt corner (1.2 V, 27 C). Minimum and maximum are over the tt,
 slow_cold (ss models, wcs passives, 1.14 V, -20 C) and fast_hot (ff models, bcs passives,
 1.32 V, 105 C) corners, at 27 C where a row names it, and a row that names other
-conditions holds them. Every figure comes from the CI run (``make check``) of commit bf5e44b
-on a clean clone, made by ``signoff run signoff/kokarev.toml``, whose benches simulate the
-extracted core (with selft=0 on its npn13G2, as in the schematic) with the other blocks as
-schematics, unless the Source column says otherwise. The loop bench's margins come from
-ngspice's transient operating point and read 2 to 4 degrees high (design notes).
+conditions holds them. Every figure comes from the CI run (``make check``) of commit 2e2b237
+on a clean clone. The Netlist column says what each row simulated:
+
+- blocks: ``signoff run signoff/kokarev.toml``, whose benches simulate the extraction of
+  every block (the core with selft=0 on its npn13G2, as in the schematic) with the
+  estimated wire loads of cells/kokarev_wires.spice between them;
+- macro: ``signoff run signoff/kokarev_macro.toml`` on the extraction of the whole macro,
+  wiring between the blocks included;
+- a block alone: ``signoff run signoff/kokarev_blocks.toml`` on that block's extraction;
+- GDS: the drawn layout's bounding box.
+
+The loop bench's margins come from ngspice's transient operating point and read 2 to 4
+degrees high (design notes).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 22 8 8 8 8 16
+   :widths: 24 22 7 8 7 7 15 10
 
    * - Parameter
      - Conditions
@@ -93,27 +101,39 @@ ngspice's transient operating point and read 2 to 4 degrees high (design notes).
      - Max
      - Unit
      - Source
+     - Netlist
    * - Trimmed Vref
      - 27 C, each corner's code
-     - 597.72
-     - 597.72
-     - 601.30
+     - 597.78
+     - 597.78
+     - 601.41
      - mV
      - trim bench
+     - blocks
+   * - Trimmed Vref of the macro
+     - tt, code 7
+     -
+     - 597.78
+     -
+     - mV
+     - trim bench
+     - macro
    * - Drift, box method
      - -20 to 105 C, code of 27 C
-     - 8.57
-     - 8.57
-     - 17.40
+     - 8.81
+     - 8.81
+     - 16.99
      - ppm/C
      - drift bench
+     - blocks
    * - Drift across 30 mismatch samples
      - tt, each sample's code
-     - 7.07
-     - 23.0 (mean)
-     - 49.33
+     - 6.74
+     - 23.2 (mean)
+     - 51.42
      - ppm/C
      - drift bench, mismatch run
+     - blocks
    * - Amplifier input offset, sigma
      - tt, 30 samples
      -
@@ -121,6 +141,7 @@ ngspice's transient operating point and read 2 to 4 degrees high (design notes).
      -
      - mV
      - offset bench
+     - blocks
    * - Rejection of the rail
      - 100 Hz
      - 49.5
@@ -128,34 +149,39 @@ ngspice's transient operating point and read 2 to 4 degrees high (design notes).
      - 57.2
      - dB
      - psrr bench
+     - blocks
    * - Lowest rejection of the rail
      - 1 Hz to 1 MHz, 0.1 and 5 pF
-     - 36.8
+     - 35.3
      -
-     - 43.3
+     - 42.7
      - dB
      - psrr bench
+     - blocks
    * - Loop phase margin
      - three corners, 0.1 and 5 pF
-     - 68.5
-     - 71.9
-     - 77.1
+     - 75.3
+     - 77.6
+     - 81.4
      - deg
      - loop bench (reads 2 to 4 deg high, design notes)
+     - blocks
    * - Loop phase margin
      - fast_hot MOS and passives at -20 C, 1.14 and 1.32 V; tt at -20 C
-     - 65.0
+     - 72.5
      -
-     - 65.5
+     - 74.5
      - deg
-     - loop bench; about 63.2 deg at fast_hot MOS and passives with 50 µs final steps of the transient op (design notes)
+     - loop bench
+     - blocks
    * - Settling to 1 %
      - after a 10 µs ramp, -20 and 105 C, 0.1 and 5 pF
-     - 35.5
+     - 35.9
      -
-     - 109.6
+     - 108.7
      - µs
      - startup bench
+     - blocks
    * - Overshoot of Vref at start-up
      - same, and en tied to the rail, and after a dip to 0.2 V
      - 0.00
@@ -163,41 +189,47 @@ ngspice's transient operating point and read 2 to 4 degrees high (design notes).
      - 0.00
      - %
      - startup, tied and dip benches
+     - blocks
    * - Settling to 1 %, en tied to the rail
      - 10 µs ramp, -20 and 105 C, 5 pF
-     - 68.7
+     - 68.2
      -
-     - 116.2
+     - 114.7
      - µs
      - tied bench
+     - blocks
    * - Supply current
      - enabled
      -
-     - 2.72
+     - 2.73
      -
      - µA
      - supply bench
+     - blocks
    * - Supply current
      - en low
-     - 0.37
-     - 2.83
-     - 66.5
+     - 0.38
+     - 2.82
+     - 66.4
      - nA
      - powerdown bench
+     - blocks
    * - Largest excursion in a 100 mV supply dip
      - 1 µs edges
-     - 0.095
-     - 0.104
-     - 0.115
+     - 0.113
+     - 0.123
+     - 0.140
      - %
      - linestep bench
+     - blocks
    * - Output noise
      - 1 kHz
-     - 1.32
-     - 1.34
-     - 1.39
+     - 1.33
+     - 1.35
+     - 1.41
      - µV/√Hz
      - noise bench (.noise)
+     - blocks
    * - Output resistance
      - DC, code 7, 5 pF
      - 1.23
@@ -205,6 +237,7 @@ ngspice's transient operating point and read 2 to 4 degrees high (design notes).
      - 1.51
      - MΩ
      - drive bench
+     - blocks
    * - Average load for a 1 % shift
      - code 7, 5 pF
      - 3.97
@@ -212,27 +245,71 @@ ngspice's transient operating point and read 2 to 4 degrees high (design notes).
      - 4.85
      - nA
      - drive bench
+     - blocks
    * - Shift under a sampled 10 fF load
      - 1 MHz, reset to ground, 5 pF
      - -1.37
-     -
+     - -1.72
      - -2.08
      - %
      - sampled bench
+     - blocks
    * - Shift under a sampled 100 fF load
      - 1 MHz, reset to ground, 5 pF
-     - -10.1
-     -
+     - -10.2
+     - -12.3
      - -14.4
      - %
      - sampled bench
+     - blocks
    * - Model against transistors
      - largest gap, -20 to 105 C
-     - 0.021
-     - 0.117
-     - 0.185
+     - 0.024
+     - 0.164
+     - 0.274
      - mV
      - model bench (model and transistors)
+     - blocks
+   * - Release threshold of the start-up
+     - Rb drop, slow ramp, -20 C
+     - 32.8
+     - 35.0
+     - 37.1
+     - mV
+     - block_startup bench
+     - start-up alone
+   * - Headroom of a folding source
+     - replica in the bias network
+     - 244
+     - 273
+     - 315
+     - mV
+     - block_bias bench
+     - bias alone
+   * - Smallest trim step of the ladder
+     - taps alone, vtop held
+     - 0.803
+     - 0.806
+     - 0.806
+     - %
+     - block_trim bench
+     - trim ladder alone
+   * - Rsa over Rsb, less one
+     - resistors alone
+     -
+     - 0.000
+     -
+     - %
+     - block_resistors bench
+     - resistors alone
+   * - Macro area
+     - bounding box
+     -
+     - 59,179
+     -
+     - µm²
+     - drawn macro (GDS)
+     - GDS
    * - Core area
      - bounding box
      -
@@ -240,6 +317,7 @@ ngspice's transient operating point and read 2 to 4 degrees high (design notes).
      -
      - µm²
      - drawn core (GDS)
+     - GDS
 
 
 Temperature
@@ -250,9 +328,9 @@ Temperature
    Trimmed Vref against temperature at each corner (drift bench).
 
 The curve is a shallow arch at tt and fast_hot, and rises over most of the range at
-slow_cold, whose drift is the largest (17.4 ppm/C). Mismatch tilts the curve of each part
+slow_cold, whose drift is the largest (17.0 ppm/C). Mismatch tilts the curve of each part
 by its own PTAT error, and Q1's area mismatch gives the largest share of it (design
-notes): the worst of 30 samples gives 49.3 ppm/C, within the specification's 60 ppm/C. A
+notes): the worst of 30 samples gives 51.4 ppm/C, within the specification's 60 ppm/C. A
 trim at 27 C removes the offset of each part, not its tilt.
 
 Trim
@@ -263,7 +341,7 @@ Item      Value
 ========= ======================================================
 Code      0 to 15, straight binary on trim3 (MSB) to trim0 (LSB)
 Vref      (0.94 + 0.008 · code) / 1.06 of the string's top voltage
-Step      0.796 to 0.822 % (smallest and largest over the corners)
+Step      0.791 to 0.827 % (smallest and largest over the corners)
 Range     -6.04 % at code 0 and +6.04 % at code 15, from the middle
 ========= ======================================================
 
@@ -286,7 +364,7 @@ Output drive
 
 Vref is the voltage of a tap on Rout, and MPo feeds the top of the string as a current
 source, so the DC output resistance is the string below the tap: 1.23 to 1.51 MΩ over the
-corners at code 7 (drive bench, CI run of commit bf5e44b, as every figure of this section).
+corners at code 7 (drive bench, CI run of commit 2e2b237, as every figure of this section).
 A DC or average load current I moves Vref by I times that
 resistance, so a shift of 1 % allows 3.97 to 4.85 nA. A 4 pF capacitor from vtop to vss inside the
 reference filters the top of the string.
@@ -296,14 +374,14 @@ Load on vref                                 Effect (drive and sampled benches, 
 ============================================ ==============================================
 lv CMOS gate (w=1u l=0.13u), static          leakage of at most 8.6 pA, no measurable shift
 DC or average current                        1.23 to 1.51 MΩ, 1 % at 3.97 to 4.85 nA
-Charge of 10 fC drawn at once                step of 2.0 mV, back within 0.1 % in 6.5 to 6.8 µs
-Charge of 60 fC drawn at once                step of 11.9 mV, back within 0.1 % in 26.8 to 33.8 µs
+Charge of 10 fC drawn at once                step of 2.0 mV, back within 0.1 % in 6.6 to 7.0 µs
+Charge of 60 fC drawn at once                step of 11.9 mV, back within 0.1 % in 26.4 to 33.4 µs
 cap_cmim of 10 fF sampling at 1 MHz          Vref lower by 1.37 to 2.08 %
-cap_cmim of 100 fF sampling at 1 MHz         Vref lower by 10.1 to 14.4 %
+cap_cmim of 100 fF sampling at 1 MHz         Vref lower by 10.2 to 14.4 %
 ============================================ ==============================================
 
 With 0.1 pF instead of 5 pF the same charge pulls Vref far further at once (60 fC takes it
-to about 0.22 V) and it recovers in 16.9 to 22.7 µs. A switched-capacitor load that is reset
+to about 0.24 V) and it recovers in 16.3 to 22.0 µs. A switched-capacitor load that is reset
 between samples draws its charge on every cycle, so it acts as a resistor of 1/(f C) on
 vref: drive a comparator input or a static gate directly, and put a buffer in front of any
 sampling or switched load. A buffered output is not part of this IP.
@@ -315,7 +393,7 @@ Rejection
 
    Rejection of the rail against frequency with 0.1 pF and 5 pF (psrr bench).
 
-In the CI run of commit bf5e44b, rejection is at least 49.5 dB at 100 Hz over the corners, and at least 36.8 dB at
+In the CI run of commit 2e2b237, rejection is at least 49.5 dB at 100 Hz over the corners, and at least 35.3 dB at
 every frequency from 1 Hz to 1 MHz with either load. Cc runs from gp to vdd, so the
 mirrors' gates follow a fast supply step and the current holds. Near the loop's unity gain,
 around 100 to 300 kHz, the loop no longer holds the current and Cc does not yet hold gp
@@ -325,8 +403,8 @@ with 0.1 pF dips there and then rises again.
 Line step
 ---------
 
-A 100 mV dip of the rail with 1 µs edges moves Vref by 0.095 to 0.115 % over the corners
-(linestep bench, CI run of commit bf5e44b), the most at fast_hot.
+A 100 mV dip of the rail with 1 µs edges moves Vref by 0.113 to 0.140 % over the corners
+(linestep bench, CI run of commit 2e2b237), the most at fast_hot.
 
 Noise
 -----
@@ -335,10 +413,12 @@ Noise
 
    Output noise density against frequency (noise bench, .noise).
 
-The output noise at 1 kHz is 1.32 to 1.39 µV/√Hz over the corners (CI run of commit bf5e44b), so the stretch goal of
+The output noise at 1 kHz is 1.33 to 1.41 µV/√Hz over the corners (CI run of commit 2e2b237), so the stretch goal of
 1 µV/√Hz is missed. The largest contributors at tt are listed below, from the per-device
-noise of a scratch run of the noise bench's deck on the schematic (1.350 µV/√Hz in all,
-and within 1 % of it on the extracted core):
+noise of a scratch run of the noise bench's deck on the schematic with w=1u resistors
+(1.350 µV/√Hz in all, and within 1 % of it on the extracted core). The bench's figure moves
+by several percent with the last step of the transient operating point (design notes), and
+the drawn resistors' own flicker noise is 0.008 µV/√Hz:
 
 ==============================  ===========  ========
 Contributor                     µV/√Hz       Share
@@ -361,13 +441,13 @@ Start-up
 
    Vref after enable at each corner, -20 and 105 C, 0.1 and 5 pF (startup bench).
 
-In the CI run of commit bf5e44b, after the supply has ramped for 10 µs and en rises, Vref settles within 1 % in 35.5 to
-110 µs over the corners, temperatures and loads, and it never passes its settled value
+In the CI run of commit 2e2b237, after the supply has ramped for 10 µs and en rises, Vref settles within 1 % in 35.9 to
+109 µs over the corners, temperatures and loads, and it never passes its settled value
 (overshoot 0 %). The start-up pulls gp down with about 240 to 300 nA, limited by its own
 bias, so the core's current rises with gp and the comparator releases it before the current
 reaches its working value. The same holds with en tied to the rail during a 10 µs ramp
-(settled in at most 116 µs) and after the rail dips to 0.2 V for 20 µs (settled in at most
-101 µs after the dip). Runs outside CI found no overshoot with en tied high during ramps of
+(settled in at most 115 µs) and after the rail dips to 0.2 V for 20 µs (settled in at most
+100 µs after the dip). Runs outside CI found no overshoot with en tied high during ramps of
 1 µs and 1 ms or with en pulsed low for 1 to 30 µs (design notes and design review).
 
 A shallower dip is the exception: if the rail falls to about 0.7 V for 20 µs while en is
@@ -384,12 +464,14 @@ Loop stability
 
 The dominant pole is set by Cc (about 8.4 pF from gp to vdd). The load on Vref sits outside
 the loop, behind the string, so the margin barely moves with it. In the CI run of commit
-bf5e44b, at the three corners the
-margin is 68.5 to 77.1 degrees, and at the cold end, the worst place, the project
-rows hold fast MOS and passives at -20 C (65.2 to 65.5 degrees) and tt at -20 C (65.0
-degrees). A sweep over tt, ss and ff MOS with both passive extremes, -20 to 105 C, 1.14 to
-1.32 V and both loads (make range, design notes) gave at least 64.0 degrees, and about 63.2
-degrees at fast MOS and passives at -20 C when read with 50 µs final steps of the transient op. The
+2e2b237, at the three corners the margin is 75.3 to 81.4 degrees, and at the cold end, the
+worst place, the project rows hold fast MOS and passives at -20 C (72.5 to 73.5 degrees)
+and tt at -20 C (74.4 to 74.5 degrees). The drawn resistors carry a third of the
+capacitance of the former w=1u devices on va and vb, which lifts the margins by about 7
+degrees (design notes). A sweep over tt, ss and ff MOS with both passive extremes, -20 to
+105 C, 1.14 to 1.32 V and both loads (make range, design notes) gave at least 64.0 degrees
+with the former resistors, and about 63.2 degrees at fast MOS and passives at -20 C when
+read with 50 µs final steps of the transient op. The
 bench's margins come from ngspice's transient operating point, which reads the diode
 array's impedance low, so most of them read 2 to 4 degrees high (design notes).
 
@@ -397,8 +479,8 @@ Power-down
 ----------
 
 With en low the amplifier's tail and the bias network are off, gp is held at vdd and the
-start-up draws nothing. The supply current is then (CI run of commit bf5e44b) 0.37 nA at slow_cold, 2.83 nA at tt and
-66.5 nA at fast_hot, all leakage. Vref falls towards ground through Rout, but leakage into
+start-up draws nothing. The supply current is then (CI run of commit 2e2b237) 0.38 nA at slow_cold, 2.82 nA at tt and
+66.4 nA at fast_hot, all leakage. Vref falls towards ground through Rout, but leakage into
 the string holds it at 5 to 13 mV at tt and up to 46 mV at fast_hot and 105 C (the start-up
 records before enable). Raising en starts the reference as above.
 
@@ -407,8 +489,8 @@ The model
 
 kokarev/model.py predicts Vref against temperature and trim code. It solves the core's
 equations from its blocks' own figures, which the model bench (``python3 -m kokarev.bench
-model``, run by signoff at each corner) reads from the extracted core and the schematic
-blocks:
+model``, run by signoff at each corner) reads from the same extracted blocks as every other
+bench:
 
 - the diode array: Vbe1 and dVbe at 200 nA of PTAT current, and their slopes with current;
 - the resistors Rb, Rsa and Rsb, and the trim string's Rout and tap ratios, at the core's
@@ -425,14 +507,14 @@ file of each run is model_parameters.json in its folder.
 
    Trimmed Vref of the transistors and of the model at each corner (model bench).
 
-The table gives the model bench's figures in the CI run of commit bf5e44b.
+The table gives the model bench's figures in the CI run of commit 2e2b237.
 
 ======================= ======== ========= ========
 Figure (model bench)    tt       slow_cold fast_hot
 ======================= ======== ========= ========
-Gap to transistors, mV  0.117    0.021     0.185
-Model drift, ppm/C      8.06     17.50     13.36
-Offset, mV at 27 C      -0.078   -0.040    -0.186
+Gap to transistors, mV  0.164    0.024     0.274
+Model drift, ppm/C      8.09     17.21     13.39
+Offset, mV at 27 C      -0.072   -0.041    -0.171
 Offset gain             4.25     4.25      4.29
 Noise estimate, µV/√Hz  1.39     1.47      1.32
 ======================= ======== ========= ========

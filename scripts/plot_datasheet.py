@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 from kokarev.bench import TRIM_CODES, TRIM_HOLD_S, TRIM_READ_BEFORE_END_S, TRIM_WINDOW_S  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "kokarev.toml"
-CAPTION = "Extracted kokarev_core with the other blocks as schematics"
-MODEL_CAPTION = "Transistors: extracted kokarev_core, other blocks as schematics. Model: kokarev/model.py"
+CAPTION = "Every block extracted, with the estimated wire loads between them"
+MODEL_CAPTION = "Transistors: every block extracted. Model: kokarev/model.py"
 WIDTH_IN = 6.4
 HEIGHT_IN = 4.0
 DPI = 100

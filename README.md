@@ -70,7 +70,7 @@ off and Vref falls to ground through Rout.
 ![Drawn macro](doc/kokarev_layout.png)
 
 The macro is 283.8 x 208.5 um, 59,179 um2 (macro_area of signoff/kokarev_macro.toml in the
-CI run named under Results). The core (152.3 x 204.5 um) takes the right, with its 21 x 21
+CI run named under Results), within the macro's budget of 60,000 um2. The core (152.3 x 204.5 um) takes the right, with its 21 x 21
 npn13G2 array below the amplifier and Cc. The other blocks stand in a column on the left,
 from the bottom: the trim ladder with its 4 pF filter, the bias network, the start-up and
 the resistors. Between the column and the core runs a channel about 21 um wide, in which
@@ -90,58 +90,63 @@ layout/plot_layout.py.
 
 ## Results
 
-The table below comes from spec/table.md of the CI run on a clean clone with an empty HOME
-(`.ci/run`, that is `make check`, at commit bf5e44b: `signoff run signoff/kokarev.toml`,
-and its last row from `signoff run signoff/kokarev_core.toml`), with a Netlist column added
-that says what each row simulated. Both configurations ended SIGNOFF PASS, the three planted
-circuit faults and the layout fault were caught, 216 tests passed and none was skipped, in
-20 minutes on 8 cores. Every bench of signoff/kokarev.toml includes the extracted core
-(kokarev_core with the amplifier and the npn13G2 array, wire capacitance extracted, with
-selft=0 added to its npn13G2 as in the schematic, `make extract`) and the other blocks as
-schematics; signoff/kokarev_core.toml simulates Magic's extraction as it is. signoff's table
-says "met on the schematic" for those rows, since not every block of the reference is drawn;
-the words "on the schematic" are left out here. The loop bench's margins come from ngspice's
-transient operating point and read 2 to 4 degrees high (design notes). The two stretch rows
-that are missed gate nothing, and signoff/pending lists them with what else is open.
+The table below comes from spec/table.md of each configuration in the CI run on a clean
+clone with an empty HOME (`.ci/run`, that is `make check`, at commit 2e2b237), with a
+Netlist column added that says what each row simulated. All four configurations ended
+SIGNOFF PASS, the three planted circuit faults and the two layout faults were caught, the
+rule check found no violation in the whole macro, and 226 tests passed with none skipped,
+in 45 minutes on 8 cores. Every bench of signoff/kokarev.toml simulates every block's
+extraction, the core's with selft=0 added to its npn13G2 as in the schematic (`make
+extract`), with the estimated wire loads of cells/kokarev_wires.spice between the blocks;
+the macro's row simulates the extraction of the whole macro, wiring included. The loop
+bench's margins come from ngspice's transient operating point and read 2 to 4 degrees high
+(design notes). The two stretch rows that are missed gate nothing, and signoff/pending
+lists them with what else is open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Trimmed reference at the typical corner | at least 594, at most 606 | 597.72 | mV | tt | 597.72 | 597.72 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Trimmed reference at 27 C, each corner's process and supply | at least 594, at most 606 | 597.72 | mV | tt temp=27 | 597.72 | 601.3 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Box-method drift from -20 to 105 C with the corner's own 27 C trim code | at most 60 | 17.4 | ppm/C | slow_cold temp=27 | 8.5652 | 17.4 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Amplifier input offset before trim, sigma of a fixed-seed mismatch run | at most 2 | 0.75065 | mV | tt, sigma of 30 samples | 0.75065 | 0.75065 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Rejection of the rail at 100 Hz | at least 40 | 49.463 | dB | fast_hot | 49.463 | 57.211 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Core loop phase margin with Vref loaded by 0.1 pF and by 5 pF | at least 55 | 68.46 | deg | slow_cold cload=0.1p | 68.46 | 77.058 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Vref within 1% of its final value after enable, following a 10 us supply ramp | at most 200 | 109.58 | us | slow_cold cload=5p temp=105 | 35.53 | 109.58 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Supply current, enabled | at most 6 | 2.7249 | uA | tt | 2.7249 | 2.7249 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Largest gap between the model and the transistors on trimmed Vref, -20 to 105 C | at most 2 | 0.1847 | mV | fast_hot temp=27 | 0.0209 | 0.1847 | extracted core with selft=0 on its npn13G2, other blocks as schematics, against the model built from block benches of the same netlist | met |
-| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 40 | 49.331 | ppm/C | tt temp=27 sample 17 | 7.0676 | 49.331 | extracted core with selft=0 on its npn13G2, other blocks as schematics | missed (stretch) |
-| Output spot noise at 1 kHz, from .noise | at most 1 | 1.3946 | uV/rtHz | fast_hot | 1.3217 | 1.3946 | extracted core with selft=0 on its npn13G2, other blocks as schematics | missed (stretch) |
+| Trimmed reference at the typical corner | at least 594, at most 606 | 597.78 | mV | tt | 597.78 | 597.78 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Trimmed reference at 27 C, each corner's process and supply | at least 594, at most 606 | 597.78 | mV | tt temp=27 | 597.78 | 601.41 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Box-method drift from -20 to 105 C with the corner's own 27 C trim code | at most 60 | 16.985 | ppm/C | slow_cold temp=27 | 8.8051 | 16.985 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Amplifier input offset before trim, sigma of a fixed-seed mismatch run | at most 2 | 0.75427 | mV | tt, sigma of 30 samples | 0.75427 | 0.75427 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Rejection of the rail at 100 Hz | at least 40 | 49.481 | dB | fast_hot | 49.481 | 57.155 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Core loop phase margin with Vref loaded by 0.1 pF and by 5 pF | at least 55 | 75.348 | deg | slow_cold cload=5p | 75.348 | 81.393 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Vref within 1% of its final value after enable, following a 10 us supply ramp | at most 200 | 108.7 | us | slow_cold cload=5p temp=105 | 35.905 | 108.7 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Supply current, enabled | at most 6 | 2.725 | uA | tt | 2.725 | 2.725 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Largest gap between the model and the transistors on trimmed Vref, -20 to 105 C | at most 2 | 0.2741 | mV | fast_hot temp=27 | 0.0244 | 0.2741 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them, against the model built from block benches of the same netlist | met |
+| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 40 | 51.416 | ppm/C | tt temp=27 sample 17 | 6.7403 | 51.416 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | missed (stretch) |
+| Output spot noise at 1 kHz, from .noise | at most 1 | 1.415 | uV/rtHz | fast_hot | 1.3299 | 1.415 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | missed (stretch) |
 | Drawn core area, reported only | no limit | 31157 | um2 | the bounding box of kokarev_core | 31157 | 31157 | drawn core (GDS) | measured (stretch) |
-| Shift of code 0 from the middle of the ladder | at least -6.5, at most -5.5 | -6.0385 | % | tt temp=27 | -6.0385 | -6.0318 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Shift of code 15 from the middle of the ladder | at least 5.5, at most 6.5 | 6.0367 | % | tt temp=27 | 6.0285 | 6.0367 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Smallest signed step between neighbouring codes; a swapped bit makes it negative | at least 0.6 | 0.7959 | % | fast_hot temp=27 | 0.7959 | 0.7973 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Largest step between neighbouring codes | at most 1 | 0.8222 | % | fast_hot temp=27 | 0.8162 | 0.8222 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 60 | 49.331 | ppm/C | tt temp=27 sample 17 | 7.0676 | 49.331 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Core loop phase margin with fast MOS and passives at -20 C, at both supply ends and both loads | at least 55 | 65.165 | deg | fast_hot cload=5p temp=-20 vdd=1.32 | 65.165 | 65.47 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Core loop phase margin at the typical corner and -20 C, both loads | at least 55 | 64.977 | deg | tt cload=5p temp=-20 | 64.977 | 65.039 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Peak of Vref after enable over its settled value, less one, after a 10 us supply ramp | at most 5 | 0 | % | tt cload=0.1p temp=-20 | 0 | 0 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Peak of Vref over its settled value, less one, with en tied to the supply during a 10 us ramp | at most 5 | 0 | % | tt cload=0.1p temp=-20 | 0 | 0 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Vref within 1 % of its final value after the start of a 10 us supply ramp, en tied to the supply | at most 200 | 116.25 | us | slow_cold cload=5p temp=105 | 68.658 | 116.25 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Peak of Vref over its settled value, less one, after the rail dips to 0.2 V for 20 us | at most 5 | 0 | % | tt cload=0.1p temp=-20 | 0 | 0 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Vref within 1 % of its final value after the rail dips to 0.2 V for 20 us | at most 200 | 101.23 | us | slow_cold cload=5p temp=105 | 71.51 | 101.23 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Lowest rejection of the rail from 1 Hz to 1 MHz | at least 30 | 36.757 | dB | fast_hot cload=0.1p | 36.757 | 43.348 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Largest excursion of Vref during a 100 mV supply dip with 1 us edges | at most 2 | 0.11486 | % | fast_hot | 0.094937 | 0.11486 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
-| Supply current with the enable low | at most 100 | 66.492 | nA | fast_hot | 0.36652 | 66.492 | extracted core with selft=0 on its npn13G2, other blocks as schematics | met |
+| Shift of code 0 from the middle of the ladder | at least -6.5, at most -5.5 | -6.0382 | % | tt temp=27 | -6.0382 | -6.0329 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Shift of code 15 from the middle of the ladder | at least 5.5, at most 6.5 | 6.0328 | % | tt temp=27 | 6.0272 | 6.0328 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Smallest signed step between neighbouring codes; a swapped bit makes it negative | at least 0.6 | 0.791 | % | slow_cold temp=27 | 0.791 | 0.7921 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Largest step between neighbouring codes | at most 1 | 0.8273 | % | fast_hot temp=27 | 0.8219 | 0.8273 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Box-method drift in every sample of the mismatch run, each with its own trim code | at most 60 | 51.416 | ppm/C | tt temp=27 sample 17 | 6.7403 | 51.416 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Core loop phase margin with fast MOS and passives at -20 C, at both supply ends and both loads | at least 55 | 72.501 | deg | fast_hot cload=0.1p temp=-20 vdd=1.32 | 72.501 | 73.498 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Core loop phase margin at the typical corner and -20 C, both loads | at least 55 | 74.415 | deg | tt cload=0.1p temp=-20 | 74.415 | 74.525 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Peak of Vref after enable over its settled value, less one, after a 10 us supply ramp | at most 5 | 0 | % | tt cload=0.1p temp=-20 | 0 | 0 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Peak of Vref over its settled value, less one, with en tied to the supply during a 10 us ramp | at most 5 | 0 | % | tt cload=0.1p temp=-20 | 0 | 0 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Vref within 1 % of its final value after the start of a 10 us supply ramp, en tied to the supply | at most 200 | 114.68 | us | slow_cold cload=5p temp=105 | 68.159 | 114.68 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Peak of Vref over its settled value, less one, after the rail dips to 0.2 V for 20 us | at most 5 | 0 | % | tt cload=0.1p temp=-20 | 0 | 0 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Vref within 1 % of its final value after the rail dips to 0.2 V for 20 us | at most 200 | 99.506 | us | slow_cold cload=5p temp=105 | 71.024 | 99.506 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Lowest rejection of the rail from 1 Hz to 1 MHz | at least 30 | 35.28 | dB | fast_hot cload=0.1p | 35.28 | 42.705 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Largest excursion of Vref during a 100 mV supply dip with 1 us edges | at most 2 | 0.13979 | % | fast_hot | 0.11269 | 0.13979 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
+| Supply current with the enable low | at most 100 | 66.385 | nA | fast_hot | 0.37872 | 66.385 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | met |
 | dVbe of the npn13G2 array at 105 C with 200 nA of PTAT current a side, reported only | no limit | 107.37 | mV | tt | 107.36 | 107.39 | schematic of the array alone (block bench) | measured (stretch) |
-| Shift of Vref under a cap_cmim that samples it at 1 MHz and is reset to ground between samples, reported only | no limit | -1.7156 | % | tt cload=5p csample=10f | -14.405 | -1.3692 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
-| DC output resistance at vref, from the shift under a 5 nA load, reported only | no limit | 1.3604 | MOhm | tt cload=5p | 1.2265 | 1.511 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
-| Average load current on vref that shifts it by 1 %, reported only | no limit | 4.3941 | nA | tt cload=5p | 3.9713 | 4.8538 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
-| Immediate step of vref when 60 fC are drawn from it in 1 ns, reported only | no limit | 371.9 | mV | tt cload=0.1p | 11.871 | 378.63 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
-| Time for vref to return within 0.1 % after 60 fC are drawn from it in 1 ns, reported only | no limit | 19.767 | us | tt cload=0.1p | 16.902 | 33.782 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
-| Overshoot of the amplifier's output current after a 1 nA step into gp, the closed loop's step, reported only | no limit | 0.00065 | % | tt cload=0.1p | 0.0004 | 1.5421 | extracted core with selft=0 on its npn13G2, other blocks as schematics | measured (stretch) |
-| Amplifier input offset before trim, sigma of a fixed-seed mismatch run on the extracted core | at most 2 | 0.75065 | mV | tt, sigma of 30 samples | 0.75065 | 0.75065 | Magic's extraction of the core, other blocks as schematics (signoff/kokarev_core.toml) | met |
-
+| Shift of Vref under a cap_cmim that samples it at 1 MHz and is reset to ground between samples, reported only | no limit | -1.7159 | % | tt cload=5p csample=10f | -14.403 | -1.3693 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | measured (stretch) |
+| DC output resistance at vref, from the shift under a 5 nA load, reported only | no limit | 1.3606 | MOhm | tt cload=5p | 1.2268 | 1.5113 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | measured (stretch) |
+| Average load current on vref that shifts it by 1 %, reported only | no limit | 4.3938 | nA | tt cload=5p | 3.9711 | 4.8531 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | measured (stretch) |
+| Immediate step of vref when 60 fC are drawn from it in 1 ns, reported only | no limit | 358.75 | mV | tt cload=0.1p | 11.855 | 364.57 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | measured (stretch) |
+| Time for vref to return within 0.1 % after 60 fC are drawn from it in 1 ns, reported only | no limit | 19.103 | us | tt cload=0.1p | 16.273 | 33.361 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | measured (stretch) |
+| Overshoot of the amplifier's output current after a 1 nA step into gp, the closed loop's step, reported only | no limit | 0.00075 | % | tt cload=0.1p | 0.00055 | 0.008 | every block extracted (the core with selft=0 on its npn13G2), estimated wire loads between them | measured (stretch) |
+| Amplifier input offset before trim, sigma of a fixed-seed mismatch run on the extracted core | at most 2 | 0.75215 | mV | tt, sigma of 30 samples | 0.75215 | 0.75215 | Magic's extraction of the core, other blocks as schematics (signoff/kokarev_core.toml) | met |
+| Drain-source voltage of a folding source, read on its replica in the bias block | at least 150, at most 370 | 315.32 | mV | fast_hot | 243.98 | 315.32 | the extracted block alone (signoff/kokarev_blocks.toml) | met |
+| Rb drop (vb - vq2) at which the start-up pull-down lets go, on a slow ramp at -20 C | at least 10, at most 60 | 32.823 | mV | fast_hot temp=-20 | 32.823 | 37.069 | the extracted block alone (signoff/kokarev_blocks.toml) | met |
+| Smallest signed step of the trim ladder alone between neighbouring codes; a swapped bit makes it negative | at least 0.6 | 0.80294 | % | fast_hot | 0.80294 | 0.80552 | the extracted block alone (signoff/kokarev_blocks.toml) | met |
+| Rsa over Rsb, less one, on the extracted resistors | at least -0.5, at most 0.5 | 1.248e-09 | % | slow_cold | -3.619e-10 | 1.248e-09 | the extracted block alone (signoff/kokarev_blocks.toml) | met |
+| Trimmed reference of the extracted macro at the typical corner | at least 594, at most 606 | 597.78 | mV | tt | 597.78 | 597.78 | Magic's extraction of the whole macro, selft=0 on its npn13G2 (signoff/kokarev_macro.toml) | met |
+| Trim code of the extracted macro at the typical corner, reported only | no limit | 7 | code | tt | 7 | 7 | Magic's extraction of the whole macro, selft=0 on its npn13G2 (signoff/kokarev_macro.toml) | measured (stretch) |
+| Area of the macro's bounding box, reported only | no limit | 59179 | um2 | the bounding box of kokarev | 59179 | 59179 | drawn macro (GDS) | measured (stretch) |
 
 ## Sign-off and commands
 
