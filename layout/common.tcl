@@ -182,9 +182,8 @@ proc column_to_strip {name k y} {
     via 1 $x $y
 }
 
-# run a gate contact bar to a track: Metal1 pad off the bar, Via1, Metal2
-proc gate_to {name j channel net} {
-    set x [gate_x $name $j]
+# run a gate contact bar to a track from any point along the bar: Metal1 pad off the bar, Via1, Metal2
+proc gate_at {name x channel net} {
     set y [track_y $channel $net]
     set side [expr {$y > [device $name y] ? 1 : -1}]
     set bar [bar_y $name $side]
@@ -193,6 +192,11 @@ proc gate_to {name j channel net} {
     vwire m2 $x [expr {$bar + $side * 0.3}] $y 0.2
     via 2 $x $y
     reach $channel $net $x
+}
+
+# run a gate finger's contact bar to a track
+proc gate_to {name j channel net} {
+    gate_at $name [gate_x $name $j] $channel $net
 }
 
 # join two tracks with a Metal4 riser
@@ -223,6 +227,44 @@ proc draw_tracks {} {
         lassign [split $key ,] channel net
         set xs [lsort -real $reached($key)]
         hwire m3 [track_y $channel $net] [lindex $xs 0] [lindex $xs end]
+    }
+}
+
+# run a port from a track on Metal2 to its Metal3 stub
+proc port_from_track {channel net x y} {
+    global stubs
+    set track [track_y $channel $net]
+    if {abs($y - $track) > 0.01} {
+        vwire m2 $x $track $y 0.2
+        via 2 $x $track
+        via 2 $x $y
+    }
+    reach $channel $net $x
+    lappend stubs [list $net $x $y 0.5]
+}
+
+# run a supply port from tie strips on Metal2 to its Metal3 stub
+proc port_from_strips {net x strips y} {
+    global stubs
+    set ys [lsort -real [concat $strips $y]]
+    vwire m2 $x [lindex $ys 0] [lindex $ys end] 0.4
+    foreach strip $strips {
+        via 1 $x $strip 0.4
+    }
+    via 2 $x $y 0.4
+    lappend stubs [list $net $x $y 2.0]
+}
+
+# draw each stub from its riser to the cell's right edge, labelled at the edge
+proc draw_stubs {} {
+    global stubs
+    select top cell
+    set right [lindex [select bbox] 2]
+    foreach stub $stubs {
+        lassign $stub net x y width
+        set half [expr {$width / 2.0}]
+        rect m3 [expr {$x - 0.2}] [expr {$y - $half}] $right [expr {$y + $half}]
+        port_label $net m3 [expr {$right - 0.1}] $y
     }
 }
 

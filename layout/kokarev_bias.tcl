@@ -40,42 +40,6 @@ proc link {x from to net} {
     reach $to $net $x
 }
 
-# run a port from a track on Metal2 to its Metal3 stub
-proc port_from_track {channel net x y} {
-    global stubs
-    set track [track_y $channel $net]
-    vwire m2 $x $track $y 0.2
-    via 2 $x $track
-    via 2 $x $y
-    reach $channel $net $x
-    lappend stubs [list $net $x $y 0.5]
-}
-
-# run a supply port from tie strips on Metal2 to its Metal3 stub
-proc port_from_strips {net x strips y} {
-    global stubs
-    set ys [lsort -real [concat $strips $y]]
-    vwire m2 $x [lindex $ys 0] [lindex $ys end] 0.4
-    foreach strip $strips {
-        via 1 $x $strip 0.4
-    }
-    via 2 $x $y 0.4
-    lappend stubs [list $net $x $y 2.0]
-}
-
-# draw each stub from its riser to the cell's right edge, labelled at the edge
-proc draw_stubs {} {
-    global stubs
-    select top cell
-    set right [lindex [select bbox] 2]
-    foreach stub $stubs {
-        lassign $stub net x y width
-        set half [expr {$width / 2.0}]
-        rect m3 [expr {$x - 0.2}] [expr {$y - $half}] $right [expr {$y + $half}]
-        port_label $net m3 [expr {$right - 0.1}] $y
-    }
-}
-
 # draw the bias network
 proc draw {} {
     global size

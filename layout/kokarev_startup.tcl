@@ -68,44 +68,6 @@ proc gate_beside {name j channel net dx} {
     rect m1 [expr {$x - 0.3}] [expr {$other - 0.08}] [expr {$x + 0.3}] [expr {$other + 0.08}]
 }
 
-# run a port from a track on Metal2 to its Metal3 stub
-proc port_from_track {channel net x y} {
-    global stubs
-    set track [track_y $channel $net]
-    if {abs($y - $track) > 0.01} {
-        vwire m2 $x $track $y 0.2
-        via 2 $x $track
-        via 2 $x $y
-    }
-    reach $channel $net $x
-    lappend stubs [list $net $x $y 0.5]
-}
-
-# run a supply port from tie strips on Metal2 to its Metal3 stub
-proc port_from_strips {net x strips y} {
-    global stubs
-    set ys [lsort -real [concat $strips $y]]
-    vwire m2 $x [lindex $ys 0] [lindex $ys end] 0.4
-    foreach strip $strips {
-        via 1 $x $strip 0.4
-    }
-    via 2 $x $y 0.4
-    lappend stubs [list $net $x $y 2.0]
-}
-
-# draw each stub from its riser to the cell's right edge, labelled at the edge
-proc draw_stubs {} {
-    global stubs
-    select top cell
-    set right [lindex [select bbox] 2]
-    foreach stub $stubs {
-        lassign $stub net x y width
-        set half [expr {$width / 2.0}]
-        rect m3 [expr {$x - 0.2}] [expr {$y - $half}] $right [expr {$y + $half}]
-        port_label $net m3 [expr {$right - 0.1}] $y
-    }
-}
-
 # place devices left to right from x, 0.8 um apart, and return the right end
 proc row {x y devices} {
     foreach {name type key nf joined} $devices {
@@ -118,18 +80,6 @@ proc row {x y devices} {
         set x [expr {$x + $width + 0.8}]
     }
     return [expr {$x - 0.8}]
-}
-
-# run a gate contact bar to a track from any point along the bar
-proc gate_at {name x channel net} {
-    set y [track_y $channel $net]
-    set side [expr {$y > [device $name y] ? 1 : -1}]
-    set bar [bar_y $name $side]
-    rect m1 [expr {$x - 0.15}] $bar [expr {$x + 0.15}] [expr {$bar + $side * 0.5}]
-    via 1 $x [expr {$bar + $side * 0.3}]
-    vwire m2 $x [expr {$bar + $side * 0.3}] $y 0.2
-    via 2 $x $y
-    reach $channel $net $x
 }
 
 # draw the start-up circuit
