@@ -785,3 +785,26 @@ Rsb at w=1u put about 1.3 pF each on va and vb, and the units at w=0.5u about 0.
 along the string. The poles at va and vb move up with it, and the loop gains phase. The
 resistors' share of the schematic's own capacitance is the whole of this: the same deck
 with every block as schematic reads 78.6 degrees at tt with 5 pF (scratch run).
+
+Crossings with every block drawn
+--------------------------------
+
+``make crossings`` was run again at commit 039696c, whose cells and layouts are those of the
+CI run of 2e2b237 (every block extracted, one run without
+mismatch at each corner, outside CI), with the corners of the section "Crossings". Every row
+was met, so no case was added. Settling is the worst of -20 and 105 C with 0.1 and 5 pF, and
+the phase margin the lowest of the loop bench's points at that corner.
+
+===========================  =========  ============  =================  =================
+Figure                       slow_cold  fast_hot_low  ss, fast passives  ff, slow passives
+===========================  =========  ============  =================  =================
+Trimmed Vref at 27 C (mV)    600.91     600.20        600.78             601.68
+Drift (ppm/C)                17.0       29.2          15.9               21.0
+PSRR at 100 Hz (dB)          57.2       47.0          58.1               48.6
+Lowest PSRR, 1 Hz to 1 MHz   37.3       35.1          36.4               35.9
+Phase margin, lowest (deg)   75.3       72.5          73.2               74.6
+Settling, worst (us)         108.7      72.3          87.0               84.8
+Line step (%)                0.113      0.153         0.116              0.140
+Power-down current (nA)      0.38       53.6          0.38               66.3
+Smallest trim step (%)       0.791      0.794         0.796              0.787
+===========================  =========  ============  =================  =================
