@@ -6,8 +6,8 @@
 * Each of the 15 steps above tap 0 is one short bar (w=0.5u l=21.16u b=0, about 10.9 kOhm, 0.8 % of the nominal Rout).
 * Tap 15 is vtop, so the output branch sees the whole string whatever the code.
 * A binary tree of NMOS switches joins the selected tap to vref. trim0 picks between
-* neighbouring taps and trim3 between the halves. No DC current flows in the tree, so its
-* on resistance only adds to the output resistance, and every off switch has its gate
+* neighbouring taps and trim3 between the halves. No current from the string flows in the
+* tree, so its on resistance only adds to the output resistance, and every off switch has its gate
 * 0.5 V or more below its source and drain, which keeps its leakage negligible when hot.
 .subckt kokarev_trim vdd vss vtop vref trim3 trim2 trim1 trim0
 
@@ -79,35 +79,39 @@ xinvn2 trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1
 xinvp3 trim3b trim3 vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinvn3 trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* tap-select tree, w=1u l=0.5u; no DC current flows, so on resistance only adds to the output resistance
-xs0_0l sel0_0 trim0b tap_00 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_0h sel0_0 trim0 tap_01 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_1l sel0_1 trim0b tap_02 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_1h sel0_1 trim0 tap_03 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_2l sel0_2 trim0b tap_04 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_2h sel0_2 trim0 tap_05 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_3l sel0_3 trim0b tap_06 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_3h sel0_3 trim0 tap_07 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_4l sel0_4 trim0b tap_08 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_4h sel0_4 trim0 tap_09 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_5l sel0_5 trim0b tap_10 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_5h sel0_5 trim0 tap_11 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_6l sel0_6 trim0b tap_12 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_6h sel0_6 trim0 tap_13 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_7l sel0_7 trim0b tap_14 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs0_7h sel0_7 trim0 vtop vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1_0l sel1_0 trim1b sel0_0 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1_0h sel1_0 trim1 sel0_1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1_1l sel1_1 trim1b sel0_2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1_1h sel1_1 trim1 sel0_3 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1_2l sel1_2 trim1b sel0_4 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1_2h sel1_2 trim1 sel0_5 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1_3l sel1_3 trim1b sel0_6 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1_3h sel1_3 trim1 sel0_7 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2_0l sel2_0 trim2b sel1_0 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2_0h sel2_0 trim2 sel1_1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2_1l sel2_1 trim2b sel1_2 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2_1h sel2_1 trim2 sel1_3 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3_0l vref trim3b sel2_0 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3_0h vref trim3 sel2_1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* tap-select tree, w=0.3u l=0.25u
+* The 15 on switches have their gates at the rail, and their gate current flows down the
+* string, so their gate area is small: each draws 0.09 nA a volt of rail at ff and 105 C
+* (0.72 nA at w=1u l=0.5u). No DC current flows from the string, so their on resistance,
+* 156 kOhm each at ss, -20 C and 1.14 V, only adds to the output resistance.
+xs0_0l sel0_0 trim0b tap_00 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_0h sel0_0 trim0 tap_01 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_1l sel0_1 trim0b tap_02 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_1h sel0_1 trim0 tap_03 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_2l sel0_2 trim0b tap_04 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_2h sel0_2 trim0 tap_05 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_3l sel0_3 trim0b tap_06 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_3h sel0_3 trim0 tap_07 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_4l sel0_4 trim0b tap_08 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_4h sel0_4 trim0 tap_09 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_5l sel0_5 trim0b tap_10 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_5h sel0_5 trim0 tap_11 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_6l sel0_6 trim0b tap_12 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_6h sel0_6 trim0 tap_13 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_7l sel0_7 trim0b tap_14 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs0_7h sel0_7 trim0 vtop vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1_0l sel1_0 trim1b sel0_0 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1_0h sel1_0 trim1 sel0_1 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1_1l sel1_1 trim1b sel0_2 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1_1h sel1_1 trim1 sel0_3 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1_2l sel1_2 trim1b sel0_4 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1_2h sel1_2 trim1 sel0_5 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1_3l sel1_3 trim1b sel0_6 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1_3h sel1_3 trim1 sel0_7 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs2_0l sel2_0 trim2b sel1_0 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs2_0h sel2_0 trim2 sel1_1 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs2_1l sel2_1 trim2b sel1_2 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs2_1h sel2_1 trim2 sel1_3 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs3_0l vref trim3b sel2_0 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs3_0h vref trim3 sel2_1 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 .ends kokarev_trim

@@ -52,9 +52,11 @@ switch has is a large part of an LSB. No size of lv switch meets both.
 Rout is now a tapped string of rppd from the output mirror's drain (vtop) to ground. A base
 of 0.94 Rnom lies below tap 0, and 15 equal steps of 0.8 % of Rnom lead up to tap 15,
 which is vtop. A binary tree of NMOS switches, driven by trim0 at the first level and trim3
-at the last, connects the selected tap to vref. No DC current flows through the switches,
-because vref carries only its capacitive load, so their on resistance adds only to the
-output resistance. The output branch always sees the whole string (1.06 Rnom), so its
+at the last, connects the selected tap to vref. No current from the string flows through the
+switches, because vref carries only its capacitive load, so their on resistance adds only to
+the output resistance. The gates of the 15 on switches sit at the rail, from a high pin or a
+low bit's inverter, and their gate current flows down the string and follows the rail, so
+the switches are small (w=0.3u l=0.25u; cells/kokarev_trim.spice gives the figures). The output branch always sees the whole string (1.06 Rnom), so its
 current and its mirror's drain voltage do not change with the code.
 
 ================  ===========================================================

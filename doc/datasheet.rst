@@ -82,7 +82,9 @@ Typical figures are at the tt corner (1.2 V, 27 C). Minimum and maximum are over
 slow_cold (ss models, wcs passives, 1.14 V, -20 C) and fast_hot (ff models, bcs passives,
 1.32 V, 105 C) corners, at 27 C where a row names it, and a row that names other
 conditions holds them. Every figure comes from the CI run (``make check``) of commit 2e2b237
-on a clean clone. The Netlist column says what each row simulated:
+on a clean clone, except the rows of the rail's rejection, which come from ``signoff sim``
+runs of the psrr and psrr_tied benches on 2026-12-27, after the tap-select tree's switches
+were made smaller (blocks extracted, the supervisor and the current output as schematics). The Netlist column says what each row simulated:
 
 - blocks: ``signoff run signoff/kokarev.toml``, whose benches simulate the extraction of
   every block (the core with selft=0 on its npn13G2, as in the schematic) with the
@@ -148,20 +150,36 @@ degrees high (design notes).
      - offset bench
      - blocks
    * - Rejection of the rail
-     - 100 Hz
-     - 49.5
-     - 52.8
+     - 100 Hz, pins from quiet sources, code 7
+     - 51.6
+     - 53.0
      - 57.2
      - dB
      - psrr bench
      - blocks
    * - Lowest rejection of the rail
-     - 1 Hz to 1 MHz, 0.1 and 5 pF
-     - 35.3
+     - 1 Hz to 1 MHz, 0.1 and 5 pF, pins from quiet sources, code 7
+     - 34.8
      -
-     - 42.7
+     - 43.7
      - dB
      - psrr bench
+     - blocks
+   * - Rejection of the rail, pins at the rail's level
+     - 100 Hz, 0.1 and 5 pF, codes 0 and 15 and the corner's own
+     - 47.4
+     - 52.6
+     - 57.7
+     - dB
+     - psrr_tied bench
+     - blocks
+   * - Lowest rejection of the rail, pins at the rail's level
+     - 1 Hz to 1 MHz, 0.1 and 5 pF, codes 0 and 15 and the corner's own
+     - 33.3
+     -
+     - 43.6
+     - dB
+     - psrr_tied bench
      - blocks
    * - Loop phase margin
      - three corners, 0.1 and 5 pF
@@ -361,32 +379,36 @@ To trim, read Vref at a known code c at 27 C and pick
    code = round((600 mV / Vref(c) · (0.94 + 0.008 c) - 0.94) / 0.008)
 
 The trim scales Vref and does not change its ppm/C. Each code selects a tap of the string
-through a tree of NMOS switches that carries no DC current, so a switch's resistance adds
-only to the output resistance.
+through a tree of NMOS switches that carries no current from the string, so a switch's
+resistance adds only to the output resistance. The gate current of the tree's on switches
+flows down the string: about 0.2 nA at fast_hot, which lifts Vref by about 0.2 mV (estimate
+from a DC sweep of one switch).
 
 Output drive
 ------------
 
 Vref is the voltage of a tap on Rout, and MPo feeds the top of the string as a current
-source, so the DC output resistance is the string below the tap: 1.23 to 1.51 MΩ over the
-corners at code 7 (drive bench, CI run of commit 2e2b237, as every figure of this section).
-A DC or average load current I moves Vref by I times that
-resistance, so a shift of 1 % allows 3.97 to 4.85 nA. A 4 pF capacitor from vtop to vss inside the
+source, so the DC output resistance is the string below the tap and the tap-select tree:
+1.26 to 1.79 MΩ over the corners at code 7, the most at slow_cold, where the tree's switches
+conduct least (drive bench, ``signoff sim`` runs of 2026-12-27 on the extracted blocks, the
+supervisor and the current output as schematics; the sampled bench's rows come from its
+runs of the same day). A DC or average load current I moves Vref by I times that
+resistance, so a shift of 1 % allows 3.36 to 4.72 nA. A 4 pF capacitor from vtop to vss inside the
 reference filters the top of the string.
 
 ============================================ ==============================================
 Load on vref                                 Effect (drive and sampled benches, 5 pF)
 ============================================ ==============================================
 lv CMOS gate (w=1u l=0.13u), static          leakage of at most 8.6 pA, no measurable shift
-DC or average current                        1.23 to 1.51 MΩ, 1 % at 3.97 to 4.85 nA
-Charge of 10 fC drawn at once                step of 2.0 mV, back within 0.1 % in 6.6 to 7.0 µs
-Charge of 60 fC drawn at once                step of 11.9 mV, back within 0.1 % in 26.4 to 33.4 µs
+DC or average current                        1.26 to 1.79 MΩ, 1 % at 3.36 to 4.72 nA
+Charge of 10 fC drawn at once                step of 2.0 mV, back within 0.1 % in 6.9 to 8.8 µs
+Charge of 60 fC drawn at once                step of 11.9 mV, back within 0.1 % in 26.8 to 36.5 µs
 cap_cmim of 10 fF sampling at 1 MHz          Vref lower by 1.37 to 2.08 %
 cap_cmim of 100 fF sampling at 1 MHz         Vref lower by 10.2 to 14.4 %
 ============================================ ==============================================
 
 With 0.1 pF instead of 5 pF the same charge pulls Vref far further at once (60 fC takes it
-to about 0.24 V) and it recovers in 16.3 to 22.0 µs. A switched-capacitor load that is reset
+to about 0.2 V) and it recovers in 16.2 to 21.8 µs. A switched-capacitor load that is reset
 between samples draws its charge on every cycle, so it acts as a resistor of 1/(f C) on
 vref: drive a comparator input or a static gate directly, and put a buffer in front of any
 sampling or switched load. A buffered output is not part of this IP.
@@ -396,10 +418,17 @@ Rejection
 
 .. figure:: psrr.png
 
-   Rejection of the rail against frequency with 0.1 pF and 5 pF (psrr bench).
+   Rejection of the rail against frequency with 0.1 pF and 5 pF, trim pins and en from quiet
+   sources at code 7 (psrr bench, ``signoff sim`` runs of 2026-12-27, blocks extracted).
 
-In the CI run of commit 2e2b237, rejection is at least 49.5 dB at 100 Hz over the corners, and at least 35.3 dB at
-every frequency from 1 Hz to 1 MHz with either load. Cc runs from gp to vdd, so the
+With the trim pins and en driven from quiet sources at code 7, rejection is at least 51.6 dB
+at 100 Hz over the corners, and at least 34.8 dB at every frequency from 1 Hz to 1 MHz with
+either load (psrr bench). With each pin tied through 1 kΩ to the supply or to ground, as a
+CMOS driver on the same rail gives it, rejection is at least 47.4 dB at 100 Hz and at least
+33.3 dB over the band at codes 0 and 15 and at each corner's own code, the least at fast_hot
+with 0.1 pF (psrr_tied bench); the gate current of the tree's on switches, whose gates sit at
+the rail, carries part of the ripple into the string. Both from ``signoff sim`` runs of
+2026-12-27 on the extracted blocks. Cc runs from gp to vdd, so the
 mirrors' gates follow a fast supply step and the current holds. Near the loop's unity gain,
 around 100 to 300 kHz, the loop no longer holds the current and Cc does not yet hold gp
 fully to the rail. The filter on vtop takes that ripple out of the string, so the curve

@@ -83,8 +83,8 @@ Leaking trim switches
 The plan's binary segments shorted by NMOS switches at the grounded end of Rout cannot be
 sized. An off lv switch of w=10u l=0.5u with 38 mV across leaks 122 nA at the fast corner
 and 105 C, while a switch small enough to leak little has an on resistance that is a large
-part of an LSB. Rout is now a tapped string read by a select tree that carries no DC
-current and whose off switches have their gates 0.5 V below their channels.
+part of an LSB. Rout is now a tapped string read by a select tree that carries no current from
+the string and whose off switches have their gates 0.5 V below their channels.
 
 Floating nodes of the trim tree
 -------------------------------
@@ -982,3 +982,30 @@ by 0.04 to 0.08 % in that window; sample 20 moved 0.076 % and gave no figure, wh
 offset_sigma. The power-up now lasts 300 us and Vref is read from 280 us; a mismatch run of
 the offset bench then gave a figure for all 30 samples (sigma 0.755 mV, signoff sim of this
 session).
+
+Gate current of the tap-select tree
+-----------------------------------
+
+**Rejection at fast_hot was 36 dB at 100 Hz with the pins at the rail's level.** The psrr
+bench drove the trim pins and en from quiet sources, so only one switch gate of the tree
+followed the rail at code 7. Each on switch of the tree has its gate at the rail, from a high
+pin or a low bit's inverter, and at ff and 105 C a w=1u l=0.5u lv NMOS with its channel at
+0.6 V draws 0.1 nA of gate current, 0.72 nA more for each volt on its gate. The 15 on
+switches' current flows down the 1.27 MOhm string below the taps, so Vref followed the rail
+by about 11 mV/V more than the core alone did, and the same DC current lifted the taps at
+fast_hot by 1.7 mV. The psrr_tied bench ties each trim pin and en through its driver's
+1 kOhm to the supply node or to ground, at codes 0 and 15 and at the corner's own code; on
+the old tree it gave 36.1 to 36.4 dB at fast_hot and 28.0 to 28.5 dB over the band with
+0.1 pF (signoff sim of this session, blocks extracted, supervisor and current output as
+schematics).
+
+Fix: the switches are w=0.3u l=0.25u, whose gate current moves 8 times less with the gate
+(0.09 nA/V, DC sweep of the device at ff and 105 C). Their on resistance is 156 kOhm at ss,
+-20 C and 1.14 V with the channel at 0.62 V (20 kOhm before), and it adds only to the output
+resistance. psrr_tied now gives 47.4 to 47.9 dB at fast_hot, 52.1 to 53.0 dB at tt and 56.5
+to 57.7 dB at slow_cold at 100 Hz, and at least 33.3 dB over the band (fast_hot, 0.1 pF);
+the psrr bench with quiet pins gives 51.6 dB at fast_hot (49.4 dB before), and the DC output
+resistance at code 7 is 1.26 to 1.79 MOhm over the corners (1.23 to 1.51 MOhm before; drive
+bench). All from signoff sim runs of this session on the redrawn trim ladder. The drawn
+switches needed a wider Metal1 pad under each Via1 of the kit's generator, whose own pad is
+below the Metal1 area at w=0.3u.

@@ -766,3 +766,21 @@ supervisor's schematic, the other blocks extracted.
      - The datasheet's supervisor section gives the release on a ramp from 0 V and the cost
        of a trip; the others are not stated.
      - this document and the datasheet
+
+Rejection with the pins at the rail's level
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Trim pins tied to the rail, fast_hot: 36 dB at 100 Hz, tree gate current.
+     - Serious
+     - Switches w=0.3u l=0.25u: 47.4 dB (design notes).
+     - psrr_tied rows

@@ -1,4 +1,4 @@
-# Command benches: trim, drift and offset
+# Command benches: trim, drift, offset and rejection with the pins at the rail's level
 import argparse
 import subprocess
 import sys
@@ -99,12 +99,103 @@ def offset_main():
     print(f"vref_mv = {end * 1000:.4f}")
 
 
+# The rail rejection of the psrr deck, with every pin at the rail's level: each trim pin and en
+# is tied through its driver's 1 kOhm to the supply node or to ground, as a CMOS driver on the
+# same rail, or a pin strapped on the board, gives it. Each code is a deck of its own.
+PSRR_CODES = {"code0": 0, "code15": TRIM_CODES - 1}
+
+
+def tied_pins(code):
+    # A high pin follows the supply node, ripple and all; a low pin sits on ground.
+    lines = [f"vtrim{bit} trim{bit}_drive {'supply' if (code >> bit) & 1 else '0'} dc 0"
+             for bit in range(4)]
+    lines.append("venable enable_drive supply dc 0")
+    return lines
+
+
+def tied_deck(code, cload, taps):
+    # The psrr deck's circuit at this code with the pins tied. Its control holds the transient
+    # op for 20 us, then runs the ac analysis, which solves the same operating point again.
+    kept = []
+    for line in circuit(code, cload=cload, powerup=False).splitlines():
+        if "benches/pins.spice" in line or line.startswith("venable "):
+            continue
+        if line.startswith("vsupply "):
+            line += " ac 1"
+        kept.append(line)
+    drop = f"v({node('vb')})-v({node('vq2')})"
+    kept += tied_pins(code)
+    kept += [
+        # read-back of the operating point that the ac analysis linearises around, as in the psrr deck
+        "vop_probe op_probe 0 dc 0 ac 1",
+        "bop_vref op_vref 0 v=v(vref)*v(op_probe)",
+        f"bop_drop op_drop 0 v=({drop})*v(op_probe)",
+        ".control",
+        "tran 0.5u 20u",
+        "let last = length(v(vref)) - 1",
+        "let vref_start = v(vref)[0]",
+        "let vref_end = v(vref)[last]",
+        f"let drop_start = v({node('vb')})[0] - v({node('vq2')})[0]",
+        "echo tied_hold $&vref_start $&vref_end $&drop_start",
+    ]
+    if taps:
+        names = [f"v({node(f'xtrim.tap_{index:02d}')})" for index in range(TRIM_CODES - 1)]
+        names.append(f"v({node('vtop')})")
+        for index, name in enumerate(names):
+            kept += [f"let tap_{index} = {name}[last]", f"echo tied_tap {index} $&tap_{index}"]
+    kept += [
+        "reset",
+        "ac dec 10 1 1e6",
+        "let drop_ac = real(v(op_drop)[0])",
+        "let vref_ac = real(v(op_vref)[0])",
+        "meas ac gain_100hz find vdb(vref) at=100",
+        "meas ac band_peak_db max vdb(vref) from=1 to=1e6",
+        "echo tied_ac $&vref_ac $&drop_ac $&gain_100hz $&band_peak_db",
+        "wrdata psrr_curve.txt vdb(vref)",
+        ".endc",
+    ]
+    return "\n".join(kept)
+
+
+def tied_point(code, cload, taps=False):
+    # Run one code; check that the held state and the ac analysis's state are the operating point.
+    name = f"psrr_tied_{code}"
+    folder = run_ngspice(tied_deck(code, cload, taps), name)
+    (start, end, drop), = echoed(folder, name, "tied_hold", 1, 3)
+    check_hold(start, end)
+    check_alive(drop, start, code)
+    (vref_ac, drop_ac, gain_db, peak_db), = echoed(folder, name, "tied_ac", 1, 4)
+    check_alive(drop_ac, vref_ac, code)
+    check_hold(end, vref_ac, "vref of the ac analysis's operating point")
+    tap_mv = [vref * 1000 for _, vref in echoed(folder, name, "tied_tap", TRIM_CODES, 2)] if taps else None
+    return -gain_db, -peak_db, tap_mv
+
+
+def psrr_tied_main():
+    cload = setting("CLOAD")
+    results = {}
+    # Code 0 first: no current from the string flows in the tree, so its taps give the corner's
+    # own code.
+    results["code0"] = tied_point(0, cload, taps=True)
+    own, own_mv = pick_trim(results["code0"][2])
+    report(f"psrr_tied: the corner's own code is {own} ({own_mv:.2f} mV on its tap)")
+    results["code15"] = tied_point(PSRR_CODES["code15"], cload)
+    results["own"] = next((results[label] for label, code in PSRR_CODES.items() if code == own), None) \
+        or tied_point(own, cload)
+    print(f"own_code = {own}")
+    for label in ("own", "code0", "code15"):
+        psrr_db, band_db, _ = results[label]
+        print(f"psrr_{label}_db = {psrr_db:.4f}")
+        print(f"band_{label}_db = {band_db:.4f}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m kokarev.bench")
-    parser.add_argument("bench", choices=["trim", "drift", "offset", "model"])
+    parser.add_argument("bench", choices=["trim", "drift", "offset", "psrr_tied", "model"])
     options = parser.parse_args(arguments)
     try:
-        {"trim": trim_main, "drift": drift_main, "offset": offset_main, "model": model_main}[options.bench]()
+        {"trim": trim_main, "drift": drift_main, "offset": offset_main, "psrr_tied": psrr_tied_main,
+         "model": model_main}[options.bench]()
     except CircuitStateError as error:
         # A core out of its working state is a result: no figure, and no failed simulation.
         report(f"{options.bench}: {error}, so no figure is printed")

@@ -171,8 +171,8 @@ def held_point(tag, label):
 
 
 def tap_voltages():
-    # Read all 16 taps at the end of one held power-up. No DC current flows in the select
-    # tree, so each tap is the Vref of its code; the trim bench drives the pins code by code.
+    # Read all 16 taps at the end of one held power-up. No current from the string flows in the
+    # select tree, so each tap is the Vref of its code; the trim bench drives the pins code by code.
     taps = [f"v({node(f'xtrim.tap_{index:02d}')})" for index in range(TRIM_CODES - 1)]
     taps.append(f"v({node('vtop')})")
     control = [".control", HOLD] + held_point("tap_hold", "0")

@@ -4,7 +4,7 @@
 # They are the sizes of cells/kokarev_trim.spice, whose comments give the reason for each;
 # LVS holds the two together.
 array set size {
-    switch   {w 1   l 0.5 fingers 1}
+    switch   {w 0.3 l 0.25 fingers 1}
     inverter {w 0.5 l 1   fingers 1}
 }
 set bar_width 0.5
@@ -68,6 +68,15 @@ proc spare_contact {name j side} {
     set y [bar_y $name $side]
     set sign [expr {$j == 0 ? -1 : 1}]
     rect m1 [expr {$x + $sign * 0.35}] [expr {$y - 0.08}] [expr {$x - $sign * 0.23}] [expr {$y + 0.08}]
+}
+
+# widen the Metal1 pad that the kit's generator puts under a switch column's Via1
+# At w=0.3 the pad is 0.3 x 0.21 um, below the Metal1 area; it grows sideways, since the gate
+# contact bars lie 0.18 um above and below it.
+proc column_pad {name k} {
+    set x [column_x $name $k]
+    set y [device $name y]
+    rect m1 [expr {$x - 0.21}] [expr {$y - 0.11}] [expr {$x + 0.21}] [expr {$y + 0.11}]
 }
 
 # run a source or drain column on Metal2 to y, where Via1 lands it on Metal1
@@ -184,6 +193,9 @@ proc draw {} {
     for {set row 0} {$row < 4} {incr row} {
         for {set pair 0} {$pair < (8 >> $row)} {incr pair} {
             mos s$row.$pair nmos switch $pair_x($row,$pair) $row_y($row) 2
+            foreach column {0 1 2} {
+                column_pad s$row.$pair $column
+            }
         }
     }
 
@@ -255,7 +267,7 @@ proc draw {} {
         set high [expr {$row_y($row) + 1.1}]
         set low [expr {$row_y($row) - 1.1}]
         set first [gate_x s$row.0 0]
-        hwire m1 $high [expr {$first + 0.88}] $pmos_x 0.2
+        hwire m1 $high [gate_x s$row.0 1] $pmos_x 0.2
         hwire m1 $low $first [column_x invp$row 0] 0.2
         for {set pair 0} {$pair < (8 >> $row)} {incr pair} {
             gate_line s$row.$pair 1 1 $high

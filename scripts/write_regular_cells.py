@@ -23,7 +23,12 @@ FILTER = "w=52u l=52u"
 BITS = 4
 
 # tap switch and bit inverter sizes
-SWITCH = "w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+# The on switches of the tree have their gates at the rail, from a high pin or a low bit's
+# inverter, and their gate current flows down the string below vref. w=0.3u l=0.25u draws
+# 0.09 nA a volt of gate swing at ff and 105 C against 0.72 nA for w=1u l=0.5u, and its on
+# resistance is 156 kOhm at ss, -20 C and 1.14 V (20 kOhm before), which only adds to the
+# output resistance.
+SWITCH = "w=0.3u l=0.25u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u"
 INVERTER_N = "w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 INVERTER_P = "w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 
@@ -80,8 +85,8 @@ def trim():
     yield f"* Each of the 15 steps above tap 0 is one short bar ({STEP}, about 10.9 kOhm, 0.8 % of the nominal Rout)."
     yield "* Tap 15 is vtop, so the output branch sees the whole string whatever the code."
     yield "* A binary tree of NMOS switches joins the selected tap to vref. trim0 picks between"
-    yield "* neighbouring taps and trim3 between the halves. No DC current flows in the tree, so its"
-    yield "* on resistance only adds to the output resistance, and every off switch has its gate"
+    yield "* neighbouring taps and trim3 between the halves. No current from the string flows in the"
+    yield "* tree, so its on resistance only adds to the output resistance, and every off switch has its gate"
     yield "* 0.5 V or more below its source and drain, which keeps its leakage negligible when hot."
     yield ".subckt kokarev_trim vdd vss vtop vref trim3 trim2 trim1 trim0"
     yield ""
@@ -114,7 +119,11 @@ def trim():
         yield f"xinvp{bit} trim{bit}b trim{bit} vdd vdd sg13_lv_pmos {INVERTER_P}"
         yield f"xinvn{bit} trim{bit}b trim{bit} vss vss sg13_lv_nmos {INVERTER_N}"
     yield ""
-    yield "* tap-select tree, w=1u l=0.5u; no DC current flows, so on resistance only adds to the output resistance"
+    yield "* tap-select tree, w=0.3u l=0.25u"
+    yield "* The 15 on switches have their gates at the rail, and their gate current flows down the"
+    yield "* string, so their gate area is small: each draws 0.09 nA a volt of rail at ff and 105 C"
+    yield "* (0.72 nA at w=1u l=0.5u). No DC current flows from the string, so their on resistance,"
+    yield "* 156 kOhm each at ss, -20 C and 1.14 V, only adds to the output resistance."
     level_nodes = taps
     for bit in range(BITS):
         last = bit == BITS - 1

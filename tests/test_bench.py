@@ -48,6 +48,32 @@ def test_trim_sequence_steps_through_every_code():
         assert read == code, f"window {code} drives code {read}"
 
 
+@pytest.mark.parametrize("code", [0, 5, 8, 15])
+def test_tied_pins_put_each_high_bit_and_en_on_the_supply_node(code):
+    print(f"code {code}: a high bit and en are tied to the supply node, a low bit to ground")
+    lines = bench.tied_pins(code)
+    ends = {line.split()[0]: line.split()[2] for line in lines}
+    assert ends.pop("venable") == "supply"
+    assert ends == {f"vtrim{bit}": "supply" if (code >> bit) & 1 else "0" for bit in range(4)}
+    assert all(line.split()[1].endswith("_drive") and line.split()[3:] == ["dc", "0"] for line in lines)
+
+
+def test_tied_deck_ties_the_pins_and_drives_the_supply_with_ac(tmp_path, monkeypatch):
+    print("the tied deck drops the quiet pin sources, ties the pins and puts ac on the supply")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt kokarev_core a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    lines = bench.tied_deck(8, "0.1p", taps=True).splitlines()
+    assert not any("pins.spice" in line for line in lines)
+    assert [line for line in lines if line.startswith("vsupply ")] == ["vsupply supply 0 dc {vdd} ac 1"]
+    assert [line for line in lines if line.startswith("venable ")] == ["venable enable_drive supply dc 0"]
+    assert "vtrim3 trim3_drive supply dc 0" in lines and "vtrim0 trim0_drive 0 dc 0" in lines
+    assert sum(line.startswith("echo tied_tap ") for line in lines) == 16
+    assert lines.index("reset") < lines.index("ac dec 10 1 1e6")
+
+
 def test_missing_leaves_reads_the_netlist(tmp_path):
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(".subckt kokarev_core a b\n.ends\n.SUBCKT Kokarev_Amp c d\n.ends\n")

@@ -104,20 +104,13 @@ on the bottom edge, on Metal4. The picture is made by layout/plot_layout.py.
 
 ## Results
 
-The supervisor, ready and the current output came after the run below. The first CI run
-with them (commit c181b03) did not end green: the loop deck's second copy lacked the new
-pins, ready rose with Vref at zero in the tied start-up, and some start-up and dip runs
-stopped on a time step in the extracted core. The supervisor's second stage was redesigned
-and the transient decks take gmin 1e-12, a 1 TOhm shunt and trtol 1 (design notes). In the
-next CI run (commit 06955fb) the spec check of signoff/kokarev.toml passed 55 of 56 items:
-one offset sample was refused because Vref still moved at the end of its held power-up,
-which now lasts 300 us instead of 200 us (design notes). That run stopped there. After the
-fix, `signoff run` of signoff/kokarev_blocks.toml, signoff/kokarev_core.toml and
-signoff/kokarev_macro.toml at commit ad99393 gave SIGNOFF PASS outside CI (the extracted
-macro trims to 597.76 mV at code 7 in 17 minutes), and a mismatch run of the offset bench
-gave a figure for all 30 samples, as did every run of the drift bench (box drift 8.8 to
-17.0 ppm/C at the corners, at most 51.4 ppm/C over 30 samples). No full `.ci/run` has run
-on that commit. The new blocks' figures, from block benches and
+The supervisor, ready and the current output came after the run below. The CI run on the
+landing of commit 44a8d81, which holds them, passed (`.ci/run` on a clean clone, 104
+minutes); its figures are not copied into this table. After it, the rail's rejection was
+found to fall to 36 dB at 100 Hz at fast_hot once the trim pins and en sit at the rail's
+level, through the gate current of the tap-select tree: the tree's switches are now
+smaller, and the psrr_tied bench holds the rejection with every pin tied to the rail or to
+ground (datasheet, section Rejection; design notes). The new blocks' figures, from block benches and
 from signoff sims at the three corners, are in the datasheet's sections on them; the table
 below predates them.
 
