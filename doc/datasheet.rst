@@ -38,8 +38,9 @@ Normal operation
 ----------------
 
 Tie vdd and vss to the rail, set the trim code on trim3 to trim0 and drive en high, or tie
-en to the rail. Use Vref once ready is high. Vref rises without overshoot and settles within 1 % in at most 110 µs
-(slow_cold, 5 pF). The reference regulates a current, not
+en to the rail. Use Vref once ready is high. Vref rises without overshoot and settles within 1 % within the
+specification's 200 µs of en (at most 146 µs, slow_cold, -20 C, 5 pF, startup bench, runs of
+2026-12-27). The reference regulates a current, not
 a voltage, so Vref is the voltage of a resistor tap: load it with a gate or a buffer and
 with no DC current. With en low the core draws only leakage and Vref falls towards ground
 through Rout.
@@ -82,9 +83,10 @@ Typical figures are at the tt corner (1.2 V, 27 C). Minimum and maximum are over
 slow_cold (ss models, wcs passives, 1.14 V, -20 C) and fast_hot (ff models, bcs passives,
 1.32 V, 105 C) corners, at 27 C where a row names it, and a row that names other
 conditions holds them. Every figure comes from the CI run (``make check``) of commit 2e2b237
-on a clean clone, except the rows of the rail's rejection, which come from ``signoff sim``
-runs of the psrr and psrr_tied benches on 2026-12-27, after the tap-select tree's switches
-were made smaller (blocks extracted, the supervisor and the current output as schematics). The Netlist column says what each row simulated:
+on a clean clone, except the rows whose source says "runs of 2026-12-27": those come from
+``signoff sim`` runs of that day on the design as it ships, with the supervisor and the
+smaller switches of the tap-select tree (blocks extracted, the supervisor and the current
+output as schematics). The Netlist column says what each row simulated:
 
 - blocks: ``signoff run signoff/kokarev.toml``, whose benches simulate the extraction of
   every block (the core with selft=0 on its npn13G2, as in the schematic) with the
@@ -155,7 +157,7 @@ degrees high (design notes).
      - 53.0
      - 57.2
      - dB
-     - psrr bench
+     - psrr bench (runs of 2026-12-27)
      - blocks
    * - Lowest rejection of the rail
      - 1 Hz to 1 MHz, 0.1 and 5 pF, pins from quiet sources, code 7
@@ -163,7 +165,7 @@ degrees high (design notes).
      -
      - 43.7
      - dB
-     - psrr bench
+     - psrr bench (runs of 2026-12-27)
      - blocks
    * - Rejection of the rail, pins at the rail's level
      - 100 Hz, 0.1 and 5 pF, codes 0 and 15 and the corner's own
@@ -171,7 +173,7 @@ degrees high (design notes).
      - 52.6
      - 57.7
      - dB
-     - psrr_tied bench
+     - psrr_tied bench (runs of 2026-12-27)
      - blocks
    * - Lowest rejection of the rail, pins at the rail's level
      - 1 Hz to 1 MHz, 0.1 and 5 pF, codes 0 and 15 and the corner's own
@@ -179,7 +181,7 @@ degrees high (design notes).
      -
      - 43.6
      - dB
-     - psrr_tied bench
+     - psrr_tied bench (runs of 2026-12-27)
      - blocks
    * - Loop phase margin
      - three corners, 0.1 and 5 pF
@@ -199,27 +201,27 @@ degrees high (design notes).
      - blocks
    * - Settling to 1 %
      - after a 10 µs ramp, -20 and 105 C, 0.1 and 5 pF
-     - 35.9
+     - 59.2
      -
-     - 108.7
+     - 146.1
      - µs
-     - startup bench
+     - startup bench (runs of 2026-12-27)
      - blocks
    * - Overshoot of Vref at start-up
      - same, and en tied to the rail, and after a dip to 0.2 V
-     - 0.00
+     - 0.000
      -
-     - 0.00
+     - 0.001
      - %
-     - startup, tied and dip benches
+     - startup, tied and dip benches (runs of 2026-12-27)
      - blocks
    * - Settling to 1 %, en tied to the rail
      - 10 µs ramp, -20 and 105 C, 5 pF
-     - 68.2
+     - 89.1
      -
-     - 114.7
+     - 152.2
      - µs
-     - tied bench
+     - tied bench (runs of 2026-12-27)
      - blocks
    * - Supply current
      - enabled
@@ -230,20 +232,20 @@ degrees high (design notes).
      - supply bench
      - blocks
    * - Supply current
-     - en low
-     - 0.38
-     - 2.82
-     - 66.4
+     - en low, code 7, pins from quiet sources, vdd pin
+     - 0.98
+     - 5.48
+     - 89.7
      - nA
-     - powerdown bench
+     - powerdown bench (runs of 2026-12-27)
      - blocks
    * - Largest excursion in a 100 mV supply dip
-     - 1 µs edges
-     - 0.113
-     - 0.123
-     - 0.140
+     - 1 µs edges, pins from a quiet supply
+     - 0.072
+     - 0.131
+     - 0.147
      - %
-     - linestep bench
+     - linestep bench (runs of 2026-12-27)
      - blocks
    * - Output noise
      - 1 kHz
@@ -403,8 +405,8 @@ lv CMOS gate (w=1u l=0.13u), static          leakage of at most 8.6 pA, no measu
 DC or average current                        1.26 to 1.79 MΩ, 1 % at 3.36 to 4.72 nA
 Charge of 10 fC drawn at once                step of 2.0 mV, back within 0.1 % in 6.9 to 8.8 µs
 Charge of 60 fC drawn at once                step of 11.9 mV, back within 0.1 % in 26.8 to 36.5 µs
-cap_cmim of 10 fF sampling at 1 MHz          Vref lower by 1.37 to 2.08 %
-cap_cmim of 100 fF sampling at 1 MHz         Vref lower by 10.2 to 14.4 %
+cap_cmim of 10 fF sampling at 1 MHz          Vref lower by 1.40 to 2.42 %
+cap_cmim of 100 fF sampling at 1 MHz         Vref lower by 10.4 to 15.1 %
 ============================================ ==============================================
 
 With 0.1 pF instead of 5 pF the same charge pulls Vref far further at once (60 fC takes it
@@ -437,8 +439,12 @@ with 0.1 pF dips there and then rises again.
 Line step
 ---------
 
-A 100 mV dip of the rail with 1 µs edges moves Vref by 0.113 to 0.140 % over the corners
-(linestep bench, CI run of commit 2e2b237), the most at fast_hot.
+With the trim and enable pins driven from a quiet supply, a 100 mV dip of the rail with 1 µs
+edges moves Vref by 0.072 to 0.147 % over the corners, the most at fast_hot (linestep bench,
+``signoff sim`` runs of 2026-12-27, blocks extracted, the supervisor and the current output as
+schematics). With the pins tied to the rail the dip reaches Vref through the gate current of
+the tree's on switches as well; no run of the linestep bench with tied pins was made, so no
+figure is given for that case.
 
 Noise
 -----
@@ -475,13 +481,16 @@ Start-up
 
    Vref after enable at each corner, -20 and 105 C, 0.1 and 5 pF (startup bench).
 
-In the CI run of commit 2e2b237, after the supply has ramped for 10 µs and en rises, Vref settles within 1 % in 35.9 to
-109 µs over the corners, temperatures and loads, and it never passes its settled value
-(overshoot 0 %). The start-up pulls gp down with about 240 to 300 nA, limited by its own
+After the supply has ramped for 10 µs and en rises, the supervisor raises run once the rail
+is good and the core starts then; Vref settles within 1 % in 59.2 to 146.1 µs after en over
+the corners, temperatures and loads, the longest at slow_cold, -20 C and 5 pF, and it passes
+its settled value by at most 0.001 % (startup bench, ``signoff sim`` runs of 2026-12-27,
+blocks extracted, the supervisor and the current output as schematics, as every figure of
+this paragraph). The start-up pulls gp down with about 240 to 300 nA, limited by its own
 bias, so the core's current rises with gp and the comparator releases it before the current
 reaches its working value. The same holds with en tied to the rail during a 10 µs ramp
-(settled in at most 115 µs) and after the rail dips to 0.2 V for 20 µs (settled in at most
-100 µs after the dip). Runs outside CI found no overshoot with en tied high during ramps of
+(settled 89.1 to 152.2 µs after the ramp starts, 5 pF, tied bench) and after the rail dips to
+0.2 V for 20 µs (settled 86.6 to 129.5 µs after the dip starts, 5 pF, dip bench). Runs outside CI found no overshoot with en tied high during ramps of
 1 µs and 1 ms or with en pulsed low for 1 to 30 µs (design notes and design review).
 
 A dip of the rail below the supervisor's trip holds the core off and restarts it on the
@@ -512,8 +521,25 @@ Power-down
 ----------
 
 With en low the amplifier's tail and the bias network are off, gp is held at vdd and the
-start-up draws nothing. The supply current is then (CI run of commit 2e2b237) 0.38 nA at slow_cold, 2.82 nA at tt and
-66.4 nA at fast_hot, all leakage. Vref falls towards ground through Rout, but leakage into
+start-up draws nothing. With the trim pins from quiet sources at code 7, the vdd pin then
+draws 0.98 nA at slow_cold, 5.48 nA at tt and 89.7 nA at fast_hot, all leakage (powerdown
+bench, ``signoff sim`` runs of 2026-12-27, blocks extracted, the supervisor and the current
+output as schematics). The figure depends on the code, because each bit's inverter and the
+gates of the tap-select tree's on switches stay on the rail with en low. At fast_hot:
+
+===== ==================== ==========================================================
+Code  vdd pin              trim pins
+===== ==================== ==========================================================
+0     134.2 nA             each low pin takes 0.22 nA from the chip
+7     89.7 nA              trim0 to trim2 draw 5.95, 4.49 and 3.76 nA from their drivers
+                           (14.2 nA), trim3 takes 0.22 nA from the chip
+15    76.2 nA              5.95, 4.49, 3.76 and 3.39 nA from the drivers (17.6 nA)
+===== ==================== ==========================================================
+
+The largest is 134.2 nA at code 0 on the vdd pin alone. The pins' currents come from a
+scratch copy of the same runs' decks that also reads each pin's source; en's driver takes
+0.28 nA. The project's powerdown row (at most 100 nA) runs code 7 alone, so code 0 is
+outside it and stands in signoff/pending. Vref falls towards ground through Rout, but leakage into
 the string holds it at 5 to 13 mV at tt and up to 46 mV at fast_hot and 105 C (the start-up
 records before enable). Raising en starts the reference as above.
 
@@ -554,12 +580,14 @@ Time from en to ready                135 to 231 µs    start-up bench, the three
                                                       105 C, both loads
 Vref error while ready is high       at most 0.011 %  same
 Delay from en falling to ready       7 to 22 ns       rail bench
-Supply current with en low           91.6 nA          powerdown bench, fast_hot (whole reference)
+Supply current with en low           89.7 nA          powerdown bench, fast_hot, code 7, vdd pin
+                                                      (134.2 nA at code 0; section Power-down)
 ==================================== ================ ==============================================
 
-The figures come from ``signoff sim`` runs of this session with the supervisor's and the
+The figures come from ``signoff sim`` runs of 2026-12-26 with the supervisor's and the
 current output's schematics and every other block extracted, except the rows marked
-extracted block. The whole reference draws 2.92 µA at tt with ien low, against 2.73 µA
+extracted block and the supply current with en low, which comes from the runs of 2026-12-27
+(section Power-down). The whole reference draws 2.92 µA at tt with ien low, against 2.73 µA
 before the supervisor and the current output (CI run of commit 2e2b237). The lowest trip
 over mismatch leaves 12 mV to the specification's 0.90 V.
 

@@ -16,14 +16,17 @@ sys.path.insert(0, str(ROOT))
 from kokarev.bench import TRIM_CODES, TRIM_HOLD_S, TRIM_READ_BEFORE_END_S, TRIM_WINDOW_S  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "kokarev.toml"
-CAPTION = "Every block extracted, with the estimated wire loads between them"
-MODEL_CAPTION = "Transistors: every block extracted. Model: kokarev/model.py"
+CAPTION = ("Blocks extracted, supervisor and current output as schematics, "
+           "estimated wire loads between them")
+MODEL_CAPTION = ("Transistors: blocks extracted, supervisor and current output as schematics. "
+                 "Model: kokarev/model.py")
 WIDTH_IN = 6.4
 HEIGHT_IN = 4.0
 DPI = 100
 MAX_BYTES = 100_000
-# Vref is flat long before the record ends, so the start-up plot stops here
-STARTUP_SHOWN_US = 100
+# Vref is flat long before the record ends, so the start-up plot stops at the specification's
+# 200 us
+STARTUP_SHOWN_US = 200
 
 
 class InputError(Exception):
@@ -118,7 +121,8 @@ def read_trim(path):
 
 
 def read_startup(path, start_s):
-    table = read_columns(path, ["time", "vref", "vb", "vq2"], single_scale=True)
+    # the start-up decks write ready after the core's nodes
+    table = read_columns(path, ["time", "vref", "vb", "vq2", "ready"], single_scale=True)
     time = table["time"]
     check_scale(path, time, "time", strict=False)
     if not time[0] <= start_s < time[-1]:

@@ -81,7 +81,7 @@ def test_missing_file_fails(kind, tmp_path):
 @pytest.mark.parametrize("kind, message", [
     ("drift", "3 columns, expected 2"),
     ("trim", "before the last code ends"),
-    ("startup", "6 columns, expected 4"),
+    ("startup", "6 columns, expected 5"),
     ("loop", "differs from column 1"),
     ("psrr", "not finite"),
     ("noise", "not a number"),
