@@ -1009,3 +1009,13 @@ resistance at code 7 is 1.26 to 1.79 MOhm over the corners (1.23 to 1.51 MOhm be
 bench). All from signoff sim runs of this session on the redrawn trim ladder. The drawn
 switches needed a wider Metal1 pad under each Via1 of the kit's generator, whose own pad is
 below the Metal1 area at w=0.3u.
+
+**A drift sample stalled at every step size.** In the CI run of commit c01cc35, the held
+power-ups of mismatch sample 22 in the drift bench stopped with "timestep too small" in an
+npn13G2 of the core just after it started (at -7.5 and 55 C), again with 0.1 us steps, and
+the run with 0.2 us steps had not finished when the bench's 30 minutes ran out, so
+drift_every_sample got no figure from it. The 0.2 us run stalled again when repeated by
+hand. The power-ups that stop now run again with the options that let the transient decks'
+stalls finish (gmin 1e-12, a 1 TOhm shunt, trtol 1), first at the same 0.5 us steps and then
+at 0.1 us; sample 22's deck ran through with them at 0.5 us (run by hand on that CI run's
+netlists). The first attempt of every power-up is unchanged.

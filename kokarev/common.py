@@ -26,9 +26,13 @@ DRIFT_TEMPS = tuple(-20 + 12.5 * step for step in range(11))
 POWERUP_RAMP = "50u"
 HOLD_FROM = "280u"
 HOLD = "tran 0.5u 300u uic"
-# Finer steps for a power-up that stopped with "timestep too small": with the limited start-up
-# pull, a few mismatch samples met it in an npn13G2 just after the ramp (design notes).
-RETRY_HOLDS = ("tran 0.1u 300u uic", "tran 0.2u 300u uic")
+# A power-up that stopped with "timestep too small" runs again with the options that let the
+# transient decks' stalls finish (gmin 1e-12, a 1 TOhm shunt, trtol 1), at the same steps and
+# then finer ones: with the limited start-up pull, a few mismatch samples met a stall in an
+# npn13G2 just after the core starts, and in the CI run of commit c01cc35 sample 22 stalled
+# at 0.5, 0.1 and 0.2 us steps without them (design notes).
+STALL_OPTIONS = ".option gmin=1e-12 rshunt=1e12 trtol=1"
+RETRY_HOLDS = (HOLD, "tran 0.1u 300u uic")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted", re.I | re.M)
 
 
@@ -113,19 +117,22 @@ def circuit(code, cload="5p", powerup=True):
 
 
 def run_powerup(deck, control, name):
-    # Run a deck of held power-ups, and run it again on finer steps if the transient stopped.
+    # Run a deck of held power-ups, and run it again with the stall options, then on finer
+    # steps, if the transient stopped.
     holds = (HOLD, *RETRY_HOLDS)
     for attempt, hold in enumerate(holds):
         lines = [hold if line == HOLD else line for line in control]
         run = name if attempt == 0 else f"{name}_retry{attempt}"
+        options = [] if attempt == 0 else [STALL_OPTIONS]
         try:
-            return run_ngspice(deck + "\n" + "\n".join(lines), run), run
+            return run_ngspice(deck + "\n" + "\n".join(options + lines), run), run
         except MeasurementError:
             log = pathlib.Path(setting("DIR")) / f"{run}.log"
             stopped = log.exists() and "timestep too small" in log.read_text().lower()
             if not stopped or attempt == len(holds) - 1:
                 raise
-            report(f"{name}: the transient stopped, so it runs again with {holds[attempt + 1]}")
+            report(f"{name}: the transient stopped, so it runs again with {holds[attempt + 1]} "
+                   f"and {STALL_OPTIONS}")
 
 
 # The trim sequence on the extracted macro, which holds the supervisor's and the current

@@ -142,12 +142,13 @@ def test_powerup_deck_starts_from_zero_without_guess(tmp_path, monkeypatch):
 
 
 def test_run_powerup_retries_a_stopped_transient_on_finer_steps(tmp_path, monkeypatch):
-    print("a stopped transient runs again with each finer hold; other failures do not")
+    print("a stopped transient runs again with the stall options, then a finer hold; other failures do not")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     calls = []
 
     def fake(deck, name):
         calls.append((name, deck.splitlines()[-1]))
+        assert (common.STALL_OPTIONS in deck.splitlines()) == name.endswith(("_retry1", "_retry2"))
         if len(calls) < 3:
             (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 6e-05\n")
             raise MeasurementError(f"{name}: ngspice exited 1")
