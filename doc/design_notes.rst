@@ -1019,3 +1019,11 @@ hand. The power-ups that stop now run again with the options that let the transi
 stalls finish (gmin 1e-12, a 1 TOhm shunt, trtol 1), first at the same 0.5 us steps and then
 at 0.1 us; sample 22's deck ran through with them at 0.5 us (run by hand on that CI run's
 netlists). The first attempt of every power-up is unchanged.
+
+**The extracted macro's trim sequence stalled in its transient op.** After the tree's
+switches were made smaller, ``signoff run signoff/kokarev_macro.toml`` (run outside CI)
+gave no trimmed Vref: the transient op of the trim sequence stopped with "timestep too
+small" in an npn13G2 of the macro. The op alone, repeated by hand on that run's netlist, ran
+through with the stall options (gmin 1e-12, a 1 TOhm shunt, trtol 1), so the trim sequence
+now runs again with them when it stalls. The whole sequence with the options has not been
+run yet.

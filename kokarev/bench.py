@@ -1,12 +1,13 @@
 # Command benches: trim, drift, offset and rejection with the pins at the rail's level
 import argparse
+import pathlib
 import subprocess
 import sys
 
 import numpy as np
 
 from kokarev.common import (
-    HOLD, TRIM_CODES, circuit, echoed, held_point, node, report, run_ngspice, run_powerup, setting,
+    HOLD, STALL_OPTIONS, TRIM_CODES, circuit, echoed, held_point, node, report, run_ngspice, run_powerup, setting,
     trimmed_curve)
 from kokarev.measure import (
     CircuitStateError, MeasurementError, box_drift_ppm, check_alive, check_hold, pick_trim,
@@ -54,7 +55,17 @@ def trim_main():
         f"wrdata trim_sequence.txt v(vref) v({node('vb')}) v({node('vq2')})",
         ".endc",
     ]
-    folder = run_ngspice("\n".join(deck), "trim_sequence")
+    try:
+        folder = run_ngspice("\n".join(deck), "trim_sequence")
+    except MeasurementError:
+        # A stalled transient op runs again with the stall options of the held power-ups: on the
+        # extracted macro it stopped at its first point without them (design notes).
+        log = pathlib.Path(setting("DIR")) / "trim_sequence.log"
+        if not (log.exists() and "timestep too small" in log.read_text().lower()):
+            raise
+        report(f"trim_sequence: the transient stopped, so it runs again with {STALL_OPTIONS}")
+        at = deck.index(".control")
+        folder = run_ngspice("\n".join(deck[:at] + [STALL_OPTIONS] + deck[at:]), "trim_sequence_retry")
     table = read_table(folder / "trim_sequence.txt", ["time", "vref", "vb", "vq2"])
     time = table["time"]
     if time[-1] < stop * 0.999:
