@@ -540,8 +540,8 @@ The largest is 134.2 nA at code 0 on the vdd pin alone. The pins' currents come 
 scratch copy of the same runs' decks that also reads each pin's source; en's driver takes
 0.28 nA. The project's powerdown row (at most 100 nA) runs code 7 alone, so code 0 is
 outside it and stands in signoff/pending. Vref falls towards ground through Rout, but leakage into
-the string holds it at 5 to 13 mV at tt and up to 46 mV at fast_hot and 105 C (the start-up
-records before enable). Raising en starts the reference as above.
+the string holds it at 0.11 mV at slow_cold, 0.73 mV at tt and 6.7 to 7.2 mV at fast_hot over
+the three codes (powerdown bench, the same runs, read 250 to 300 µs after the ramp). Raising en starts the reference as above.
 
 Supply supervisor and ready
 ---------------------------

@@ -1027,3 +1027,12 @@ small" in an npn13G2 of the macro. The op alone, repeated by hand on that run's 
 through with the stall options (gmin 1e-12, a 1 TOhm shunt, trtol 1), so the trim sequence
 now runs again with them when it stalls. The whole sequence with the options has not been
 run yet.
+
+**The disabled current passes the powerdown row's 100 nA at code 0.** The powerdown rows run
+code 7 with the trim pins from quiet sources. Runs of the powerdown bench at codes 0, 7 and 15
+at fast_hot (signoff sim of 2026-12-27, blocks extracted, supervisor and current output as
+schematics) gave 134.2, 89.7 and 76.2 nA on the vdd pin with en low, and a scratch copy of
+their decks read up to 17.6 nA more from the high pins' drivers. With en low every bit's
+inverter and the gates of the tree's on switches stay on the rail, and the current grows
+with the number of low bits; which devices of the inverters carry it was not separated.
+Not mended yet: it stands in signoff/pending (powerdown_codes).

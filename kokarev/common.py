@@ -30,7 +30,7 @@ HOLD = "tran 0.5u 300u uic"
 # transient decks' stalls finish (gmin 1e-12, a 1 TOhm shunt, trtol 1), at the same steps and
 # then finer ones: with the limited start-up pull, a few mismatch samples met a stall in an
 # npn13G2 just after the core starts, and in the CI run of commit c01cc35 sample 22 stalled
-# at 0.5, 0.1 and 0.2 us steps without them (design notes).
+# at 0.5 and 0.1 us steps without them, and at 0.2 us when run again by hand (design notes).
 STALL_OPTIONS = ".option gmin=1e-12 rshunt=1e12 trtol=1"
 RETRY_HOLDS = (HOLD, "tran 0.1u 300u uic")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted", re.I | re.M)
