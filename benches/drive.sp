@@ -25,7 +25,9 @@ xgate_n gate_out gate_n 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xgate_p gate_out gate_p probe_supply probe_supply sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
-tran 1n 420u 0 50n
+* Steps of up to 0.2 us: each load step and kick edge is a breakpoint, where the steps
+* start small again (steps of up to 50 ns took four times as long; design notes).
+tran 1n 420u 0 0.2u
 
 * Preset each measure, so that a failed one leaves a value that the checks refuse.
 let unset = 1e30

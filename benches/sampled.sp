@@ -30,7 +30,8 @@ rreset reset_drive reset 1k
 
 .control
 * Hold the operating point for 20 us with the clocks stopped, then clock for 140 periods.
-tran 2n 160u 0 50n
+* Steps of up to 0.1 us: every clock edge is a breakpoint, where the steps start small again.
+tran 2n 160u 0 0.1u
 
 * Preset each measure, so that a failed one leaves a value that the checks refuse.
 let unset = 1e30

@@ -55,17 +55,22 @@ def trim_main():
         f"wrdata trim_sequence.txt v(vref) v({node('vb')}) v({node('vq2')})",
         ".endc",
     ]
-    try:
-        folder = run_ngspice("\n".join(deck), "trim_sequence")
-    except MeasurementError:
-        # A stalled transient op runs again with the stall options of the held power-ups: on the
-        # extracted macro it stopped at its first point without them (design notes).
-        log = pathlib.Path(setting("DIR")) / "trim_sequence.log"
-        if not (log.exists() and "timestep too small" in log.read_text().lower()):
-            raise
-        report(f"trim_sequence: the transient stopped, so it runs again with {STALL_OPTIONS}")
-        at = deck.index(".control")
-        folder = run_ngspice("\n".join(deck[:at] + [STALL_OPTIONS] + deck[at:]), "trim_sequence_retry")
+    # A stalled transient op runs again with the Sparse 1.3 solver, under which it ran through at
+    # every corner before the configuration chose KLU, and then with the stall options of the
+    # held power-ups: the extracted macro's stopped at its first point without them, and KLU's
+    # stopped at tt (design notes).
+    at = deck.index(".control")
+    attempts = (("trim_sequence", []), ("trim_sequence_sparse", [".option sparse"]),
+                ("trim_sequence_retry", [STALL_OPTIONS]))
+    for index, (run, options) in enumerate(attempts):
+        try:
+            folder = run_ngspice("\n".join(deck[:at] + options + deck[at:]), run)
+            break
+        except MeasurementError:
+            log = pathlib.Path(setting("DIR")) / f"{run}.log"
+            if index == len(attempts) - 1 or not (log.exists() and "timestep too small" in log.read_text().lower()):
+                raise
+            report(f"{run}: the transient stopped, so it runs again with {' '.join(attempts[index + 1][1])}")
     table = read_table(folder / "trim_sequence.txt", ["time", "vref", "vb", "vq2"])
     time = table["time"]
     if time[-1] < stop * 0.999:

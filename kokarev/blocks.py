@@ -312,6 +312,8 @@ def noise_deck(temp, state, gp, offset):
         f"vtop top 0 dc {state['vtop']:.9g}",
         "hva nva 0 vva 1", "hvb nvb 0 vdiff 1", "hvq2 nvq2 0 vvq2 1", "hvtop nvtop 0 vvtop 1",
         "hrb nrb 0 vrbq 1", "hrsa nrsa 0 vrsa 1", "hrsb nrsb 0 vrsb 1", "hrout nrout 0 vtop 1",
+        "* ngspice runs no .noise with KLU, which the configuration chooses",
+        ".option sparse",
         ".control",
         f"option temp={temp:g}",
         "op",

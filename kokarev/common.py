@@ -25,7 +25,9 @@ DRIFT_TEMPS = tuple(-20 + 12.5 * step for step in range(11))
 # transient op (samples 17 and 22, and 80 C at tt); see the design notes.
 POWERUP_RAMP = "50u"
 HOLD_FROM = "280u"
-HOLD = "tran 0.5u 300u uic"
+# Output every 0.5 us, with steps of up to 2 us where nothing moves: the start-up sets the
+# steps, and the held end is the same state (design notes on the time of the held runs).
+HOLD = "tran 0.5u 300u 0 2u uic"
 # A power-up that stopped with "timestep too small" runs again with the options that let the
 # transient decks' stalls finish (gmin 1e-12, a 1 TOhm shunt, trtol 1), at the same steps and
 # then finer ones: with the limited start-up pull, a few mismatch samples met a stall in an
