@@ -105,11 +105,28 @@ demo: extract
 # what CI runs: the drawn core, sign-off of every configuration, the rule check, then the tests
 check: signoff rules test
 
+# The blocks', the core's and the macro's configurations run in the background on 2 cores each
+# while the whole reference's runs on 12: more runs than cores keep every core busy to the end,
+# and its four faults then get 3 cores each, so the model fault's three runs go at once
+# (design notes). A failure of any configuration fails the target.
+SIDE := $(filter-out signoff/kokarev.toml %.limits.toml,$(CONFIGS))
 signoff: extract extract-macro
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@rm -f build/logs/*.rc
+	@for config in $(SIDE); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; \
+	echo "== signoff run signoff/kokarev.toml"; \
+	$(SIGNOFF) run signoff/kokarev.toml -j 12; main=$$?; \
+	wait; \
+	status=$$main; \
+	for config in $(SIDE); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 || status=1; \
+	done; \
+	test $$status = 0
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 

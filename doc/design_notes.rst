@@ -1025,8 +1025,9 @@ switches were made smaller, ``signoff run signoff/kokarev_macro.toml`` (run outs
 gave no trimmed Vref: the transient op of the trim sequence stopped with "timestep too
 small" in an npn13G2 of the macro. The op alone, repeated by hand on that run's netlist, ran
 through with the stall options (gmin 1e-12, a 1 TOhm shunt, trtol 1), so the trim sequence
-now runs again with them when it stalls. The whole sequence with the options has not been
-run yet.
+now runs again with them when it stalls. In the next ``signoff run signoff/kokarev_macro.toml``
+(outside CI, commit d5525db) the sequence stalled again and ran through with them: 597.58 mV
+at code 7, SIGNOFF PASS.
 
 **The disabled current passes the powerdown row's 100 nA at code 0.** The powerdown rows run
 code 7 with the trim pins from quiet sources. Runs of the powerdown bench at codes 0, 7 and 15
@@ -1036,3 +1037,77 @@ their decks read up to 17.6 nA more from the high pins' drivers. With en low eve
 inverter and the gates of the tree's on switches stay on the rail, and the current grows
 with the number of low bits; which devices of the inverters carry it was not separated.
 Not mended yet: it stands in signoff/pending (powerdown_codes).
+
+CI time
+-------
+
+**The landing CI of commit d5525db ran out of its two hours.** In the CI run of commit
+c01cc35 the spec check of signoff/kokarev.toml alone took 149 minutes on 8 cores, about 1,120
+core-minutes of ngspice: the 33 runs of the drift bench 378 (eleven held power-ups and the
+tap power-up a run), the sampled bench 116, the loop bench 103, the model bench 71 (24
+minutes a run), and the psrr_tied, dip-depth, drive and dip benches 48 to 58 each. The
+faults then took 38 minutes, the model fault's three model runs on its two cores the
+longest. The landing CI stopped inside the spec check.
+
+Nearly all of a run is matrix work on the extracted core's 441 npn13G2, each a VBIC with its
+internal nodes: a held power-up solves 6,300 equations, the loop deck's two copies 12,600,
+and ngspice's Sparse 1.3 spent 18.5 of a power-up's 25.8 seconds loading the matrix and much
+of the rest factoring it. Fixes:
+
+- The three configurations of the whole reference take ngspice's KLU solver. At tt one loop
+  deck ran 2.0 minutes instead of 5.9 (the two run side by side), a held power-up 26.6
+  seconds instead of 33.4, and a ``signoff sim`` of every bench at tt (no mismatch samples,
+  6 runs at once) took 22.5 minutes. Its figures matched the CI run of commit c01cc35 at tt: the same to the printed digits in the transient
+  benches, 0.08 mV on the trimmed Vref, 0.03 dB on the rejection, and up to 1.0 degree on the
+  phase margins, which come from the transient op's last step (above).
+- With KLU the loop deck's transient op, on its two copies of the reference, stopped at its
+  first point ("timestep too small") at slow_cold with 0.1 pF and at fast_hot, -20 C, 1.14 V
+  with 0.1 pF in the CI run of commit cb4c6cf, so those margins had no figure; every other
+  deck ran through with KLU at every corner and load in that run. The loop deck now holds one
+  copy and runs two ac analyses about the same transient op, the first with the voltage
+  injection and the second with the current injection, and each must find the held state.
+  The first analysis's plot is read by the name that ngspice reports for it ($curplot), not
+  by a fixed name, which is what failed before (Plot names after repeated solves). Both
+  stalled points then ran through (75.57 and 72.62 degrees), and at tt the margins
+  read 77.93 degrees with 5 pF (77.70 with the two copies and KLU, 78.04 with Sparse in the
+  CI run of commit c01cc35) and 74.18 at -20 C (75.12 and 74.08), within the spread that the
+  transient op's last step gives (``signoff sim`` runs of this session, 1.6 minutes a run).
+- ngspice runs no .noise with KLU ("not (yet) supported"), so the model's noise deck takes
+  Sparse 1.3 as the noise bench does; the first run at tt without it gave no model figure.
+- With KLU the trim sequence's transient op stopped at its first point at tt ("timestep too
+  small" in an npn13G2), where Sparse ran through, and at fast_hot the sequence took 98,996
+  Newton iterations against Sparse's 9,640 on the same deck (823 against 292 seconds, the CI
+  run's deck of commit cb4c6cf run again by hand). The trim sequence keeps Sparse 1.3, and a
+  stall runs again with the stall options as before.
+- Held power-ups take steps of up to 2 us: the tap power-up of sample 1 (tt) took 17.3
+  seconds instead of 25.8 with KLU, with the same held Vref and taps within 1 uV (with 5 us
+  steps the amplifier's input difference moved by 0.2 uV). In the first CI run with KLU
+  (commit cb4c6cf) some of these power-ups stopped with "timestep too small" as the core
+  started, about 60 us in: one or two of the eleven drift points in 3 of the first 6
+  samples, and one at slow_cold. The whole curve then ran again with the stall options,
+  doubling the run, and those options lower Vref by about 0.1 mV (sample 2: 0.599568 against
+  0.599635 V at -20 C), so a curve mixing the two would tilt. A point that stops now runs
+  again on its own at 0.5 us, then 0.2 us steps, without the options; sample 2's stopped
+  point (17.5 C) ran through at 0.5, 0.2 and 1 us steps alike (0.600105 V each). Only if a
+  point still stops does the whole curve take the stall options.
+- The drive deck takes steps of up to 0.2 us and the sampled deck up to 0.1 us, in place of
+  50 ns; each edge is a breakpoint. At tt the drive figures moved by at most 0.005 us and the
+  sampled shift by 0.002 %.
+
+- ``make check`` starts the blocks', the core's and the macro's configurations in the
+  background (``-j 2`` each) and runs the whole reference's with ``-j 12``. signoff gives each
+  of the four faults an equal share of the cores, two of eight before, so the model fault ran
+  its three model runs in two rounds (38 minutes for the faults in the CI run of commit
+  c01cc35); with twelve each fault gets three. More runs than cores also keep every core
+  busy while the last long runs of the spec check finish.
+
+- signoff starts the runs in the order of the rows, and the sampled bench's six runs of 7
+  minutes, whose rows stood near the end of signoff/kokarev.toml, started about 60 minutes
+  into the spec check of commit cb4c6cf and ran while most cores had nothing left. Their rows
+  and the drive bench's now stand first among the project's own rows.
+
+Tried and dropped: carrying each drift point's end state into the next temperature with
+.ic lines (ngspice's ``wrnodev``). The extracted devices' internal nodes cannot take an
+.ic, so with uic they started at 0 V and the point took 42 seconds (3,335 iterations), more
+than a power-up; without uic the operating point with every outer node held failed, and the
+transient op that followed ended in NaN.

@@ -55,13 +55,12 @@ def trim_main():
         f"wrdata trim_sequence.txt v(vref) v({node('vb')}) v({node('vq2')})",
         ".endc",
     ]
-    # A stalled transient op runs again with the Sparse 1.3 solver, under which it ran through at
-    # every corner before the configuration chose KLU, and then with the stall options of the
-    # held power-ups: the extracted macro's stopped at its first point without them, and KLU's
-    # stopped at tt (design notes).
+    # The sequence takes Sparse 1.3 in place of the configuration's KLU: with KLU its transient op
+    # stopped at tt, and at fast_hot it took ten times the iterations (design notes). A stalled
+    # transient op runs again with the stall options of the held power-ups: the extracted
+    # macro's stopped at its first point without them (design notes).
     at = deck.index(".control")
-    attempts = (("trim_sequence", []), ("trim_sequence_sparse", [".option sparse"]),
-                ("trim_sequence_retry", [STALL_OPTIONS]))
+    attempts = (("trim_sequence", [".option sparse"]), ("trim_sequence_retry", [".option sparse", STALL_OPTIONS]))
     for index, (run, options) in enumerate(attempts):
         try:
             folder = run_ngspice("\n".join(deck[:at] + options + deck[at:]), run)

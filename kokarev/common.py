@@ -28,13 +28,16 @@ HOLD_FROM = "280u"
 # Output every 0.5 us, with steps of up to 2 us where nothing moves: the start-up sets the
 # steps, and the held end is the same state (design notes on the time of the held runs).
 HOLD = "tran 0.5u 300u 0 2u uic"
-# A power-up that stopped with "timestep too small" runs again with the options that let the
-# transient decks' stalls finish (gmin 1e-12, a 1 TOhm shunt, trtol 1), at the same steps and
-# then finer ones: with the limited start-up pull, a few mismatch samples met a stall in an
-# npn13G2 just after the core starts, and in the CI run of commit c01cc35 sample 22 stalled
-# at 0.5 and 0.1 us steps without them, and at 0.2 us when run again by hand (design notes).
+HOLD_END_S = 300e-6
+# A power-up that stopped with "timestep too small" runs again at other step sizes, where it
+# ran through in every case tried (KLU stopped some with 2 us steps just as the core starts),
+# and then with the options that let the transient decks' stalls finish (gmin 1e-12, a 1 TOhm
+# shunt, trtol 1), at 0.5 us and 0.1 us steps: in the CI run of commit c01cc35 sample 22
+# stalled at 0.5 and 0.1 us steps without them. The options lower Vref by about 0.1 mV, so a
+# drift curve takes them at every point or at none (design notes).
+STEP_RETRIES = ("tran 0.5u 300u uic", "tran 0.2u 300u uic")
 STALL_OPTIONS = ".option gmin=1e-12 rshunt=1e12 trtol=1"
-RETRY_HOLDS = (HOLD, "tran 0.1u 300u uic")
+STALL_HOLDS = ("tran 0.5u 300u uic", "tran 0.1u 300u uic")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted", re.I | re.M)
 
 
@@ -118,23 +121,31 @@ def circuit(code, cload="5p", powerup=True):
     ])
 
 
+def powerup_attempts():
+    # (hold, options) of each attempt of a held power-up, in order
+    return [(HOLD, [])] + [(hold, []) for hold in STEP_RETRIES] + [(hold, [STALL_OPTIONS]) for hold in STALL_HOLDS]
+
+
+def stopped_run(run):
+    log = pathlib.Path(setting("DIR")) / f"{run}.log"
+    return log.exists() and "timestep too small" in log.read_text().lower()
+
+
 def run_powerup(deck, control, name):
-    # Run a deck of held power-ups, and run it again with the stall options, then on finer
-    # steps, if the transient stopped.
-    holds = (HOLD, *RETRY_HOLDS)
-    for attempt, hold in enumerate(holds):
+    # Run a deck of held power-ups, and run it again at other steps, then with the stall
+    # options, if the transient stopped.
+    attempts = powerup_attempts()
+    for attempt, (hold, options) in enumerate(attempts):
         lines = [hold if line == HOLD else line for line in control]
         run = name if attempt == 0 else f"{name}_retry{attempt}"
-        options = [] if attempt == 0 else [STALL_OPTIONS]
         try:
             return run_ngspice(deck + "\n" + "\n".join(options + lines), run), run
         except MeasurementError:
-            log = pathlib.Path(setting("DIR")) / f"{run}.log"
-            stopped = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stopped or attempt == len(holds) - 1:
+            if not stopped_run(run) or attempt == len(attempts) - 1:
                 raise
-            report(f"{name}: the transient stopped, so it runs again with {holds[attempt + 1]} "
-                   f"and {STALL_OPTIONS}")
+            following, extra = attempts[attempt + 1]
+            report(f"{name}: the transient stopped, so it runs again with {following}"
+                   + (f" and {' '.join(extra)}" if extra else ""))
 
 
 # The trim sequence on the extracted macro, which holds the supervisor's and the current
@@ -198,19 +209,78 @@ def tap_voltages():
     return [vref * 1000 for _, vref in points]
 
 
+def drift_control(temps, hold):
+    # One held power-up a temperature, each after a reset that also drops the last one's
+    # vectors, so a power-up that stops cannot echo the one before it. Its end time shows
+    # whether it reached the end.
+    control = [".control"]
+    for temp in temps:
+        control += ["reset", "destroy all", f"option temp={temp:g}", hold] + held_point("drift_point", f"{temp:g}")
+        control += ["let t_end = time[length(time) - 1]", f"echo drift_end {temp:g} $&t_end"]
+    return control + [".endc"]
+
+
+def finished_points(folder, run, temps):
+    # The points of the run that reached the hold's end with all five fields; the others
+    # stopped. A stopped power-up leaves a short line or an early end.
+    rows = {}
+    ends = {}
+    for line in (folder / f"{run}.log").read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("drift_point", "drift_end"):
+            continue
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            continue
+        if fields[0] == "drift_point" and len(values) == 5:
+            rows[values[0]] = values
+        elif fields[0] == "drift_end" and len(values) == 2:
+            ends[values[0]] = values[1]
+    return {temp: rows[temp] for temp in temps
+            if temp in rows and ends.get(temp, 0.0) >= HOLD_END_S * (1 - 1e-6)}
+
+
 def trimmed_curve():
     # Trim at the corner's temperature by the taps, then read Vref at that code over the range.
     vrefs_mv = tap_voltages()
     code, vref_mv = pick_trim(vrefs_mv)
     report(f"drift: code {code} gives {vref_mv:.2f} mV at the corner's temperature")
 
-    # each temperature is a power-up of its own, held at the end
-    control = [".control"]
-    for temp in DRIFT_TEMPS:
-        control += ["reset", f"option temp={temp:g}", HOLD] + held_point("drift_point", f"{temp:g}")
-    control.append(".endc")
-    folder, run = run_powerup(circuit(code, cload="0.1p"), control, "drift_points")
-    points = echoed(folder, run, "drift_point", len(DRIFT_TEMPS), 5)
+    # each temperature is a power-up of its own, held at the end; a power-up that stopped runs
+    # again on its own at other steps, so the points that finished are not repeated, and if
+    # one still stops, the whole curve runs with the stall options
+    deck = circuit(code, cload="0.1p")
+    temps_all = [float(temp) for temp in DRIFT_TEMPS]
+    finished = {}
+    attempts = powerup_attempts()
+    for attempt, (hold, options) in enumerate(attempts):
+        if options and not attempts[attempt - 1][1]:
+            # the stall options move Vref, so the whole curve takes them
+            finished = {}
+        missing = [temp for temp in temps_all if temp not in finished]
+        run = "drift_points" if attempt == 0 else f"drift_points_retry{attempt}"
+        try:
+            run_ngspice(deck + "\n" + "\n".join(options + drift_control(missing, hold)), run)
+            stopped = False
+        except MeasurementError:
+            if not stopped_run(run):
+                raise
+            stopped = True
+        finished.update(finished_points(pathlib.Path(setting("DIR")), run, missing))
+        left = [temp for temp in temps_all if temp not in finished]
+        if not left:
+            break
+        if not stopped:
+            raise MeasurementError(f"{run}: no finished point at {left} C, and no run stopped")
+        if attempt == len(attempts) - 1:
+            raise MeasurementError(f"{run}: the power-ups at {left} C stopped at every step and with the stall options")
+        following, extra = attempts[attempt + 1]
+        which = "the whole curve runs" if extra else f"the power-ups at {' '.join(f'{temp:g}' for temp in left)} C run"
+        report(f"{run}: a power-up stopped, so {which} again with {following}"
+               + (f" and {' '.join(extra)}" if extra else ""))
+    folder = pathlib.Path(setting("DIR"))
+    points = [finished[float(temp)] for temp in DRIFT_TEMPS]
     temps = []
     vrefs = []
     for temp, start, end, drop, _ in points:

@@ -106,6 +106,37 @@ def test_echoed_reads_tagged_lines(tmp_path, monkeypatch):
         common.echoed(tmp_path, "bad", "drift_point", 1, 5)
 
 
+def test_finished_points_leave_out_stopped_power_ups(tmp_path):
+    # -7.5 C stopped before the hold (short line), 5 C stopped inside it (early end), 17.5 C
+    # has no end line, and 30 C finished.
+    (tmp_path / "run.log").write_text(
+        "drift_point -7.5 0.000808778 -1.14637E-05 7.29367E-05\n"
+        "drift_end -7.5 6.14e-05\n"
+        "drift_point 5 0.5998 0.5998 0.077 -0.0009\n"
+        "drift_end 5 0.00029\n"
+        "drift_point 17.5 0.5999 0.5999 0.081 -0.0009\n"
+        "drift_end 17.5\n"
+        "drift_point 30 0.6002 0.600207 0.0851 -0.00097\n"
+        "drift_end 30 0.0003\n"
+        "Error: timestep too small\n")
+    found = common.finished_points(tmp_path, "run", [-7.5, 5.0, 17.5, 30.0])
+    assert sorted(found) == [30.0]
+    assert found[30.0] == [30.0, 0.6002, 0.600207, 0.0851, -0.00097]
+
+
+def test_drift_control_holds_each_temperature_on_its_own(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt kokarev_core a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    control = common.drift_control([-20.0, 105.0], common.HOLD)
+    assert control[0] == ".control" and control[-1] == ".endc"
+    assert control.count("reset") == 2 and control.count("destroy all") == 2
+    assert control.count(common.HOLD) == 2
+    assert "option temp=105" in control
+    assert [line for line in control if line.startswith("echo drift_end")] == [
+        "echo drift_end -20 $&t_end", "echo drift_end 105 $&t_end"]
+
+
 def test_unguessed_cell_drops_only_the_nodeset(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     cell = (common.ROOT / "cells" / "kokarev.spice").read_text().splitlines()
@@ -141,25 +172,27 @@ def test_powerup_deck_starts_from_zero_without_guess(tmp_path, monkeypatch):
     assert "dc {vdd}" in steady
 
 
-def test_run_powerup_retries_a_stopped_transient_on_finer_steps(tmp_path, monkeypatch):
-    print("a stopped transient runs again with the stall options, then a finer hold; other failures do not")
+def test_run_powerup_retries_a_stopped_transient_on_other_steps_then_with_options(tmp_path, monkeypatch):
+    print("a stopped transient runs again at other steps, then with the stall options; other failures do not")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     calls = []
 
     def fake(deck, name):
         calls.append((name, deck.splitlines()[-1]))
-        assert (common.STALL_OPTIONS in deck.splitlines()) == name.endswith(("_retry1", "_retry2"))
-        if len(calls) < 3:
+        assert (common.STALL_OPTIONS in deck.splitlines()) == name.endswith(("_retry3", "_retry4"))
+        if len(calls) < 5:
             (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 6e-05\n")
             raise MeasurementError(f"{name}: ngspice exited 1")
         return f"folder of {name}"
 
     monkeypatch.setattr(common, "run_ngspice", fake)
     folder, run = common.run_powerup("* deck", [".control", common.HOLD], "drift_points")
-    assert (folder, run) == ("folder of drift_points_retry2", "drift_points_retry2")
+    assert (folder, run) == ("folder of drift_points_retry4", "drift_points_retry4")
     assert calls == [("drift_points", common.HOLD),
-                     ("drift_points_retry1", common.RETRY_HOLDS[0]),
-                     ("drift_points_retry2", common.RETRY_HOLDS[1])]
+                     ("drift_points_retry1", common.STEP_RETRIES[0]),
+                     ("drift_points_retry2", common.STEP_RETRIES[1]),
+                     ("drift_points_retry3", common.STALL_HOLDS[0]),
+                     ("drift_points_retry4", common.STALL_HOLDS[1])]
 
     def broken(deck, name):
         (tmp_path / f"{name}.log").write_text("Error: no such vector\n")
@@ -170,6 +203,61 @@ def test_run_powerup_retries_a_stopped_transient_on_finer_steps(tmp_path, monkey
         common.run_powerup("* deck", [".control", common.HOLD], "offset_point")
 
 
+def fake_curve_run(tmp_path, calls, stalls):
+    # An ngspice stand-in for the drift curve: each temperature in stalls[run] stops, the others
+    # finish at Vref = 0.6 V, less 0.1 mV with the stall options.
+    def run(deck, name):
+        lines = deck.splitlines()
+        temps = [float(line.split("=")[1]) for line in lines if line.startswith("option temp=")]
+        options = common.STALL_OPTIONS in lines
+        calls.append((name, temps, options))
+        vref = 0.6 - (1e-4 if options else 0.0)
+        log = []
+        for temp in temps:
+            if temp in stalls.get(name, ()):
+                log += [f"drift_point {temp:g} 0.0008 -1e-05 7e-05", f"drift_end {temp:g} 6e-05"]
+            else:
+                log += [f"drift_point {temp:g} {vref} {vref} 0.08 0.0001", f"drift_end {temp:g} 0.0003"]
+        stopped = any(temp in stalls.get(name, ()) for temp in temps)
+        (tmp_path / f"{name}.log").write_text("\n".join(log + (["Timestep too small"] if stopped else [])) + "\n")
+        if stopped:
+            raise MeasurementError(f"{name}: ngspice reported 'timestep too small'")
+        return tmp_path
+    return run
+
+
+def curve_setup(tmp_path, monkeypatch, stalls):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt kokarev_core a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(common, "tap_voltages", lambda: [600.0 + 5 * (code - 7) for code in range(16)])
+    monkeypatch.setattr(common, "circuit", lambda code, cload="5p", powerup=True: "* deck")
+    calls = []
+    monkeypatch.setattr(common, "run_ngspice", fake_curve_run(tmp_path, calls, stalls))
+    return calls
+
+
+def test_drift_curve_runs_only_the_stopped_points_again(tmp_path, monkeypatch):
+    print("a point that stops runs again alone at other steps, without the stall options")
+    calls = curve_setup(tmp_path, monkeypatch, {"drift_points": (17.5,), "drift_points_retry1": (17.5,)})
+    code, temps, vrefs = common.trimmed_curve()
+    assert code == 7 and list(vrefs) == [0.6] * 11
+    assert [(name, points, options) for name, points, options in calls[1:]] == [
+        ("drift_points_retry1", [17.5], False), ("drift_points_retry2", [17.5], False)]
+    assert len(calls[0][1]) == 11
+
+
+def test_drift_curve_takes_the_stall_options_at_every_point_or_none(tmp_path, monkeypatch):
+    print("once a point needs the stall options, every point of the curve is run with them")
+    stalls = {"drift_points": (17.5,), "drift_points_retry1": (17.5,), "drift_points_retry2": (17.5,)}
+    calls = curve_setup(tmp_path, monkeypatch, stalls)
+    code, temps, vrefs = common.trimmed_curve()
+    assert calls[-1][0] == "drift_points_retry3" and calls[-1][2] and len(calls[-1][1]) == 11
+    assert list(vrefs) == pytest.approx([0.5999] * 11)
+
+
 def test_run_powerup_gives_up_after_the_last_hold(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
@@ -178,5 +266,5 @@ def test_run_powerup_gives_up_after_the_last_hold(tmp_path, monkeypatch):
         raise MeasurementError(f"{name}: ngspice reported 'timestep too small'")
 
     monkeypatch.setattr(common, "run_ngspice", stopped)
-    with pytest.raises(MeasurementError, match="retry2"):
+    with pytest.raises(MeasurementError, match="retry4"):
         common.run_powerup("* deck", [".control", common.HOLD], "tap_point")

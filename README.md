@@ -189,7 +189,7 @@ has four configurations:
 | Command | What it does |
 |---|---|
 | `make demo` | runs the whole reference at the typical corner and prints Vref, the trim code, the settling time and the supply current |
-| `make check` | runs what CI runs: draws every block and the macro, `signoff run` on each configuration in signoff/, the own layout rule check, then the tests |
+| `make check` | runs what CI runs: draws every block and the macro, `signoff run` on each configuration in signoff/ (the whole reference's with `-j 12`, the other three beside it with `-j 2` each, their reports printed after it), the own layout rule check, then the tests |
 | `make test` | runs the tests alone |
 | `make plots` | redraws the datasheet's plots in doc/ from the run that `make check` leaves in build/signoff/kokarev; scripts/plot_modes.py draws the supervisor's and current output's plots from block runs (datasheet captions) |
 
