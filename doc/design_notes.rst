@@ -1057,21 +1057,22 @@ of the rest factoring it. Fixes:
 - The three configurations of the whole reference take ngspice's KLU solver. At tt one loop
   deck ran 2.0 minutes instead of 5.9 (the two run side by side), a held power-up 26.6
   seconds instead of 33.4, and a ``signoff sim`` of every bench at tt (no mismatch samples,
-  6 runs at once) took 22.5 minutes. Its figures matched the CI run of commit c01cc35 at tt: the same to the printed digits in the transient
-  benches, 0.08 mV on the trimmed Vref, 0.03 dB on the rejection, and up to 1.0 degree on the
-  phase margins, which come from the transient op's last step (above).
+  6 runs at once) took 22.5 minutes. Its figures matched the CI run of commit c01cc35 at
+  tt: the same to the printed digits in the transient benches, 0.08 mV on the trimmed Vref,
+  0.03 dB on the rejection, and up to 1.0 degree on the phase margins, which come from the
+  transient op's last step (above).
 - With KLU the loop deck's transient op, on its two copies of the reference, stopped at its
   first point ("timestep too small") at slow_cold with 0.1 pF and at fast_hot, -20 C, 1.14 V
   with 0.1 pF in the CI run of commit cb4c6cf, so those margins had no figure; every other
-  deck ran through with KLU at every corner and load in that run. The loop deck now holds one
-  copy and runs two ac analyses about the same transient op, the first with the voltage
-  injection and the second with the current injection, and each must find the held state.
-  The first analysis's plot is read by the name that ngspice reports for it ($curplot), not
-  by a fixed name, which is what failed before (Plot names after repeated solves). Both
-  stalled points then ran through (75.57 and 72.62 degrees), and at tt the margins
-  read 77.93 degrees with 5 pF (77.70 with the two copies and KLU, 78.04 with Sparse in the
-  CI run of commit c01cc35) and 74.18 at -20 C (75.12 and 74.08), within the spread that the
-  transient op's last step gives (``signoff sim`` runs of this session, 1.6 minutes a run).
+  deck ran through with KLU at every corner and load in that run. A deck of one copy with two
+  ac analyses about the same transient op (the first with the voltage injection, the second
+  with the current injection, the first plot read by the name in $curplot) ran both points
+  through with KLU (75.57 and 72.62 degrees) and read tt within a degree of before, and the
+  spec check of the CI run of commit 0db4321 passed with it (62 of 62 items, 63 minutes). In
+  the same run its transient op stopped on the planted fault cc_on_vb at slow_cold with 5 pF,
+  so the fault's run of phase_margin had an error and signoff did not count the fault as
+  caught. The loop deck is back to its two copies and takes Sparse 1.3, as in every CI run
+  before this change, where the spec check and the fault both ran through.
 - ngspice runs no .noise with KLU ("not (yet) supported"), so the model's noise deck takes
   Sparse 1.3 as the noise bench does; the first run at tt without it gave no model figure.
 - With KLU the trim sequence's transient op stopped at its first point at tt ("timestep too
@@ -1093,18 +1094,23 @@ of the rest factoring it. Fixes:
 - The drive deck takes steps of up to 0.2 us and the sampled deck up to 0.1 us, in place of
   50 ns; each edge is a breakpoint. At tt the drive figures moved by at most 0.005 us and the
   sampled shift by 0.002 %.
-
 - ``make check`` starts the blocks', the core's and the macro's configurations in the
   background (``-j 2`` each) and runs the whole reference's with ``-j 12``. signoff gives each
   of the four faults an equal share of the cores, two of eight before, so the model fault ran
   its three model runs in two rounds (38 minutes for the faults in the CI run of commit
   c01cc35); with twelve each fault gets three. More runs than cores also keep every core
   busy while the last long runs of the spec check finish.
-
 - signoff starts the runs in the order of the rows, and the sampled bench's six runs of 7
   minutes, whose rows stood near the end of signoff/kokarev.toml, started about 60 minutes
   into the spec check of commit cb4c6cf and ran while most cores had nothing left. Their rows
   and the drive bench's now stand first among the project's own rows.
+
+In the CI run of commit 0db4321 (``.ci/run`` on a clean clone with an empty HOME) the whole
+run took 84 minutes on 8 cores: the spec check 63 minutes, the faults 19 (the model fault's
+three runs at once, 15 to 18 minutes each), and the other three configurations passed beside
+them. It failed only on the cc_on_vb fault (above). The loop deck back on Sparse adds about
+60 core-minutes over its twelve runs and the fault's six, by the run times above; that is an
+estimate, as no full CI ran after the change.
 
 Tried and dropped: carrying each drift point's end state into the next temperature with
 .ic lines (ngspice's ``wrnodev``). The extracted devices' internal nodes cannot take an

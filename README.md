@@ -114,6 +114,14 @@ ground (datasheet, section Rejection; design notes). The new blocks' figures, fr
 from signoff sims at the three corners, are in the datasheet's sections on them; the table
 below predates them.
 
+The landing CI of commit d5525db ran out of its two hours. The benches of the whole reference
+now take ngspice's KLU solver except the loop, noise and trim decks, a held drift point that
+stops runs again alone, and `make check` runs the four configurations side by side. The CI
+run of commit 0db4321 (`.ci/run`, clean clone, empty HOME) took 84 minutes on 8 cores and
+passed every row, the three other configurations and three of the four planted faults; the
+loop deck, then on KLU, stopped on the fourth (cc_on_vb), and is back on Sparse 1.3 as in
+every earlier CI run. No full CI has run since that change (design notes, CI time).
+
 The table below comes from spec/table.md of each configuration in the CI run on a clean
 clone with an empty HOME (`.ci/run`, that is `make check`, at commit 2e2b237), with a
 Netlist column added that says what each row simulated. All four configurations ended
