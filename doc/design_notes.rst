@@ -1108,9 +1108,10 @@ of the rest factoring it. Fixes:
 In the CI run of commit 0db4321 (``.ci/run`` on a clean clone with an empty HOME) the whole
 run took 84 minutes on 8 cores: the spec check 63 minutes, the faults 19 (the model fault's
 three runs at once, 15 to 18 minutes each), and the other three configurations passed beside
-them. It failed only on the cc_on_vb fault (above). The loop deck back on Sparse adds about
-60 core-minutes over its twelve runs and the fault's six, by the run times above; that is an
-estimate, as no full CI ran after the change.
+them. It failed only on the cc_on_vb fault (above). With the loop deck back on Sparse, the CI
+run of commit 7345459 passed in 86 minutes: every configuration SIGNOFF PASS, the spec check
+67 minutes, the faults 18 (cc_on_vb caught with 6 values from 24.5 to 45.3 degrees), the rule
+check and the tests.
 
 Tried and dropped: carrying each drift point's end state into the next temperature with
 .ic lines (ngspice's ``wrnodev``). The extracted devices' internal nodes cannot take an
