@@ -83,10 +83,12 @@ Typical figures are at the tt corner (1.2 V, 27 C). Minimum and maximum are over
 slow_cold (ss models, wcs passives, 1.14 V, -20 C) and fast_hot (ff models, bcs passives,
 1.32 V, 105 C) corners, at 27 C where a row names it, and a row that names other
 conditions holds them. Every figure comes from the CI run (``make check``) of commit 2e2b237
-on a clean clone, except the rows whose source says "runs of 2026-12-27": those come from
-``signoff sim`` runs of that day on the design as it ships, with the supervisor and the
-smaller switches of the tap-select tree (blocks extracted, the supervisor and the current
-output as schematics). The Netlist column says what each row simulated:
+on a clean clone, except two kinds of row, both on the design as it ships, with the
+supervisor and the smaller switches of the tap-select tree (blocks extracted, the supervisor
+and the current output as schematics): rows whose source says "runs of 2026-12-27" come from
+``signoff sim`` runs of that day, and rows whose source says "CI 87f0b26" come from the CI
+run (``.ci/run``) of commit 87f0b26 on a clean clone. The Netlist column says what each row
+simulated:
 
 - blocks: ``signoff run signoff/kokarev.toml``, whose benches simulate the extraction of
   every block (the core with selft=0 on its npn13G2, as in the schematic) with the
@@ -129,19 +131,19 @@ degrees high (design notes).
      - macro
    * - Drift, box method
      - -20 to 105 C, code of 27 C
-     - 8.81
-     - 8.81
-     - 16.99
+     - 9.60
+     - 9.60
+     - 25.74
      - ppm/C
-     - drift bench
+     - drift bench (CI 87f0b26)
      - blocks
    * - Drift across 30 mismatch samples
      - tt, each sample's code
-     - 6.74
-     - 23.2 (mean)
-     - 51.42
+     - 7.42
+     - 23.6 (mean)
+     - 52.77
      - ppm/C
-     - drift bench, mismatch run
+     - drift bench, mismatch run (CI 87f0b26)
      - blocks
    * - Amplifier input offset, sigma
      - tt, 30 samples
@@ -257,43 +259,43 @@ degrees high (design notes).
      - blocks
    * - Output resistance
      - DC, code 7, 5 pF
-     - 1.23
-     - 1.36
-     - 1.51
+     - 1.26
+     - 1.41
+     - 1.79
      - MΩ
-     - drive bench
+     - drive bench (CI 87f0b26)
      - blocks
    * - Average load for a 1 % shift
      - code 7, 5 pF
-     - 3.97
-     - 4.39
-     - 4.85
+     - 3.36
+     - 4.24
+     - 4.72
      - nA
-     - drive bench
+     - drive bench (CI 87f0b26)
      - blocks
    * - Shift under a sampled 10 fF load
      - 1 MHz, reset to ground, 5 pF
-     - -1.37
-     - -1.72
-     - -2.08
+     - -1.41
+     - -1.77
+     - -2.41
      - %
-     - sampled bench
+     - sampled bench (CI 87f0b26)
      - blocks
    * - Shift under a sampled 100 fF load
      - 1 MHz, reset to ground, 5 pF
-     - -10.2
-     - -12.3
-     - -14.4
+     - -10.4
+     - -12.5
+     - -15.1
      - %
-     - sampled bench
+     - sampled bench (CI 87f0b26)
      - blocks
    * - Model against transistors
      - largest gap, -20 to 105 C
-     - 0.024
-     - 0.164
-     - 0.274
+     - 0.022
+     - 0.149
+     - 0.261
      - mV
-     - model bench (model and transistors)
+     - model bench (model and transistors, CI 87f0b26)
      - blocks
    * - Release threshold of the start-up
      - Rb drop, slow ramp, -20 C
@@ -350,13 +352,13 @@ Temperature
 
 .. figure:: vref_temperature.png
 
-   Trimmed Vref against temperature at each corner (drift bench).
+   Trimmed Vref against temperature at each corner (drift bench, CI run of commit 87f0b26).
 
-The curve is a shallow arch at tt and fast_hot, and rises over most of the range at
-slow_cold, whose drift is the largest (17.0 ppm/C). Mismatch tilts the curve of each part
-by its own PTAT error, and Q1's area mismatch gives the largest share of it (design
-notes): the worst of 30 samples gives 51.4 ppm/C, within the specification's 60 ppm/C. A
-trim at 27 C removes the offset of each part, not its tilt.
+The curve is a shallow arch at tt (9.6 ppm/C), rises up to 80 C at slow_cold (16.9 ppm/C)
+and falls from -7.5 C at fast_hot, whose drift is the largest (25.7 ppm/C). Mismatch tilts
+the curve of each part by its own PTAT error, and Q1's area mismatch gives the largest share
+of it (design notes): the worst of 30 samples gives 52.8 ppm/C, within the specification's
+60 ppm/C. A trim at 27 C removes the offset of each part, not its tilt.
 
 Trim
 ----
@@ -392,11 +394,10 @@ Output drive
 Vref is the voltage of a tap on Rout, and MPo feeds the top of the string as a current
 source, so the DC output resistance is the string below the tap and the tap-select tree:
 1.26 to 1.79 MΩ over the corners at code 7, the most at slow_cold, where the tree's switches
-conduct least (drive bench, ``signoff sim`` runs of 2026-12-27 on the extracted blocks, the
-supervisor and the current output as schematics; the sampled bench's rows come from its
-runs of the same day). A DC or average load current I moves Vref by I times that
-resistance, so a shift of 1 % allows 3.36 to 4.72 nA. A 4 pF capacitor from vtop to vss inside the
-reference filters the top of the string.
+conduct least (drive and sampled benches in the CI run of commit 87f0b26, on the extracted
+blocks, the supervisor and the current output as schematics). A DC or average load current
+I moves Vref by I times that resistance, so a shift of 1 % allows 3.36 to 4.72 nA. A 4 pF
+capacitor from vtop to vss inside the reference filters the top of the string.
 
 ============================================ ==============================================
 Load on vref                                 Effect (drive and sampled benches, 5 pF)
@@ -405,7 +406,7 @@ lv CMOS gate (w=1u l=0.13u), static          leakage of at most 8.6 pA, no measu
 DC or average current                        1.26 to 1.79 MΩ, 1 % at 3.36 to 4.72 nA
 Charge of 10 fC drawn at once                step of 2.0 mV, back within 0.1 % in 6.9 to 8.8 µs
 Charge of 60 fC drawn at once                step of 11.9 mV, back within 0.1 % in 26.8 to 36.5 µs
-cap_cmim of 10 fF sampling at 1 MHz          Vref lower by 1.40 to 2.42 %
+cap_cmim of 10 fF sampling at 1 MHz          Vref lower by 1.41 to 2.41 %
 cap_cmim of 100 fF sampling at 1 MHz         Vref lower by 10.4 to 15.1 %
 ============================================ ==============================================
 
@@ -645,15 +646,16 @@ file of each run is model_parameters.json in its folder.
 
 .. figure:: model.png
 
-   Trimmed Vref of the transistors and of the model at each corner (model bench).
+   Trimmed Vref of the transistors and of the model at each corner (model bench, CI run of
+   commit 87f0b26).
 
-The table gives the model bench's figures in the CI run of commit 2e2b237.
+The table gives the model bench's figures in the CI run of commit 87f0b26.
 
 ======================= ======== ========= ========
 Figure (model bench)    tt       slow_cold fast_hot
 ======================= ======== ========= ========
-Gap to transistors, mV  0.164    0.024     0.274
-Model drift, ppm/C      8.09     17.21     13.39
+Gap to transistors, mV  0.149    0.022     0.261
+Model drift, ppm/C      8.84     17.10     24.54
 Offset, mV at 27 C      -0.072   -0.041    -0.171
 Offset gain             4.25     4.25      4.29
 Noise estimate, µV/√Hz  1.39     1.47      1.32

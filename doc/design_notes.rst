@@ -1111,7 +1111,9 @@ three runs at once, 15 to 18 minutes each), and the other three configurations p
 them. It failed only on the cc_on_vb fault (above). With the loop deck back on Sparse, the CI
 run of commit 7345459 passed in 86 minutes: every configuration SIGNOFF PASS, the spec check
 67 minutes, the faults 18 (cc_on_vb caught with 6 values from 24.5 to 45.3 degrees), the rule
-check and the tests.
+check and the tests. The CI run of commit 87f0b26, whose decks are the same, passed in 43
+minutes (spec check 33, faults 9) on a later day; the cause of the difference was not looked
+into.
 
 Tried and dropped: carrying each drift point's end state into the next temperature with
 .ic lines (ngspice's ``wrnodev``). The extracted devices' internal nodes cannot take an

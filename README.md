@@ -121,7 +121,9 @@ run of commit 0db4321 (`.ci/run`, clean clone, empty HOME) took 84 minutes on 8 
 passed every row, the three other configurations and three of the four planted faults; the
 loop deck, then on KLU, stopped on the fourth (cc_on_vb), and is back on Sparse 1.3 as in
 every earlier CI run. The CI run of commit 7345459 with that change passed every
-configuration, every fault, the rule check and the tests in 86 minutes (design notes, CI time).
+configuration, every fault, the rule check and the tests in 86 minutes (design notes, CI time),
+and that of commit 87f0b26, with the same decks, in 43 minutes; the datasheet's drift, output
+drive and model figures come from the latter.
 
 The table below comes from spec/table.md of each configuration in the CI run on a clean
 clone with an empty HOME (`.ci/run`, that is `make check`, at commit 2e2b237), with a
