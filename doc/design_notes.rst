@@ -1010,6 +1010,14 @@ bench). All from signoff sim runs of this session on the redrawn trim ladder. Th
 switches needed a wider Metal1 pad under each Via1 of the kit's generator, whose own pad is
 below the Metal1 area at w=0.3u.
 
+The fix costs drift at fast_hot. The old tree's gate current, which grew with temperature,
+held up the hot end of the fast_hot curve; without it the curve falls from 600.57 mV at
+-7.5 C to 598.64 mV at 105 C, and the box drift there is 25.7 ppm/C, the largest of the
+three corners (tt 9.6, slow_cold 16.9; drift bench in the CI run of commit 87f0b26). Before
+the change slow_cold was the worst corner at 17.0 ppm/C, and the model bench gave 13.4 ppm/C
+at fast_hot (CI run of commit 2e2b237). The specification's 60 ppm/C holds; the datasheet's
+drift rows and model table come from the run of commit 87f0b26.
+
 **A drift sample stalled at every step size.** In the CI run of commit c01cc35, the held
 power-ups of mismatch sample 22 in the drift bench stopped with "timestep too small" in an
 npn13G2 of the core just after it started (at -7.5 and 55 C), again with 0.1 us steps, and
